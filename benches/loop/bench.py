@@ -1,0 +1,287 @@
+"""Closed loop on transistors"""
+
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+import numpy as np
+
+from jujube import cosim, dco, measure, netlist, spice
+
+REFERENCE_PERIOD = 2.5e-9
+RATIO = 8
+CYCLES = 55
+OFFSET = 16
+STEP_CODES = 10
+STEP_LOW = 8
+STEP_HIGH = 12
+AIM_RUNS = 3
+REFINE_NS = 4.0
+WINDOW = 3
+TAPS = 32
+PHASES = 8
+MAX_STEP_PS = 2.0
+LOAD = "20f"
+TOP = Path(__file__).resolve().parents[2] / "circuits/top/analog.sp"
+
+
+def reference_source(first_edge_s):
+    """400 MHz reference with 100 ps edges behind 1 kOhm and a pad."""
+    rise = 100e-12
+    delay = first_edge_s - rise / 2
+    high = REFERENCE_PERIOD / 2 - rise
+    return "\n".join([
+        "* Reference through its source impedance",
+        f"Vref ref_source 0 pulse(0 {{vdd}} {delay:.6e} {rise:.3e} {rise:.3e} {high:.6e} {REFERENCE_PERIOD:.6e})",
+        "Rref ref_source ref_in 1k",
+        "Cpad ref_in 0 2f",
+    ])
+
+
+def phase_detector_deck(env, delta_s):
+    """Reference path and TDC, clocked by a 3.2 GHz stand-in for ring phase 0.
+
+    delta_s is the time from the reference source's rising edge to the next
+    rising edge of the stand-in phase.
+    """
+    first_edge = 0.6e-9
+    clock_edge = first_edge + delta_s
+    period = REFERENCE_PERIOD / RATIO
+    rise = 30e-12
+    # the inverter below turns the source's falling edge into the phase's rising edge
+    # run the clock from the start, so Late is low before the reference edge
+    delay = (clock_edge - rise / 2 - 3e-12) % period
+    q = " ".join(f"q{k}" for k in range(TAPS))
+    sample = first_edge + REFERENCE_PERIOD / 2
+    lines = [
+        "phase detector fit",
+        spice.prelude(env).rstrip(),
+        "* The run starts with uic, because ngspice finds no operating point for the TDC's latches.",
+        "Vdd vdd 0 {vdd}",
+        "Vdda vdda 0 {vdd}",
+        reference_source(first_edge),
+        "Xrefbuf ref_in ref_clk vdd 0 refbuf",
+        "Xresampler ref_clk clk0 late vdd 0 resampler",
+        "Xreplica ref_clk early vdd 0 early_replica",
+        f"Xtdc early late {q} vdd 0 tdc",
+        "* Ring phase stand-in and its clock buffer",
+        f"Vclock clock 0 pulse({{vdd}} 0 {delay:.6e} {rise:.3e} {rise:.3e} {period / 2 - rise:.6e} {period:.6e})",
+        "Nmdn ph0 clock 0 0 nmos_rvt l=20n nfin=8",
+        "Nmdp ph0 clock vdd vdd pmos_rvt l=20n nfin=8",
+        "Xbuf0 ph0 clk0 vdda 0 clkbuf",
+        f"Cload clk0 0 {LOAD}",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 1p {sample * 1e9 + 0.1:.4f}n 0 1p uic",
+        "meas tran tphase when v(ph0)={vdd}/2 rise=1 td=%.6e" % first_edge,
+    ]
+    for k in range(TAPS):
+        lines.append(f"meas tran tap{k} find v(q{k}) at={sample:.6e}")
+    lines.append("let delta = tphase - %.6e" % first_edge)
+    lines.append('echo "delta = $&delta"')
+    for k in range(TAPS):
+        lines.append(f'echo "tap{k} = $&tap{k}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def fit_phase_detector(env, folder):
+    """Code against phase offset: returns (offset of code 0 in s, stage delay in s)."""
+    deltas = np.array([60e-12, 100e-12, 140e-12, 180e-12])
+    decks = {f"pd{k}": phase_detector_deck(env, delta) for k, delta in enumerate(deltas)}
+    results = spice.run_decks(decks, folder, expect=["delta"] + [f"tap{k}" for k in range(TAPS)])
+    points = []
+    for name in decks:
+        values = results[name]
+        code = sum(values[f"tap{k}"] > env["vdd"] / 2 for k in range(TAPS))
+        print(f"phase detector: offset {values['delta'] * 1e12:.1f} ps gives code {code}", flush=True)
+        if 0 < code < TAPS:
+            points.append((values["delta"], code))
+    if len(points) < 2:
+        raise measure.MeasurementError(f"phase detector fit has {len(points)} unsaturated points")
+    delta, code = np.array(points).T
+    slope, intercept = np.polyfit(delta, code, 1)
+    if slope <= 0:
+        raise measure.MeasurementError("code falls with phase offset")
+    return -intercept / slope, 1 / slope
+
+
+def refine(env, folder, fit, target_hz):
+    """Fraction between the two fine counts around the target, from longer runs at the loop's step."""
+    counts = (fit["fine"], fit["fine"] + 1)
+    decks = {f"fine{count}": dco.ring_deck(env, fit["band"], count, REFINE_NS, step_ps=MAX_STEP_PS)
+             for count in counts}
+    spice.run_decks(decks, folder)
+    low, high = (dco.frequency_from_file(Path(folder) / name / "ring.txt", env["vdd"]) for name in decks)
+    step = low - high
+    if step <= 0:
+        raise measure.MeasurementError(f"fine {counts[0]} and {counts[1]} read {low:.6g} and {high:.6g} Hz")
+    units = counts[0] + (low - target_hz) / step
+    units = min(max(units, 0.0), dco.FINE_UNITS - 1e-3)
+    print(f"refine: fine {counts[0]} at {low / 1e9:.5f} GHz, fine {counts[1]} at {high / 1e9:.5f} GHz, "
+          f"target at {units:.3f} units", flush=True)
+    return dict(fit, fine=int(units), fraction=units - int(units), kf_hz=step)
+
+
+def preset_snapshot(env, folder, band, fine_count):
+    """Ring node voltages at a rising crossing of phase 0, and the ring period."""
+    names = " ".join(f"v(ph{k})" for k in range(PHASES))
+    deck = dco.ring_deck(env, band, fine_count, 2.5, extra=f"wrdata phases.txt {names}")
+    spice.run_deck(deck, folder, "preset")
+    data = spice.read_columns(Path(folder) / "phases.txt")
+    time_s, phases = data[:, 0], data[:, 1:]
+    crossings = measure.rising_edges(time_s, phases[:, 0], env["vdd"] / 2)
+    if crossings.size < 4:
+        raise measure.MeasurementError("ring preset run holds too few periods")
+    period = float(np.mean(np.diff(crossings[-4:])))
+    snapshot = crossings[-2]
+    voltages = [float(np.interp(snapshot, time_s, phases[:, k])) for k in range(PHASES)]
+    return voltages, period
+
+
+def loop_deck(env, fit, voltages, first_edge, vvp, stop_s):
+    q = " ".join(f"q{k}" for k in range(TAPS))
+    band = " ".join(f"band{k}" for k in range(6))
+    fine = " ".join(f"fine{k}" for k in range(32))
+    ic = " ".join(f"v(xip.ph{k})={value:.5f}" for k, value in enumerate(voltages))
+    lines = [
+        f"jujube-strobe closed loop, band {fit['band']}, fine {fit['fine']} + {fit['fraction']:.3f}",
+        spice.prelude(env).rstrip(),
+        f".include {TOP}",
+        "Vdd vdd 0 {vdd}",
+        "Vdda vdda 0 {vdd}",
+        reference_source(first_edge),
+        f"Xip ref_in ref_clk {q} {band} {fine} clk0 clk90 vdda vdd 0 jujube_strobe_analog",
+        "* PHY loads",
+        f"Cclk0 clk0 0 {LOAD}",
+        f"Cclk90 clk90 0 {LOAD}",
+        "* Logic, which resets itself at time zero",
+        cosim.instance(
+            "logic",
+            ["ref_clk", "vdd"] + [f"q{k}" for k in range(TAPS)],
+            [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(32)],
+            env["vdd"],
+            18,
+            vvp,
+            cycle_log="cycles.txt",
+        ),
+        "* Ring preset from a short run. The rest starts at 0 V with uic and settles before the first",
+        "* reference edge, because ngspice finds no operating point for the bank nets and latches.",
+        f".ic {ic}",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran {MAX_STEP_PS:g}p {stop_s * 1e9:.4f}n 0 {MAX_STEP_PS:g}p uic",
+        "wrdata loop_wave.txt v(clk0) v(ref_clk)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def codes_at(cycles, edges, tolerance=10e-12):
+    """Decoded code of each reference edge, from the logic's cycle log."""
+    rises = cycles["rise_ps"] * 1e-12
+    codes = []
+    for edge in edges:
+        index = int(np.argmin(np.abs(rises - edge)))
+        if abs(rises[index] - edge) > tolerance:
+            raise measure.MeasurementError(f"no logged cycle for the reference edge at {edge * 1e9:.4f} ns")
+        codes.append(cycles["code"][index])
+    return np.array(codes)
+
+
+def main():
+    env = spice.corner_environment()
+    folder = env["folder"]
+    started = time.monotonic()
+
+    # Find the band, fine code and fraction nearest 3.2 GHz
+    print(f"loop at {env['corner']}: fitting the oscillator", flush=True)
+    fit = dco.nearest(env, folder / "fit", target_hz=RATIO / REFERENCE_PERIOD)
+    print(f"fit: band {fit['band']}, fine {fit['fine']} + {fit['fraction']:.3f}, "
+          f"step {fit['kf_hz'] / 1e6:.2f} MHz", flush=True)
+    fit = refine(env, folder / "refine", fit, RATIO / REFERENCE_PERIOD)
+
+    # Fit the phase detector's code against phase offset
+    zero, stage = fit_phase_detector(env, folder / "phase_detector")
+    print(f"phase detector: code 0 at {zero * 1e12:.1f} ps, {stage * 1e12:.2f} ps a code", flush=True)
+
+    # Preset the ring from a short run
+    voltages, period = preset_snapshot(env, folder / "preset", fit["band"], fit["fine"])
+    print(f"preset: ring period {period * 1e12:.2f} ps", flush=True)
+
+    # Place the first reference edge a phase step off the offset
+    target = zero + (OFFSET + STEP_CODES) * stage
+    first_edge = 3 * period - target
+    while first_edge < 0.3e-9:
+        first_edge += period
+
+    # Build the logic for the preset
+    parameters = {
+        "PRESET_BAND": fit["band"],
+        "PRESET_FINE": cosim.fine_word(fit["fine"] + fit["fraction"]),
+        "TDC_OFFSET": OFFSET,
+        "START_GEAR": "tracking",
+    }
+    run_folder = folder / "loop"
+    program = cosim.build(run_folder, parameters)
+
+    # Aim the phase step with one-cycle runs of the same deck
+    for attempt in range(AIM_RUNS):
+        aim_folder = folder / f"aim{attempt}"
+        cosim.build(aim_folder, parameters)
+        aim_stop = first_edge + REFERENCE_PERIOD / 2 + 0.1e-9
+        spice.run_deck(loop_deck(env, fit, voltages, first_edge, program.name, aim_stop), aim_folder, "aim")
+        first = cosim.read_cycle_log(aim_folder / "cycles.txt")["code"][0]
+        print(f"aim {attempt}: first reference edge at {first_edge * 1e12:.1f} ps reads code {first:+.0f}",
+              flush=True)
+        if STEP_LOW <= first <= STEP_HIGH:
+            break
+        first_edge += (first - STEP_CODES) * stage
+        while first_edge < 0.3e-9:
+            first_edge += period
+    else:
+        raise measure.MeasurementError(f"phase step not placed in {AIM_RUNS} runs")
+
+    # Run the whole transistor deck
+    stop = first_edge + (CYCLES - 1) * REFERENCE_PERIOD + 0.3e-9
+    deck = loop_deck(env, fit, voltages, first_edge, program.name, stop)
+    cells = Path(env["netlist"]).read_text() + TOP.read_text()
+    mosfets = netlist.mosfet_count(cells, "jujube_strobe_analog")
+    print(f"loop: {mosfets} MOSFETs, {CYCLES} reference cycles", flush=True)
+    simulated = time.monotonic()
+    spice.run_deck(deck, run_folder, "loop", timeout=3600)
+    wall = time.monotonic() - simulated
+
+    # Judge the lock from the waveforms and the logic's cycle log
+    wave = spice.read_columns(run_folder / "loop_wave.txt")
+    time_s, clock, reference = wave[:, 0], wave[:, 1], wave[:, 2]
+    reference_edges = measure.rising_edges(time_s, reference, env["vdd"] / 2)
+    clock_edges = measure.rising_edges(time_s, clock, env["vdd"] / 2)
+    cycles = cosim.read_cycle_log(run_folder / "cycles.txt")
+    codes = codes_at(cycles, reference_edges[:-1])
+    held = measure.hold_cycles(reference_edges, clock_edges, codes + OFFSET, OFFSET, WINDOW, RATIO)
+    np.savetxt(folder / "lock_transient.csv",
+               np.column_stack([np.arange(codes.size), codes + OFFSET]),
+               fmt="%d", delimiter=",", header="cycle,code", comments="")
+
+    print(f"first code {codes[0] + OFFSET}, offset {OFFSET}", flush=True)
+    print(f"step_codes = {codes[0]}")
+    print(f"hold_cycles = {held}")
+    if held >= 8:
+        spur = measure.spur_dbc(time_s, clock, REFERENCE_PERIOD, RATIO, held, stop=reference_edges[-1])
+        print(f"spur_dbc = {spur:.2f}")
+    else:
+        print(f"no spur: only {held} held cycles")
+    print(f"mosfets = {mosfets}")
+    print(f"loop_wall_s = {wall:.0f}")
+    print(f"bench_wall_s = {time.monotonic() - started:.0f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it and reported only faults they could
+show. A second reading of the plan and the specification added cases S1 to S3.
+Each row gives the failing case, its severity, the fix or the reason for none,
+and what covers it now. A row covered by "pending" is listed in
+``signoff/pending`` under the key shown, because the part that carries the fix
+is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 32-cycle count of a free-running divide-by-8 resolves 100 MHz, while
+       bands near 3.2 GHz are 40 to 86 MHz apart, so at ff the search leaves
+       3.2 GHz outside the chosen band in about 20% of starts.
+     - high
+     - The prescaler is held in reset and released on the reference edge
+       that opens each window, so a count decides to one oscillator cycle.
+       Band steps back it up.
+     - Prescaler bench (``first_edge_count_*``). Search: pending
+       ``band_search``.
+   * - R2
+     - At ff the chain spans half a period, so saturated codes average about
+       +8 whatever the sign of the error and push a fast oscillator faster.
+     - high
+     - A saturated code keeps the sign of the side it saturated from until
+       it crosses TDCos. A frequency gear integrates code differences first.
+     - RTL tests of the decode sequences 5, 2, 32, 32, 20 and 28, 32, 32, 3.
+       Acquisition from a frequency error: pending ``model``, ``logic_bench``.
+   * - R3
+     - A reference 1% below the range at ff still counts 32 in the end band,
+       so band_fail is missed and the fine word sits at a rail.
+     - medium
+     - A fine word held at a rail for 16 cycles steps the band, and band_fail
+       is raised after 64 railed cycles in an end band or three steps.
+     - Pending ``band_search``, ``logic_bench``.
+   * - R4
+     - Halving Kp at the gear shift moves the code 4 to 5 codes off for 25
+       cycles, so hold_cycles reads 0.
+     - high
+     - The integrator takes the difference of the old and new proportional
+       terms at each shift. The transistor run presets the interpolated
+       fraction.
+     - RTL test of the bumpless shift. Loop bench presets the fraction from
+       its fit. Shift in the sequencer: pending ``sequencer``.
+   * - R5
+     - The local net of an off coarse switch stays in series with its
+       capacitor, so a carry of three or more bits overlaps 11% down to -3%.
+     - high
+     - Each coarse bit is sized for an on-off step of exactly 2^k units,
+       counting its own local net and off-state capacitance.
+     - dco bench prints every adjacent overlap and the carries 7/8, 15/16,
+       31/32 and 47/48 at each corner. ``make wireload``: pending.
+   * - R6
+     - Fine spans grow as the square of frequency, so the top bands at ff
+       span 560 to 840 MHz and a figure over every band fails.
+     - high
+     - The fine_span figure covers the bands that reach into 2.8 to 3.6 GHz.
+       The widest span of all bands is printed beside it.
+     - dco bench, ``span_max_mhz`` and ``span_all_max_mhz`` at each corner.
+   * - R7
+     - Alternate taps of an inverter chain are inverted, so a raw count of
+       ones is 16 - (k mod 2) and the loop sees no phase.
+     - medium
+     - q[k] is 1 when the edge has passed stage k, corrected inside the TDC.
+     - tdc bench at 5, 15 and 25 stages (row ``tdc_decode``), and the
+       decode tests.
+   * - R8
+     - 1,130 to 1,390 MOSFETs at 1 ps take 28 to 35 minutes a corner, past
+       the bench's limit.
+     - medium
+     - At most 900 MOSFETs with compact TDC latches, at most 55 cycles, a
+       fit under 3 minutes, and a 2 ps step once it agrees with 1 ps.
+     - Loop bench prints ``mosfets`` and its wall time. The step check is a
+       recorded dco run.
+   * - R9
+     - A 3.3:1 bank topped at 3.75 GHz at ss bottoms out at 2.89 GHz at ff.
+     - medium
+     - At least 3.6:1 in node capacitance, with off-state capacitance in the
+       floor and switch loss at ff.
+     - dco bench at each corner (rows band_low, band_high).
+   * - R10
+     - With the zero and two IIR poles, 60 degrees of margin still peaks by
+       2.1 to 2.3 dB.
+     - low
+     - The integral zero sits at one sixth of the crossover or lower.
+     - Gains chosen in ``rtl/loop_filter.sv``. Bandwidth and peaking: pending
+       ``model``.
+   * - S1
+     - At ff with a 303 MHz reference, nine times the reference falls inside
+       the slowest band, the loop locks there and lock is declared without a
+       flag.
+     - high
+     - Before lock is declared, one more 32-cycle count must show a ratio of
+       8, else band_fail. An acquisition timeout backs it up.
+     - Pending ``lock_detect`` and ``logic_bench`` (references whose seventh
+       or ninth multiple falls in an end band).
+   * - S2
+     - Lock near a fine rail at 0.735 V, then a supply fall to 0.700 V moves
+       the ring by about 150 MHz, more than a fine span, and the fine word
+       rails.
+     - high
+     - While locked, the band steps before the fine word reaches a rail and
+       the integrator moves by the equivalent fine units in the same cycle.
+     - Pending ``sequencer`` and ``model`` (supply and temperature ramps).
+   * - S3
+     - The frequency gear sums consecutive code differences, so a code wrap
+       cancels its correction. From first code 20 at ss it never converges.
+     - medium
+     - Code differences larger than half the code range are unwrapped, and
+       differences involving saturated codes are discarded.
+     - RTL test of the wrap case from first codes 20 and 2. Lock time over
+       starting phases: pending ``model``.

@@ -1,0 +1,147 @@
+"""Loop logic in ngspice through d_cosim and Icarus"""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [
+    ROOT / "rtl/tdc_decode.sv",
+    ROOT / "rtl/loop_filter.sv",
+    ROOT / "rtl/dsm.sv",
+    ROOT / "rtl/jujube_strobe_core.sv",
+    ROOT / "rtl/cosim/cosim_top.sv",
+]
+TOP = "cosim_top"
+FINE_FRACTION = 12
+
+# Gains are checked in the z domain by tests/test_rtl_gains.py
+DEFAULTS = {
+    "FINE_FRACTION": FINE_FRACTION,
+    "FREQUENCY_CYCLES": 40,
+    "ACQUISITION_CYCLES": 64,
+    "PRESET_BAND": 20,
+    "PRESET_FINE": 16 << FINE_FRACTION,
+    "START_GEAR": 2,
+    "TDC_OFFSET": 16,
+    "IIR_SHIFT_FIRST": 1,
+    "IIR_SHIFT_SECOND": 1,
+    "FREQUENCY_SHIFT": 1,
+    "ACQUISITION_PROPORTIONAL_SHIFT": 2,
+    "ACQUISITION_INTEGRAL_SHIFT": 8,
+    "TRACKING_PROPORTIONAL_SHIFT": 3,
+    "TRACKING_INTEGRAL_SHIFT": 10,
+}
+GEARS = {"frequency": 0, "acquisition": 1, "tracking": 2}
+
+INPUT_COUNT = 34
+OUTPUT_COUNT = 38
+LOG_COLUMNS = ("cycle", "rise_ps", "count", "code", "held", "fine_word", "units", "gear", "band")
+
+
+class CosimError(RuntimeError):
+    pass
+
+
+def fine_word(value, fraction=FINE_FRACTION):
+    """Fixed-point fine word for a preset given in fine units."""
+    word = int(round(value * (1 << fraction)))
+    if not 0 <= word < (32 << fraction):
+        raise CosimError(f"fine preset {value} outside 0 to 32 units")
+    return word
+
+
+def build(folder, parameters=None):
+    """Compile the loop logic for ivlng with the given parameters; return the program path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = dict(DEFAULTS)
+    for name, value in (parameters or {}).items():
+        if name not in DEFAULTS:
+            raise CosimError(f"unknown logic parameter {name}")
+        if name == "START_GEAR" and isinstance(value, str):
+            value = GEARS[value]
+        values[name] = int(value)
+    program = folder / "loop_logic.vvp"
+    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(program)]
+    command += [f"-P{TOP}.{name}={value}" for name, value in values.items()]
+    command += [str(path) for path in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not program.is_file():
+        raise CosimError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return program
+
+
+def instance(prefix, inputs, outputs, vdd, rise_ps, program, cycle_log=None, delay_ps=20.0,
+             threshold=None):
+    """SPICE text of the logic as one d_cosim instance with its bridges.
+
+    inputs are 34 node names in the order ref_clk, rst_n, q0 .. q31, and outputs 38 node
+    names in the order band0 .. band5, fine0 .. fine31. program and cycle_log are paths
+    relative to the folder ngspice runs in.
+    """
+    inputs = list(inputs)
+    outputs = list(outputs)
+    if len(inputs) != INPUT_COUNT:
+        raise CosimError(f"{len(inputs)} input nodes, expected {INPUT_COUNT}")
+    if len(outputs) != OUTPUT_COUNT:
+        raise CosimError(f"{len(outputs)} output nodes, expected {OUTPUT_COUNT}")
+    if not prefix.isidentifier():
+        raise CosimError(f"prefix {prefix!r} is not a plain name")
+    vdd = float(vdd)
+    rise = float(rise_ps) * 1e-12
+    level = vdd / 2 if threshold is None else float(threshold)
+
+    # Icarus takes ports in declaration order and each vector from its top bit down
+    clock, reset, q = inputs[0], inputs[1], inputs[2:]
+    analog_in = [clock, reset] + q[::-1]
+    band, fine = outputs[:6], outputs[6:]
+    analog_out = band[::-1] + fine[::-1]
+
+    # Keep file names relative to the deck, since ngspice evaluates a leading slash or an equals sign
+    for name in (program, cycle_log):
+        if name is not None and (Path(name).is_absolute() or any(c in str(name) for c in '= "')):
+            raise CosimError(f"{name}: give a path relative to the deck's folder, without = or spaces")
+
+    digital_in = [f"{prefix}_in{index}" for index in range(INPUT_COUNT)]
+    digital_out = [f"{prefix}_out{index}" for index in range(OUTPUT_COUNT)]
+    arguments = f'"{program}"'
+    if cycle_log:
+        arguments += f' "+cycle_log:{cycle_log}"'
+
+    return "\n".join([
+        f"* loop logic {prefix} through d_cosim",
+        f"a{prefix}_adc [{' '.join(analog_in)}] [{' '.join(digital_in)}] {prefix}_adc",
+        f".model {prefix}_adc adc_bridge in_low={level:.6g} in_high={level:.6g}"
+        " rise_delay=1e-12 fall_delay=1e-12",
+        f"a{prefix}_logic [{' '.join(digital_in)}] [{' '.join(digital_out)}] {prefix}_logic",
+        f'.model {prefix}_logic d_cosim simulation="ivlng" sim_args=[{arguments}]'
+        f" delay={delay_ps * 1e-12:.6g}",
+        f"a{prefix}_dac [{' '.join(digital_out)}] [{' '.join(analog_out)}] {prefix}_dac",
+        f".model {prefix}_dac dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g}"
+        f" t_rise={rise:.6g} t_fall={rise:.6g}",
+        "",
+    ])
+
+
+def read_cycle_log(path):
+    """Per-cycle rows written by the logic, as a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise CosimError(f"missing cycle log {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(LOG_COLUMNS):
+            raise CosimError(f"{path}:{number}: {len(fields)} fields, expected {len(LOG_COLUMNS)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise CosimError(f"{path}:{number}: {error}") from None
+    if not rows:
+        raise CosimError(f"no cycles in {path}")
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(LOG_COLUMNS)}

@@ -1,0 +1,94 @@
+`timescale 1ps / 1ps
+
+// Frequency gear testbench across a code wrap
+module frequency_wrap_tb;
+
+    parameter int FIRST_COUNT = 20;
+
+    // Slow corner: 31 codes a period and G = 0.5, so 75 MHz low is 11.625 units of excess capacitance
+    localparam real GAIN = 0.5;
+    localparam real PERIOD_CODES = 31.0;
+    localparam real IDEAL_FINE = 16.0 - 11.625;
+    localparam int CYCLES = 200;
+
+    logic              ref_clk = 1'b0;
+    logic              rst_n;
+    logic [31:0]       tdc_q = '0;
+    logic [5:0]        band;
+    logic [31:0]       fine;
+    logic [5:0]        tdc_count;
+    logic signed [6:0] tdc_code;
+    logic              tdc_held;
+    logic [16:0]       fine_word;
+    logic [5:0]        fine_units;
+    logic [1:0]        gear;
+    real               phase;
+    real               fine_value;
+    int                measured;
+    int                failures = 0;
+    int                outside = 0;
+
+    jujube_strobe_core #(
+        .PRESET_FINE (17'h10000),
+        .START_GEAR  (2'd0)
+    ) dut (
+        .ref_clk                        (ref_clk),
+        .rst_n                          (rst_n),
+        .tdc_q                          (tdc_q),
+        .tdc_offset                     (6'd16),
+        .iir_shift_first                (3'd1),
+        .iir_shift_second               (3'd1),
+        .frequency_shift                (4'd1),
+        .acquisition_proportional_shift (4'd2),
+        .acquisition_integral_shift     (4'd8),
+        .tracking_proportional_shift    (4'd3),
+        .tracking_integral_shift        (4'd10),
+        .band                           (band),
+        .fine                           (fine),
+        .tdc_count                      (tdc_count),
+        .tdc_code                       (tdc_code),
+        .tdc_held                       (tdc_held),
+        .fine_word                      (fine_word),
+        .fine_units                     (fine_units),
+        .gear                           (gear)
+    );
+
+    always #1250 ref_clk = ~ref_clk;
+
+    function automatic logic [31:0] thermometer(input int ones);
+        return (ones >= 32) ? 32'hffff_ffff : ((32'd1 << ones) - 1);
+    endfunction
+
+    initial begin
+        rst_n = 1'b0;
+        phase = FIRST_COUNT + 0.5;
+        #100 rst_n = 1'b1;
+
+        // Measure each edge, then advance the phase by the units applied after it
+        for (int cycle = 0; cycle < CYCLES; cycle++) begin
+            @(posedge ref_clk);
+            #100;
+            measured = $rtoi($floor(phase - PERIOD_CODES * $floor(phase / PERIOD_CODES)));
+            tdc_q = thermometer(measured);
+            phase = phase + GAIN * (fine_units - IDEAL_FINE);
+            fine_value = fine_word / 4096.0;
+            if (cycle % 10 == 0 || cycle < 8)
+                $display("cycle %0d: count %0d, code %0d, gear %0d, fine %.3f", cycle, measured, tdc_code, gear, fine_value);
+            if (cycle == 42 && (fine_value - IDEAL_FINE > 1.0 || IDEAL_FINE - fine_value > 1.0)) begin
+                $display("FAIL frequency gear left fine %.3f against %.3f", fine_value, IDEAL_FINE);
+                failures++;
+            end
+            if (cycle >= 150 && (tdc_code > 3 || tdc_code < -3))
+                outside++;
+        end
+
+        if (outside > 0) begin
+            $display("FAIL code outside 16 +- 3 in %0d of the last 50 cycles", outside);
+            failures++;
+        end
+        $display("final fine %.3f against %.3f", fine_word / 4096.0, IDEAL_FINE);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,94 @@
+"""Co-simulation helpers and the logic inside ngspice"""
+
+import numpy as np
+import pytest
+
+from jujube import cosim, spice
+
+INPUTS = ["ref", "rst_n"] + [f"q{k}" for k in range(32)]
+OUTPUTS = [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(32)]
+
+
+def test_instance_orders_vectors_from_the_top_bit():
+    text = cosim.instance("logic", INPUTS, OUTPUTS, 0.7, 18, "loop_logic.vvp", cycle_log="cycles.txt")
+    print(text)
+    adc = next(line for line in text.splitlines() if line.startswith("alogic_adc"))
+    dac = next(line for line in text.splitlines() if line.startswith("alogic_dac"))
+    assert adc.split("]")[0].split()[1:5] == ["[ref", "rst_n", "q31", "q30"]
+    assert adc.split("]")[0].split()[-1] == "q0"
+    assert dac.split("[")[2].split()[:2] == ["band5", "band4"]
+    assert dac.split("[")[2].split()[6] == "fine31"
+    assert dac.split("]")[1].split()[-1] == "fine0"
+    assert "in_low=0.35 in_high=0.35" in text
+    assert "t_rise=1.8e-11 t_fall=1.8e-11" in text
+    assert '"+cycle_log:cycles.txt"' in text
+
+
+def test_instance_rejects_bad_nodes_and_paths():
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("logic", INPUTS[:-1], OUTPUTS, 0.7, 18, "loop_logic.vvp")
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("logic", INPUTS, OUTPUTS + ["extra"], 0.7, 18, "loop_logic.vvp")
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("logic", INPUTS, OUTPUTS, 0.7, 18, "/tmp/loop_logic.vvp")
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("logic", INPUTS, OUTPUTS, 0.7, 18, "loop_logic.vvp", cycle_log="a=b.txt")
+
+
+def test_build_rejects_unknown_parameter(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.build(tmp_path, {"PRESET_BANDS": 3})
+    with pytest.raises(cosim.CosimError):
+        cosim.fine_word(32.0)
+
+
+def test_read_cycle_log_rejects_garbled(tmp_path):
+    path = tmp_path / "cycles.txt"
+    with pytest.raises(cosim.CosimError):
+        cosim.read_cycle_log(path)
+    path.write_text("# header\n0 1011.0 20 4 0 16.25 16 2\n")
+    with pytest.raises(cosim.CosimError):
+        cosim.read_cycle_log(path)
+    path.write_text("# header\n0 1011.0 20 x 0 16.25 16 2 20\n")
+    with pytest.raises(cosim.CosimError):
+        cosim.read_cycle_log(path)
+    path.write_text("# header\n")
+    with pytest.raises(cosim.CosimError):
+        cosim.read_cycle_log(path)
+
+
+def test_logic_runs_inside_ngspice(tmp_path):
+    """A fixed TDC pattern of 20 ones must reach the logic as count 20, and the preset must drive the banks."""
+    cosim.build(tmp_path, {"PRESET_BAND": 20, "PRESET_FINE": cosim.fine_word(16.25), "TDC_OFFSET": 16})
+    patterns = "\n".join(f"vq{k} q{k} 0 {0.7 if k < 20 else 0}" for k in range(32))
+    logic = cosim.instance("logic", INPUTS, OUTPUTS, 0.7, 18, "loop_logic.vvp", cycle_log="cycles.txt")
+    deck = f"""logic through d_cosim with a fixed TDC pattern
+vref ref 0 pulse(0 0.7 1n 20p 20p 1.23n 2.5n)
+vreset rst_n 0 pwl(0 0 0.5n 0 0.52n 0.7)
+{patterns}
+{logic}
+.control
+set num_threads=1
+tran 1p 11n
+meas tran fine15_start find v(fine15) at=0.1n
+meas tran fine16_start find v(fine16) at=0.1n
+meas tran band_high find v(band4) at=0.1n
+meas tran band_low find v(band3) at=0.1n
+meas tran fine15_end find v(fine15) at=10.9n
+.endc
+.end
+"""
+    figures = spice.run_deck(deck, tmp_path, "logic", timeout=300,
+                             expect=("fine15_start", "fine16_start", "band_high", "band_low"))
+    print(figures)
+    assert figures["fine15_start"] > 0.6 and figures["fine16_start"] < 0.1
+    assert figures["band_high"] > 0.6 and figures["band_low"] < 0.1
+    cycles = cosim.read_cycle_log(tmp_path / "cycles.txt")
+    print(cycles)
+    assert len(cycles["cycle"]) == 4
+    assert np.all(cycles["count"] == 20)
+    assert np.all(cycles["code"] == 4)
+    assert np.allclose(cycles["rise_ps"], 1011 + 2500 * np.arange(4), atol=2)
+    # A late code lowers the word, so the ring speeds up
+    assert cycles["fine_word"][0] == 16.25
+    assert np.all(np.diff(cycles["fine_word"]) < 0)
