@@ -5,7 +5,7 @@ CONFIG := signoff/jujube_strobe.toml
 PYTHON ?= python3
 CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_m40c
 
-.PHONY: check test signoff loop bench dco-plot
+.PHONY: check test signoff loop bench plots behavioural
 
 check: test signoff
 
@@ -21,3 +21,13 @@ loop:
 bench:
 	@test -n "$(BLOCK)" || { echo "usage: make bench BLOCK=<bench> [CORNER=<corner>]"; exit 2; }
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+# Plots for doc/, from the runs of the last signoff run (or RUN=build/signoff/jujube_strobe.sim.dco/spec)
+RUN ?= build/signoff/jujube_strobe/spec
+
+plots:
+	$(PYTHON) benches/dco/plot.py $(foreach corner,$(CORNERS),$(RUN)/dco/$(corner)/dco_bands.csv) --out doc/dco_tuning.png
+	$(PYTHON) benches/loop/plot.py $(RUN)/loop/$(CORNER)/lock_transient.csv --label "loop bench, $(CORNER)" --out doc/lock_transient.png
+
+behavioural:
+	$(PYTHON) benches/behavioural/run.py

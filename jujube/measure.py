@@ -31,6 +31,11 @@ def rising_edges(time, voltage, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_edges(time, voltage, threshold):
+    """Times at which voltage falls through threshold, linearly interpolated."""
+    return rising_edges(time, -np.asarray(voltage, dtype=float), -threshold)
+
+
 def edges_per_period(reference_edges, clock_edges):
     """Rising clock edges inside each reference period [t_i, t_i+1)."""
     reference = _checked("reference edges", reference_edges)

@@ -1,38 +1,14 @@
 """Early replica measurements"""
 
-import re
-
 import numpy as np
 
-
-class ReplicaError(ValueError):
-    pass
+from jujube.measure import MeasurementError as ReplicaError
+from jujube.measure import falling_edges, rising_edges
 
 
 def crossings(time, voltage, level, rising=True):
     """Times at which voltage crosses level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
-        raise ReplicaError("time and voltage must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise ReplicaError("waveform holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise ReplicaError("time must increase")
-
-    # Find samples on either side of the level
-    above = voltage >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-
-    # Interpolate between them
-    v0 = voltage[index]
-    v1 = voltage[index + 1]
-    t0 = time[index]
-    t1 = time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return (rising_edges if rising else falling_edges)(time, voltage, level)
 
 
 def thermometer_code(levels, supply):
@@ -111,25 +87,3 @@ def code_at_edge(offsets, codes, stages=32):
     if slope <= 0:
         raise ReplicaError("code does not grow as the clock edge moves later")
     return float(intercept), float(1.0 / slope)
-
-
-def count_mosfets(netlist, cell):
-    """MOSFET instances (names starting with N) inside one subcircuit of a netlist text."""
-    inside = False
-    found = False
-    count = 0
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1:
-            inside = words[1].lower() == cell.lower()
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and re.match(r"^[nN]\w*$", words[0]):
-            count += 1
-    if not found:
-        raise ReplicaError(f"no subcircuit {cell}")
-    return count

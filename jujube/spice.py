@@ -26,6 +26,8 @@ FAILURE_TEXT = (
     "fatal error",
     "cannot open",
     "measure failed",
+    "error: measure",
+    "no such variable",
 )
 
 

@@ -1,7 +1,6 @@
 """TDC decode and stage-delay fit"""
 
 import math
-import re
 
 STAGES = 32
 
@@ -90,27 +89,3 @@ def code_error_max(codes, targets):
     if not codes or len(codes) != len(targets):
         raise ValueError(f"{len(codes)} codes against {len(targets)} targets")
     return max(abs(code - target) for code, target in zip(codes, targets))
-
-
-def mosfet_count(netlist, cell):
-    """MOSFETs in one subcircuit of a flat netlist text."""
-    count = 0
-    inside = False
-    found = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside = True
-            found = True
-            continue
-        if inside and keyword.startswith(".ends"):
-            inside = False
-            continue
-        if inside and re.match(r"^[nm]", keyword) and re.search(r"[np]mos_\w+", line, re.IGNORECASE):
-            count += 1
-    if not found:
-        raise ValueError(f"no subcircuit {cell}")
-    return count

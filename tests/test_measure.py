@@ -7,6 +7,7 @@ from scipy.special import jv
 from jujube.measure import (
     MeasurementError,
     edges_per_period,
+    falling_edges,
     hold_cycles,
     rising_edges,
     sideband_levels,
@@ -37,6 +38,13 @@ def test_rising_edges_interpolates():
     # sin rises through its mean at whole periods
     assert edges[0] == pytest.approx(1 / 3.2e9, abs=1e-14)
     assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 1 / 3.2e9), abs=1e-14)
+
+
+def test_falling_edges_half_a_period_on():
+    time = np.linspace(0, 1e-9, 1001)
+    voltage = 0.35 + 0.35 * np.sin(2 * np.pi * 3.2e9 * time)
+    edges = falling_edges(time, voltage, 0.35)
+    assert edges[0] == pytest.approx(0.5 / 3.2e9, abs=1e-14)
 
 
 def test_falling_edges_are_not_rising():

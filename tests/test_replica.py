@@ -8,7 +8,6 @@ from jujube.replica import (
     capture_edges,
     clear_of_aperture,
     code_at_edge,
-    count_mosfets,
     crossings,
     thermometer_code,
 )
@@ -181,20 +180,3 @@ def test_code_at_edge_refuses_too_few_or_garbled_points():
         code_at_edge([10.0, 20.0, 30.0], [5.0, 3.0, 1.0])
     with pytest.raises(ReplicaError):
         code_at_edge([10.0, 20.0], [1.0, 40.0])
-
-
-def test_count_mosfets_in_one_cell():
-    netlist = """* two cells
-.subckt early_replica in out vdd vss
-Nmn1 a in vss vss nmos_rvt l=20n nfin=2
-Nmp1 a in vdd vdd pmos_rvt l=20n nfin=2
-Ca a vss 0.15f
-.ends early_replica
-.subckt other a b vdd vss
-Nmn1 b a vss vss nmos_rvt l=20n nfin=2
-.ends other
-"""
-    assert count_mosfets(netlist, "early_replica") == 2
-    assert count_mosfets(netlist, "other") == 1
-    with pytest.raises(ReplicaError):
-        count_mosfets(netlist, "tdc")

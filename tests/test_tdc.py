@@ -167,29 +167,3 @@ def test_code_error_max_refuses_missing_input():
         tdc.code_error_max([], [])
     with pytest.raises(ValueError):
         tdc.code_error_max([5, 15], [5, 15, 25])
-
-
-# Device count
-
-
-NETLIST = """* two cells
-.subckt other a b vdd vss
-Nmn1 b a vss vss nmos_rvt l=20n nfin=1
-.ends other
-.subckt tdc early late vdd vss
-Nmn1 x early vss vss nmos_rvt l=20n nfin=2
-Nmp1 x early vdd vdd pmos_rvt l=20n nfin=2
-Cx x vss 1f
-Nmp2 y late vdd vdd pmos_lvt l=20n nfin=1
-.ends tdc
-"""
-
-
-def test_mosfet_count_of_one_cell():
-    assert tdc.mosfet_count(NETLIST, "tdc") == 3
-    assert tdc.mosfet_count(NETLIST, "other") == 1
-
-
-def test_mosfet_count_refuses_missing_cell():
-    with pytest.raises(ValueError):
-        tdc.mosfet_count(NETLIST, "resampler")

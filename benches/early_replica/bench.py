@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import numpy as np
 
-from jujube import replica, spice
+from jujube import netlist, replica, spice
 
 CLOCK_PERIOD = 312.5e-12
 REFERENCE_PERIOD = 2.5e-9
@@ -16,8 +16,9 @@ STAGES = 32
 SOURCE_EDGE = 8e-12
 MAX_STEP = "1p"
 
-# Clock edge against the reference edge at the source, in ps. The points at or below zero
-# capture on the following clock edge, and those are read only where the chain still resolves.
+# Clock edge against the reference edge at the sources, in ps. The drivers move each point by 10 to
+# 20 ps. A point that misses its clock edge is read one clock period later, and the fit keeps it only
+# where the chain has not saturated.
 OFFSETS_PS = (-20, -10, 5, 12, 19, 26, 33, 40, 47, 54, 61)
 
 
@@ -115,7 +116,7 @@ def main():
     # Fit the points clear of the flop's aperture
     clear = replica.clear_of_aperture(delays)
     intercept, stage = replica.code_at_edge(np.array(offsets)[clear], np.array(codes)[clear], STAGES)
-    mosfets = replica.count_mosfets(env["netlist"].read_text(), "early_replica")
+    mosfets = netlist.mosfet_count(env["netlist"].read_text(), "early_replica")
 
     print(f"code_at_edge = {intercept:.3f}")
     print(f"replica_error_codes = {abs(intercept):.3f}")

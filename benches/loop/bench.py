@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import numpy as np
 
-from jujube import cosim, dco, measure, netlist, spice
+from jujube import cosim, dco, measure, netlist, spice, tdc
 
 REFERENCE_PERIOD = 2.5e-9
 RATIO = 8
@@ -90,23 +90,18 @@ def phase_detector_deck(env, delta_s):
 
 def fit_phase_detector(env, folder):
     """Code against phase offset: returns (offset of code 0 in s, stage delay in s)."""
-    deltas = np.array([60e-12, 100e-12, 140e-12, 180e-12])
+    deltas = np.array([50e-12, 80e-12, 110e-12, 140e-12, 170e-12])
     decks = {f"pd{k}": phase_detector_deck(env, delta) for k, delta in enumerate(deltas)}
     results = spice.run_decks(decks, folder, expect=["delta"] + [f"tap{k}" for k in range(TAPS)])
-    points = []
+    offsets, codes = [], []
     for name in decks:
         values = results[name]
-        code = sum(values[f"tap{k}"] > env["vdd"] / 2 for k in range(TAPS))
-        print(f"phase detector: offset {values['delta'] * 1e12:.1f} ps gives code {code}", flush=True)
-        if 0 < code < TAPS:
-            points.append((values["delta"], code))
-    if len(points) < 2:
-        raise measure.MeasurementError(f"phase detector fit has {len(points)} unsaturated points")
-    delta, code = np.array(points).T
-    slope, intercept = np.polyfit(delta, code, 1)
-    if slope <= 0:
-        raise measure.MeasurementError("code falls with phase offset")
-    return -intercept / slope, 1 / slope
+        bits = tdc.bits_of([values[f"tap{k}"] for k in range(TAPS)], env["vdd"])
+        offsets.append(values["delta"])
+        codes.append(tdc.decode(bits))
+        print(f"phase detector: offset {offsets[-1] * 1e12:.1f} ps gives code {codes[-1]}", flush=True)
+    stage, zero = tdc.fit_stage_delay(offsets, codes)
+    return zero, stage
 
 
 def refine(env, folder, fit, target_hz):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from jujube import spice, tdc  # noqa: E402
+from jujube import netlist, spice, tdc  # noqa: E402
 
 PERIOD = 2.5e-9
 HIGH = 1.25e-9
@@ -129,7 +129,7 @@ def main():
     log(f"tdc bench at {env['corner']}, {spice.jobs()} parallel runs")
 
     # Count devices
-    mosfets = tdc.mosfet_count(env["netlist"].read_text(), "tdc")
+    mosfets = netlist.mosfet_count(env["netlist"].read_text(), "tdc")
     log(f"{mosfets} MOSFETs in tdc")
 
     # Sweep Early to Late and fit the stage delay
