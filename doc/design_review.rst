@@ -34,8 +34,9 @@ is not built yet.
      - high
      - A saturated code keeps the sign of the side it saturated from until
        it crosses TDCos. A frequency gear integrates code differences first.
-     - RTL tests of the decode sequences 5, 2, 32, 32, 20 and 28, 32, 32, 3.
-       Acquisition from a frequency error: pending ``model``, ``logic_bench``.
+     - ``tests/test_rtl.py::test_decode_holds_saturated_sign`` runs the
+       decode sequences 5, 2, 32, 32, 20 and 28, 32, 32, 3. Acquisition from a
+       frequency error: pending ``model``, ``logic_bench``.
    * - R3
      - A reference 1% below the range at ff still counts 32 in the end band,
        so band_fail is missed and the fine word sits at a rail.
@@ -50,8 +51,10 @@ is not built yet.
      - The integrator takes the difference of the old and new proportional
        terms at each shift. The transistor run presets the interpolated
        fraction.
-     - RTL test of the bumpless shift. Loop bench presets the fraction from
-       its fit. Shift in the sequencer: pending ``sequencer``.
+     - ``tests/test_rtl.py::test_gear_shift_is_bumpless``. The loop bench
+       presets the fraction from runs at the loop's own step and held 39
+       cycles at the typical corner (schematic). Shift in the sequencer:
+       pending ``sequencer``.
    * - R5
      - The local net of an off coarse switch stays in series with its
        capacitor, so a carry of three or more bits overlaps 11% down to -3%.
@@ -72,16 +75,19 @@ is not built yet.
        ones is 16 - (k mod 2) and the loop sees no phase.
      - medium
      - q[k] is 1 when the edge has passed stage k, corrected inside the TDC.
-     - tdc bench at 5, 15 and 25 stages (row ``tdc_decode``), and the
-       decode tests.
+     - tdc bench at 5, 15 and 25 stages (the project's row ``tdc_decode``),
+       and ``tests/test_tdc.py::test_raw_alternate_taps_are_refused``.
    * - R8
      - 1,130 to 1,390 MOSFETs at 1 ps take 28 to 35 minutes a corner, past
        the bench's limit.
      - medium
      - At most 900 MOSFETs with compact TDC latches, at most 55 cycles, a
        fit under 3 minutes, and a 2 ps step once it agrees with 1 ps.
-     - Loop bench prints ``mosfets`` and its wall time. The step check is a
-       recorded dco run.
+     - Loop bench prints ``mosfets`` and its wall time: 829 MOSFETs and
+       1,804 s for the transistor run at the typical corner (schematic),
+       which is over 25 minutes and is listed as pending ``loop_time``.
+       ``benches/dco/step_check.py`` at the typical corner read 3.201457 GHz
+       at 1 ps and 3.200861 GHz at 2 ps (0.019%), so the loop runs at 2 ps.
    * - R9
      - A 3.3:1 bank topped at 3.75 GHz at ss bottoms out at 2.89 GHz at ff.
      - medium
@@ -93,8 +99,9 @@ is not built yet.
        2.1 to 2.3 dB.
      - low
      - The integral zero sits at one sixth of the crossover or lower.
-     - Gains chosen in ``rtl/loop_filter.sv``. Bandwidth and peaking: pending
-       ``model``.
+     - ``tests/test_rtl_gains.py`` checks the chosen shifts in the z domain:
+       0.72 to 0.98 dB of peaking in the tracking gear at G from 0.39 to 0.59.
+       Bandwidth and peaking from block fits: pending ``model``.
    * - S1
      - At ff with a 303 MHz reference, nine times the reference falls inside
        the slowest band, the loop locks there and lock is declared without a
@@ -118,5 +125,5 @@ is not built yet.
      - medium
      - Code differences larger than half the code range are unwrapped, and
        differences involving saturated codes are discarded.
-     - RTL test of the wrap case from first codes 20 and 2. Lock time over
-       starting phases: pending ``model``.
+     - ``tests/test_rtl.py::test_frequency_gear_survives_wrap`` from first
+       codes 20 and 2. Lock time over starting phases: pending ``model``.

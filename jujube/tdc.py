@@ -29,6 +29,12 @@ def bits_of(levels, vdd, stages=STAGES):
     return bits
 
 
+def rail_error(levels, vdd, stages=STAGES):
+    """Largest distance of any sampled output from its nearer rail, in volts."""
+    bits_of(levels, vdd, stages)
+    return max(min(abs(level), abs(vdd - level)) for level in levels)
+
+
 def decode(bits, stages=STAGES, bubbles=BUBBLE_LIMIT):
     """Count of ones of q[0..31], refused when it is too far from a thermometer."""
     bits = list(bits)

@@ -167,3 +167,41 @@ def test_code_error_max_refuses_missing_input():
         tdc.code_error_max([], [])
     with pytest.raises(ValueError):
         tdc.code_error_max([5, 15], [5, 15, 25])
+
+
+# Distance from the rails
+
+
+def test_rail_error_of_known_levels():
+    levels = [0.69] * 10 + [0.33] + [0.02] * 21
+    error = tdc.rail_error(levels, 0.7)
+    print(f"rail error {error * 1e3:.1f} mV")
+    assert error == pytest.approx(0.33)
+
+
+def test_rail_error_counts_overshoot_past_either_rail():
+    assert tdc.rail_error([0.75] + [0.7] * 31, 0.7) == pytest.approx(0.05)
+    assert tdc.rail_error([0.7] * 31 + [-0.04], 0.7) == pytest.approx(0.04)
+
+
+def test_rail_error_picks_worst_in_either_order():
+    levels = [0.7] * 16 + [0.0] * 16
+    levels[3], levels[20] = 0.62, 0.15
+    forward = tdc.rail_error(levels, 0.7)
+    backward = tdc.rail_error(levels[::-1], 0.7)
+    assert forward == pytest.approx(0.15)
+    assert backward == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize(
+    "levels, vdd",
+    [
+        ([0.7] * 31, 0.7),
+        ([0.7] * 31 + [float("nan")], 0.7),
+        ([0.7] * 31 + [None], 0.7),
+        ([0.7] * 32, 0.0),
+    ],
+)
+def test_rail_error_refuses_garbled_input(levels, vdd):
+    with pytest.raises(tdc.DecodeError):
+        tdc.rail_error(levels, vdd)

@@ -15,6 +15,11 @@ STEP = 1e-12
 OSCILLATOR_PERIOD_PS = 312.5
 TARGETS = (5, 15, 25)
 
+# Late steps of an eighth of a stage across an even and an odd latch's boundary, so that each catches its tap
+# mid-swing
+BOUNDARY_CODE = 15
+BOUNDARY_STEPS = 16
+
 # Port delays from Early to Late, wide enough for the chain at every corner
 SWEEP_DECKS = {"sweep_a": [20.0, 100.0, 180.0, 260.0], "sweep_b": [60.0, 140.0, 220.0, 300.0]}
 
@@ -92,14 +97,14 @@ def deck(env, delays, title):
 
 
 def read_cycles(values, delays, vdd):
-    """Port delay, code and pattern of each cycle of one run."""
+    """Port delay, code, pattern and distance from the rails of each cycle of one run."""
     cycles = []
     for cycle in range(1, len(delays) + 1):
         delay = values[f"late_rise_{cycle}"] - values[f"early_rise_{cycle}"]
         levels = [values[f"q{k}_at_{cycle}"] for k in range(tdc.STAGES)]
         bits = tdc.bits_of(levels, vdd)
         code = tdc.decode(bits)
-        cycles.append((delay, code, bits))
+        cycles.append((delay, code, bits, tdc.rail_error(levels, vdd)))
     return cycles
 
 
@@ -133,11 +138,11 @@ def main():
     log(f"{mosfets} MOSFETs in tdc")
 
     # Sweep Early to Late and fit the stage delay
-    log(f"sweep of {sum(len(d) for d in SWEEP_DECKS.values())} delays")
+    log(f"sweep of {sum(len(d) for d in SWEEP_DECKS.values())} delays, with the worst distance of a sample from a rail")
     sweep = run(env, SWEEP_DECKS)
     points = sorted(point for _, cycles in sweep.values() for point in cycles)
-    for delay, code, bits in points:
-        log(f"  delay {delay * 1e12:7.1f} ps  code {code:2d}  q[0:31] {tdc.pattern(bits)}")
+    for delay, code, bits, rail in points:
+        log(f"  delay {delay * 1e12:7.1f} ps  code {code:2d}  q[0:31] {tdc.pattern(bits)}  {rail * 1e3:5.1f} mV")
     stage, zero = tdc.fit_stage_delay([p[0] for p in points], [p[1] for p in points])
     log(f"stage {stage * 1e12:.2f} ps, code 0 ends at a port delay of {zero * 1e12:.1f} ps")
 
@@ -155,14 +160,24 @@ def main():
     # Place Late n - 1/2 stages past the fitted end of code 0
     # The drivers add a small skew between the sources and the ports, so take it out of the request.
     requested = [d * 1e-12 for name in SWEEP_DECKS for d in SWEEP_DECKS[name]]
-    measured = [delay for name in SWEEP_DECKS for delay, _, _ in sweep[name][1]]
+    measured = [cycle[0] for name in SWEEP_DECKS for cycle in sweep[name][1]]
     skew = sum(m - r for m, r in zip(measured, requested)) / len(requested)
     targets = {"codes": [(zero - skew + (n - 0.5) * stage) * 1e12 for n in TARGETS]}
     log("code runs at " + ", ".join(f"{d:.1f} ps" for d in targets["codes"]))
     _, cycles = run(env, targets)["codes"]
-    codes = [code for _, code, _ in cycles]
-    for n, (delay, code, bits) in zip(TARGETS, cycles):
+    codes = [cycle[1] for cycle in cycles]
+    for n, (delay, code, bits, _) in zip(TARGETS, cycles):
         log(f"  {n:2d} stages: delay {delay * 1e12:6.1f} ps  code {code:2d}  q[0:31] {tdc.pattern(bits)}")
+
+    # Step Late across two stage boundaries
+    log(f"{BOUNDARY_STEPS} delays an eighth of a stage apart across codes {BOUNDARY_CODE - 1} to {BOUNDARY_CODE + 1}")
+    start = zero - skew + (BOUNDARY_CODE - 1.5) * stage
+    steps = [(start + step * stage / 8) * 1e12 for step in range(BOUNDARY_STEPS)]
+    boundary = run(env, {"boundary_a": steps[0::2], "boundary_b": steps[1::2]})
+    edges = sorted(cycle for _, run_cycles in boundary.values() for cycle in run_cycles)
+    for delay, code, bits, rail in edges:
+        log(f"  delay {delay * 1e12:7.2f} ps  code {code:2d}  q[0:31] {tdc.pattern(bits)}  {rail * 1e3:5.1f} mV")
+    rails = [p[3] for p in points] + [c[3] for c in cycles] + [e[3] for e in edges]
 
     # Figures
     span = tdc.STAGES * stage * 1e12
@@ -179,6 +194,7 @@ def main():
     figures["late_to_latch_odd_ps"] = late_to_latch_odd * 1e12
     figures["early_to_stage0_ps"] = early_to_stage0 * 1e12
     figures["setup_ps"] = setup * 1e12
+    figures["rail_error_max_v"] = max(rails)
     figures["mosfets"] = mosfets
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
