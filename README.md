@@ -19,7 +19,35 @@ ref_in ─► refbuf ─┬─► early_replica ─► tdc (32 stages) ─► q[
 
 Each figure names the run that made it. "Schematic" means the transistor netlist with estimated wire loads and no extraction.
 
-RESULTS_TABLE
+All figures below come from one whole `signoff run signoff/jujube_strobe.toml` of this revision (the run that `make check` makes), on the schematic. Nothing here is extracted, and no figure comes from the model, which is not built yet.
+
+| row | limit | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_m40c | bench |
+|---|---|---|---|---|---|
+| lowest band frequency (fmin_ghz) | at most 2.8 GHz | 1.628 | 1.020 | 2.629 | dco |
+| highest band frequency (fmax_ghz) | at least 3.6 GHz | 5.898 | 3.946 | 8.744 | dco |
+| least adjacent fine overlap, 2.8 to 3.6 GHz | at least 25% | 41.4 | 51.7 | 35.0 | dco |
+| widest fine span, 2.8 to 3.6 GHz | at most 360 MHz | 190.3 | 304.7 | 102.3 | dco |
+| reference cycles held in the lock window | at least 20 | LOOP_TT_HOLD | LOOP_SS_HOLD | LOOP_FF_HOLD | loop |
+| reference spur | at most -32 dBc | LOOP_TT_SPUR | LOOP_SS_SPUR | LOOP_FF_SPUR | loop |
+| TDC code error at 5, 15 and 25 stages (project row) | at most 1 code | 0 | 0 | 0 | tdc |
+| TDC output distance from a rail at the read (project row) | at most 70 mV | 0.08 | 0.16 | 0.04 | tdc |
+| code at the oscillator edge (project row) | at most 2 codes | 1.23 | 0.37 | 1.21 | early_replica |
+| prescaler ratio and first edge at 1.2 and 10 GHz (project rows) | exactly 8 | 8 | 8 | 8 | prescaler |
+
+These figures are recorded but judged by no row:
+
+| figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_m40c | bench |
+|---|---|---|---|---|
+| fine step nearest 3.2 GHz | 4.46 MHz | 7.58 MHz | 2.46 MHz | dco |
+| widest fine span of all bands | 423 MHz | 326 MHz | 525 MHz | dco |
+| TDC stage delay | 7.41 ps | 10.87 ps | 5.26 ps | tdc |
+| TDC span at 3.2 GHz | 0.76 period | 1.11 periods | 0.54 period | tdc |
+| MOSFETs in the closed-loop deck | 893 | 893 | 893 | loop |
+| wall time of the transistor run | LOOP_TT_WALL | LOOP_SS_WALL | LOOP_FF_WALL | loop |
+
+At the typical corner, a ring run at a 2 ps maximum step agreed with one at 1 ps within 0.019% (3.200861 against 3.201457 GHz at band 21, fine 14, `benches/dco/step_check.py`, schematic), so the loop runs at 2 ps. The tuning curves are in `doc/dco_tuning.png` and the lock transient at the typical corner is in `doc/lock_transient.png`, both made by `make plots` from the same signoff run.
+
+The closed loop starts in the tracking gear from the band, fine code and fraction nearest 3.2 GHz, with the ring's nodes preset from a short run and the first reference edge placed 8 to 12 codes off TDCos. It runs 55 reference cycles with the loop logic acting through ngspice's `d_cosim` and Icarus Verilog.
 
 The rows not met or not built yet are listed, with their reasons and best figures, in `signoff/pending`.
 
