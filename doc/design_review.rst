@@ -83,9 +83,10 @@ is not built yet.
      - medium
      - At most 900 MOSFETs with compact TDC latches, at most 55 cycles, a
        fit under 3 minutes, and a 2 ps step once it agrees with 1 ps.
-     - Loop bench prints ``mosfets`` and its wall time: 829 MOSFETs and
-       1,804 s for the transistor run at the typical corner (schematic),
-       which is over 25 minutes and is listed as pending ``loop_time``.
+     - Loop bench prints ``mosfets`` and its wall time: 893 MOSFETs, and
+       2,172 to 2,752 s for the transistor runs with the three corners at
+       once in the whole signoff run (schematic), which is over 25 minutes
+       and is listed as pending ``loop_time``.
        ``benches/dco/step_check.py`` at the typical corner read 3.201457 GHz
        at 1 ps and 3.200861 GHz at 2 ps (0.019%), so the loop runs at 2 ps.
    * - R9

@@ -27,8 +27,8 @@ All figures below come from one whole `signoff run signoff/jujube_strobe.toml` o
 | highest band frequency (fmax_ghz) | at least 3.6 GHz | 5.898 | 3.946 | 8.744 | dco |
 | least adjacent fine overlap, 2.8 to 3.6 GHz | at least 25% | 41.4 | 51.7 | 35.0 | dco |
 | widest fine span, 2.8 to 3.6 GHz | at most 360 MHz | 190.3 | 304.7 | 102.3 | dco |
-| reference cycles held in the lock window | at least 20 | LOOP_TT_HOLD | LOOP_SS_HOLD | LOOP_FF_HOLD | loop |
-| reference spur | at most -32 dBc | LOOP_TT_SPUR | LOOP_SS_SPUR | LOOP_FF_SPUR | loop |
+| reference cycles held in the lock window | at least 20 | 37 | 42 | 33 | loop |
+| reference spur | at most -32 dBc | -52.2 | -50.9 | -53.6 | loop |
 | TDC code error at 5, 15 and 25 stages (project row) | at most 1 code | 0 | 0 | 0 | tdc |
 | TDC output distance from a rail at the read (project row) | at most 70 mV | 0.08 | 0.16 | 0.04 | tdc |
 | code at the oscillator edge (project row) | at most 2 codes | 1.23 | 0.37 | 1.21 | early_replica |
@@ -42,8 +42,9 @@ These figures are recorded but judged by no row:
 | widest fine span of all bands | 423 MHz | 326 MHz | 525 MHz | dco |
 | TDC stage delay | 7.41 ps | 10.87 ps | 5.26 ps | tdc |
 | TDC span at 3.2 GHz | 0.76 period | 1.11 periods | 0.54 period | tdc |
+| phase step at the first reference edge | +11 codes | +9 codes | +10 codes | loop |
 | MOSFETs in the closed-loop deck | 893 | 893 | 893 | loop |
-| wall time of the transistor run | LOOP_TT_WALL | LOOP_SS_WALL | LOOP_FF_WALL | loop |
+| wall time of the transistor run, three corners at once | 2,441 s | 2,172 s | 2,752 s | loop |
 
 At the typical corner, a ring run at a 2 ps maximum step agreed with one at 1 ps within 0.019% (3.200861 against 3.201457 GHz at band 21, fine 14, `benches/dco/step_check.py`, schematic), so the loop runs at 2 ps. The tuning curves are in `doc/dco_tuning.png` and the lock transient at the typical corner is in `doc/lock_transient.png`, both made by `make plots` from the same signoff run.
 
@@ -55,7 +56,7 @@ The rows not met or not built yet are listed, with their reasons and best figure
 
 The project needs these tools on the path: `signoff` (the project's sign-off tool), ngspice 45 with OSDI and XSPICE `d_cosim` support, Icarus Verilog 13, GNU Make and Python 3.11 with NumPy, SciPy, Matplotlib and pytest. The ASAP7 kit must be under `$PDK_ROOT` (default `/opt/pdk`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and that is not a sign-off.
 
-Run the closed loop on transistors at one corner (the main job, about 40 minutes):
+Run the closed loop on transistors at one corner (the main job, about 35 to 45 minutes):
 
 ```
 make loop CORNER=tt_0p70v_25c
@@ -94,7 +95,7 @@ The corners are `tt_0p70v_25c`, `ss_0p665v_105c` and `ff_0p735v_m40c`. Run folde
 | dco | band[5:0] fine[31:0] ph[7:0] vdda vss | 412 | four-stage pseudo-differential ring with cross-coupled keepers, coarse and fine banks on every node, bank drivers |
 | clkbuf | in out vdda vss | 8 | tapered buffer into 20 fF, one per ring phase |
 | resampler | d ck q vdd vss | 22 | master-slave flop clocked by clk0, output Late |
-| tdc | early late q[31:0] vdd vss | 298 | 32-stage inverter chain with compact dynamic latches, q[k] is 1 when the edge has passed stage k |
+| tdc | early late q[31:0] vdd vss | 362 | 32-stage inverter chain with compact 9-device latches that regenerate while they hold, q[k] is 1 when the edge has passed stage k |
 | early_replica | in out vdd vss | 7 | delays Early so that code 0 falls at the oscillator edge |
 | refbuf | in out vdd vss | 4 | squares the reference |
 | prescaler | in en out vdd vss | 69 | clock gate and TSPC divide-by-8 for band search, idle in the preset loop |
