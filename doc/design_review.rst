@@ -124,7 +124,7 @@ is not built yet.
      - The frequency gear sums consecutive code differences, so a code wrap
        cancels its correction. From first code 20 at ss it never converges.
      - medium
-     - Code differences larger than half the code range are unwrapped, and
-       differences involving saturated codes are discarded.
+     - Code differences larger than half the code range, and differences
+       involving saturated codes, are discarded.
      - ``tests/test_rtl.py::test_frequency_gear_survives_wrap`` from first
        codes 20 and 2. Lock time over starting phases: pending ``model``.
