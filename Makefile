@@ -3,9 +3,10 @@
 CORNER ?= tt_0p70v_25c
 CONFIG := signoff/jujube_strobe.toml
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_m40c
 
-.PHONY: check test signoff loop model logic bench plots behavioural
+.PHONY: check test signoff loop model logic bench plots behavioural crossings wireload ring-noise-check
 
 check: test signoff
 
@@ -38,3 +39,14 @@ plots:
 
 behavioural:
 	$(PYTHON) benches/behavioural/run.py
+
+# Sweeps outside CI, each writing its document in doc/
+crossings:
+	$(PYTHON) benches/sweeps/crossings.py --jobs $(JOBS)
+
+wireload:
+	$(PYTHON) benches/sweeps/wireload.py --jobs $(JOBS) --estimated $(RUN)/values.csv
+
+# Ring noise estimate against seeded noise sources, outside CI (35 to 60 minutes at the slow corner)
+ring-noise-check:
+	$(PYTHON) benches/ring_noise/check.py --corner ss_0p665v_105c

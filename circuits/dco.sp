@@ -2,160 +2,162 @@
 
 * Ring stage, two main inverters and a cross-coupled keeper pair
 .subckt dco_stage inp inn outp outn vdda vss
-Nmn1 outp inp vss vss nmos_rvt l=20n nfin=8    $ 8 fins hold the quadrature error from Vt mismatch
-Nmp1 outp inp vdda vdda pmos_rvt l=20n nfin=8
-Nmn2 outn inn vss vss nmos_rvt l=20n nfin=8
-Nmp2 outn inn vdda vdda pmos_rvt l=20n nfin=8
-Nkn1 outp outn vss vss nmos_rvt l=20n nfin=4    $ half the main drive locks the pair in antiphase without stalling it
-Nkp1 outp outn vdda vdda pmos_rvt l=20n nfin=4
-Nkn2 outn outp vss vss nmos_rvt l=20n nfin=4
-Nkp2 outn outp vdda vdda pmos_rvt l=20n nfin=4
+Nmn1 outp inp vss vss nmos_rvt l=20n nfin=16    $ 16 fins hold the quadrature error under 5 degrees at 3 sigma
+Nmp1 outp inp vdda vdda pmos_rvt l=20n nfin=16
+Nmn2 outn inn vss vss nmos_rvt l=20n nfin=16
+Nmp2 outn inn vdda vdda pmos_rvt l=20n nfin=16
+Nkn1 outp outn vss vss nmos_rvt l=20n nfin=8    $ half the main drive locks the pair in antiphase without stalling it
+Nkp1 outp outn vdda vdda pmos_rvt l=20n nfin=8
+Nkn2 outn outp vss vss nmos_rvt l=20n nfin=8
+Nkp2 outn outp vdda vdda pmos_rvt l=20n nfin=8
 .ends dco_stage
 
 * Bank slice on one ring node
 * Each switch is a PMOS to vdda, gated low by its driver. An off switch leaves its
-* local net (wire_cap plus 0.011 fF junction a fin) in series with the capacitor,
+* local net (wire_cap plus 0.0113 fF junction a fin) in series with the capacitor,
 * so each coarse capacitor is sized for an on/off step of exactly 2^k units of
-* 0.34 fF, counting that net, which keeps every carry binary. The fine unit uses
-* the same divider on purpose: 0.068 fF over a 0.161 fF net gives a 0.0203 fF step.
+* 0.68 fF, counting that net, which keeps every carry binary. The fine unit uses
+* the same divider on purpose: 0.1065 fF over a 0.1726 fF net gives a 0.0406 fF step.
+* Units, switches and drivers scale with the 16-fin ring stages, which keeps the
+* bands where the 8-fin ring had them.
 .subckt dco_slice node c0 c1 c2 c3 c4 c5
 + h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15 h16 h17 h18 h19 h20 h21 h22 h23 h24 h25 h26 h27 h28 h29 h30 h31
 + vdda vss
 
 * Coarse bits
-Cb0 node x0 {0.4594f*cap_scale}    $ 1 unit
-Nb0 x0 c0 vdda vdda pmos_rvt l=20n nfin=1    $ 1 fin keeps the junction small on the LSB
+Cb0 node x0 {0.8227f*cap_scale}    $ 1 unit
+Nb0 x0 c0 vdda vdda pmos_rvt l=20n nfin=2    $ 2 fins keep the junction small on the LSB
 Cxb0 x0 vss {wire_cap}
-Cb1 node x1 {0.8146f*cap_scale}    $ 2 units
-Nb1 x1 c1 vdda vdda pmos_rvt l=20n nfin=1
+Cb1 node x1 {1.5149f*cap_scale}    $ 2 units
+Nb1 x1 c1 vdda vdda pmos_rvt l=20n nfin=2
 Cxb1 x1 vss {wire_cap}
-Cb2 node x2 {1.5149f*cap_scale}    $ 4 units
-Nb2 x2 c2 vdda vdda pmos_rvt l=20n nfin=2
+Cb2 node x2 {2.9029f*cap_scale}    $ 4 units
+Nb2 x2 c2 vdda vdda pmos_rvt l=20n nfin=4
 Cxb2 x2 vss {wire_cap}
-Cb3 node x3 {2.9029f*cap_scale}    $ 8 units
-Nb3 x3 c3 vdda vdda pmos_rvt l=20n nfin=4
+Cb3 node x3 {5.6706f*cap_scale}    $ 8 units
+Nb3 x3 c3 vdda vdda pmos_rvt l=20n nfin=8
 Cxb3 x3 vss {wire_cap}
-Cb4 node x4 {5.6706f*cap_scale}    $ 16 units
-Nb4 x4 c4 vdda vdda pmos_rvt l=20n nfin=8
+Cb4 node x4 {11.2013f*cap_scale}    $ 16 units
+Nb4 x4 c4 vdda vdda pmos_rvt l=20n nfin=16
 Cxb4 x4 vss {wire_cap}
-Cb5 node x5 {11.2013f*cap_scale}    $ 32 units
-Nb5 x5 c5 vdda vdda pmos_rvt l=20n nfin=16    $ fins scale with weight for an equal RC, 6 ps at tt
+Cb5 node x5 {22.2601f*cap_scale}    $ 32 units
+Nb5 x5 c5 vdda vdda pmos_rvt l=20n nfin=32    $ fins scale with weight for an equal RC, 6 ps at tt
 Cxb5 x5 vss {wire_cap}
 
 * Fine units
-Cf0 node y0 {0.0683f*cap_scale}
-Nf0 y0 h0 vdda vdda pmos_rvt l=20n nfin=1
+Cf0 node y0 {0.1065f*cap_scale}
+Nf0 y0 h0 vdda vdda pmos_rvt l=20n nfin=2
 Cxf0 y0 vss {wire_cap}
-Cf1 node y1 {0.0683f*cap_scale}
-Nf1 y1 h1 vdda vdda pmos_rvt l=20n nfin=1
+Cf1 node y1 {0.1065f*cap_scale}
+Nf1 y1 h1 vdda vdda pmos_rvt l=20n nfin=2
 Cxf1 y1 vss {wire_cap}
-Cf2 node y2 {0.0683f*cap_scale}
-Nf2 y2 h2 vdda vdda pmos_rvt l=20n nfin=1
+Cf2 node y2 {0.1065f*cap_scale}
+Nf2 y2 h2 vdda vdda pmos_rvt l=20n nfin=2
 Cxf2 y2 vss {wire_cap}
-Cf3 node y3 {0.0683f*cap_scale}
-Nf3 y3 h3 vdda vdda pmos_rvt l=20n nfin=1
+Cf3 node y3 {0.1065f*cap_scale}
+Nf3 y3 h3 vdda vdda pmos_rvt l=20n nfin=2
 Cxf3 y3 vss {wire_cap}
-Cf4 node y4 {0.0683f*cap_scale}
-Nf4 y4 h4 vdda vdda pmos_rvt l=20n nfin=1
+Cf4 node y4 {0.1065f*cap_scale}
+Nf4 y4 h4 vdda vdda pmos_rvt l=20n nfin=2
 Cxf4 y4 vss {wire_cap}
-Cf5 node y5 {0.0683f*cap_scale}
-Nf5 y5 h5 vdda vdda pmos_rvt l=20n nfin=1
+Cf5 node y5 {0.1065f*cap_scale}
+Nf5 y5 h5 vdda vdda pmos_rvt l=20n nfin=2
 Cxf5 y5 vss {wire_cap}
-Cf6 node y6 {0.0683f*cap_scale}
-Nf6 y6 h6 vdda vdda pmos_rvt l=20n nfin=1
+Cf6 node y6 {0.1065f*cap_scale}
+Nf6 y6 h6 vdda vdda pmos_rvt l=20n nfin=2
 Cxf6 y6 vss {wire_cap}
-Cf7 node y7 {0.0683f*cap_scale}
-Nf7 y7 h7 vdda vdda pmos_rvt l=20n nfin=1
+Cf7 node y7 {0.1065f*cap_scale}
+Nf7 y7 h7 vdda vdda pmos_rvt l=20n nfin=2
 Cxf7 y7 vss {wire_cap}
-Cf8 node y8 {0.0683f*cap_scale}
-Nf8 y8 h8 vdda vdda pmos_rvt l=20n nfin=1
+Cf8 node y8 {0.1065f*cap_scale}
+Nf8 y8 h8 vdda vdda pmos_rvt l=20n nfin=2
 Cxf8 y8 vss {wire_cap}
-Cf9 node y9 {0.0683f*cap_scale}
-Nf9 y9 h9 vdda vdda pmos_rvt l=20n nfin=1
+Cf9 node y9 {0.1065f*cap_scale}
+Nf9 y9 h9 vdda vdda pmos_rvt l=20n nfin=2
 Cxf9 y9 vss {wire_cap}
-Cf10 node y10 {0.0683f*cap_scale}
-Nf10 y10 h10 vdda vdda pmos_rvt l=20n nfin=1
+Cf10 node y10 {0.1065f*cap_scale}
+Nf10 y10 h10 vdda vdda pmos_rvt l=20n nfin=2
 Cxf10 y10 vss {wire_cap}
-Cf11 node y11 {0.0683f*cap_scale}
-Nf11 y11 h11 vdda vdda pmos_rvt l=20n nfin=1
+Cf11 node y11 {0.1065f*cap_scale}
+Nf11 y11 h11 vdda vdda pmos_rvt l=20n nfin=2
 Cxf11 y11 vss {wire_cap}
-Cf12 node y12 {0.0683f*cap_scale}
-Nf12 y12 h12 vdda vdda pmos_rvt l=20n nfin=1
+Cf12 node y12 {0.1065f*cap_scale}
+Nf12 y12 h12 vdda vdda pmos_rvt l=20n nfin=2
 Cxf12 y12 vss {wire_cap}
-Cf13 node y13 {0.0683f*cap_scale}
-Nf13 y13 h13 vdda vdda pmos_rvt l=20n nfin=1
+Cf13 node y13 {0.1065f*cap_scale}
+Nf13 y13 h13 vdda vdda pmos_rvt l=20n nfin=2
 Cxf13 y13 vss {wire_cap}
-Cf14 node y14 {0.0683f*cap_scale}
-Nf14 y14 h14 vdda vdda pmos_rvt l=20n nfin=1
+Cf14 node y14 {0.1065f*cap_scale}
+Nf14 y14 h14 vdda vdda pmos_rvt l=20n nfin=2
 Cxf14 y14 vss {wire_cap}
-Cf15 node y15 {0.0683f*cap_scale}
-Nf15 y15 h15 vdda vdda pmos_rvt l=20n nfin=1
+Cf15 node y15 {0.1065f*cap_scale}
+Nf15 y15 h15 vdda vdda pmos_rvt l=20n nfin=2
 Cxf15 y15 vss {wire_cap}
-Cf16 node y16 {0.0683f*cap_scale}
-Nf16 y16 h16 vdda vdda pmos_rvt l=20n nfin=1
+Cf16 node y16 {0.1065f*cap_scale}
+Nf16 y16 h16 vdda vdda pmos_rvt l=20n nfin=2
 Cxf16 y16 vss {wire_cap}
-Cf17 node y17 {0.0683f*cap_scale}
-Nf17 y17 h17 vdda vdda pmos_rvt l=20n nfin=1
+Cf17 node y17 {0.1065f*cap_scale}
+Nf17 y17 h17 vdda vdda pmos_rvt l=20n nfin=2
 Cxf17 y17 vss {wire_cap}
-Cf18 node y18 {0.0683f*cap_scale}
-Nf18 y18 h18 vdda vdda pmos_rvt l=20n nfin=1
+Cf18 node y18 {0.1065f*cap_scale}
+Nf18 y18 h18 vdda vdda pmos_rvt l=20n nfin=2
 Cxf18 y18 vss {wire_cap}
-Cf19 node y19 {0.0683f*cap_scale}
-Nf19 y19 h19 vdda vdda pmos_rvt l=20n nfin=1
+Cf19 node y19 {0.1065f*cap_scale}
+Nf19 y19 h19 vdda vdda pmos_rvt l=20n nfin=2
 Cxf19 y19 vss {wire_cap}
-Cf20 node y20 {0.0683f*cap_scale}
-Nf20 y20 h20 vdda vdda pmos_rvt l=20n nfin=1
+Cf20 node y20 {0.1065f*cap_scale}
+Nf20 y20 h20 vdda vdda pmos_rvt l=20n nfin=2
 Cxf20 y20 vss {wire_cap}
-Cf21 node y21 {0.0683f*cap_scale}
-Nf21 y21 h21 vdda vdda pmos_rvt l=20n nfin=1
+Cf21 node y21 {0.1065f*cap_scale}
+Nf21 y21 h21 vdda vdda pmos_rvt l=20n nfin=2
 Cxf21 y21 vss {wire_cap}
-Cf22 node y22 {0.0683f*cap_scale}
-Nf22 y22 h22 vdda vdda pmos_rvt l=20n nfin=1
+Cf22 node y22 {0.1065f*cap_scale}
+Nf22 y22 h22 vdda vdda pmos_rvt l=20n nfin=2
 Cxf22 y22 vss {wire_cap}
-Cf23 node y23 {0.0683f*cap_scale}
-Nf23 y23 h23 vdda vdda pmos_rvt l=20n nfin=1
+Cf23 node y23 {0.1065f*cap_scale}
+Nf23 y23 h23 vdda vdda pmos_rvt l=20n nfin=2
 Cxf23 y23 vss {wire_cap}
-Cf24 node y24 {0.0683f*cap_scale}
-Nf24 y24 h24 vdda vdda pmos_rvt l=20n nfin=1
+Cf24 node y24 {0.1065f*cap_scale}
+Nf24 y24 h24 vdda vdda pmos_rvt l=20n nfin=2
 Cxf24 y24 vss {wire_cap}
-Cf25 node y25 {0.0683f*cap_scale}
-Nf25 y25 h25 vdda vdda pmos_rvt l=20n nfin=1
+Cf25 node y25 {0.1065f*cap_scale}
+Nf25 y25 h25 vdda vdda pmos_rvt l=20n nfin=2
 Cxf25 y25 vss {wire_cap}
-Cf26 node y26 {0.0683f*cap_scale}
-Nf26 y26 h26 vdda vdda pmos_rvt l=20n nfin=1
+Cf26 node y26 {0.1065f*cap_scale}
+Nf26 y26 h26 vdda vdda pmos_rvt l=20n nfin=2
 Cxf26 y26 vss {wire_cap}
-Cf27 node y27 {0.0683f*cap_scale}
-Nf27 y27 h27 vdda vdda pmos_rvt l=20n nfin=1
+Cf27 node y27 {0.1065f*cap_scale}
+Nf27 y27 h27 vdda vdda pmos_rvt l=20n nfin=2
 Cxf27 y27 vss {wire_cap}
-Cf28 node y28 {0.0683f*cap_scale}
-Nf28 y28 h28 vdda vdda pmos_rvt l=20n nfin=1
+Cf28 node y28 {0.1065f*cap_scale}
+Nf28 y28 h28 vdda vdda pmos_rvt l=20n nfin=2
 Cxf28 y28 vss {wire_cap}
-Cf29 node y29 {0.0683f*cap_scale}
-Nf29 y29 h29 vdda vdda pmos_rvt l=20n nfin=1
+Cf29 node y29 {0.1065f*cap_scale}
+Nf29 y29 h29 vdda vdda pmos_rvt l=20n nfin=2
 Cxf29 y29 vss {wire_cap}
-Cf30 node y30 {0.0683f*cap_scale}
-Nf30 y30 h30 vdda vdda pmos_rvt l=20n nfin=1
+Cf30 node y30 {0.1065f*cap_scale}
+Nf30 y30 h30 vdda vdda pmos_rvt l=20n nfin=2
 Cxf30 y30 vss {wire_cap}
-Cf31 node y31 {0.0683f*cap_scale}
-Nf31 y31 h31 vdda vdda pmos_rvt l=20n nfin=1
+Cf31 node y31 {0.1065f*cap_scale}
+Nf31 y31 h31 vdda vdda pmos_rvt l=20n nfin=2
 Cxf31 y31 vss {wire_cap}
 
 * Floor
-Cfix node vss {2.6f*cap_scale}    $ raises the floor so band 0, fine 0 stays under 10 GHz at ff
+Cfix node vss {7.6f*cap_scale}    $ holds band 0 under 10 GHz and band 63 under 2.7 GHz at ff
 .ends dco_slice
 
 * Bank drivers
-.subckt dco_driver2 a y vdda vss
-Nn y a vss vss nmos_rvt l=20n nfin=2    $ eight 1-fin gates, toggled at the reference rate by the DSM
-Np y a vdda vdda pmos_rvt l=20n nfin=2
-Cw y vss {wire_cap}
-.ends dco_driver2
-
 .subckt dco_driver4 a y vdda vss
-Nn y a vss vss nmos_rvt l=20n nfin=4    $ up to 128 switch fins, static once the band is chosen
+Nn y a vss vss nmos_rvt l=20n nfin=4    $ eight 2-fin gates, toggled at the reference rate by the DSM
 Np y a vdda vdda pmos_rvt l=20n nfin=4
 Cw y vss {wire_cap}
 .ends dco_driver4
+
+.subckt dco_driver8 a y vdda vss
+Nn y a vss vss nmos_rvt l=20n nfin=8    $ up to 256 switch fins, static once the band is chosen
+Np y a vdda vdda pmos_rvt l=20n nfin=8
+Cw y vss {wire_cap}
+.ends dco_driver8
 
 .subckt dco band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
@@ -182,44 +184,44 @@ Cw7 ph7 vss {wire_cap}
 
 * Drivers
 * Their outputs are active low, so a code bit at vdd turns its switches on.
-Xdb0 band0 bn0 vdda vss dco_driver2
-Xdb1 band1 bn1 vdda vss dco_driver2
-Xdb2 band2 bn2 vdda vss dco_driver2
-Xdb3 band3 bn3 vdda vss dco_driver2
-Xdb4 band4 bn4 vdda vss dco_driver4
-Xdb5 band5 bn5 vdda vss dco_driver4
-Xdf0 fine0 fn0 vdda vss dco_driver2
-Xdf1 fine1 fn1 vdda vss dco_driver2
-Xdf2 fine2 fn2 vdda vss dco_driver2
-Xdf3 fine3 fn3 vdda vss dco_driver2
-Xdf4 fine4 fn4 vdda vss dco_driver2
-Xdf5 fine5 fn5 vdda vss dco_driver2
-Xdf6 fine6 fn6 vdda vss dco_driver2
-Xdf7 fine7 fn7 vdda vss dco_driver2
-Xdf8 fine8 fn8 vdda vss dco_driver2
-Xdf9 fine9 fn9 vdda vss dco_driver2
-Xdf10 fine10 fn10 vdda vss dco_driver2
-Xdf11 fine11 fn11 vdda vss dco_driver2
-Xdf12 fine12 fn12 vdda vss dco_driver2
-Xdf13 fine13 fn13 vdda vss dco_driver2
-Xdf14 fine14 fn14 vdda vss dco_driver2
-Xdf15 fine15 fn15 vdda vss dco_driver2
-Xdf16 fine16 fn16 vdda vss dco_driver2
-Xdf17 fine17 fn17 vdda vss dco_driver2
-Xdf18 fine18 fn18 vdda vss dco_driver2
-Xdf19 fine19 fn19 vdda vss dco_driver2
-Xdf20 fine20 fn20 vdda vss dco_driver2
-Xdf21 fine21 fn21 vdda vss dco_driver2
-Xdf22 fine22 fn22 vdda vss dco_driver2
-Xdf23 fine23 fn23 vdda vss dco_driver2
-Xdf24 fine24 fn24 vdda vss dco_driver2
-Xdf25 fine25 fn25 vdda vss dco_driver2
-Xdf26 fine26 fn26 vdda vss dco_driver2
-Xdf27 fine27 fn27 vdda vss dco_driver2
-Xdf28 fine28 fn28 vdda vss dco_driver2
-Xdf29 fine29 fn29 vdda vss dco_driver2
-Xdf30 fine30 fn30 vdda vss dco_driver2
-Xdf31 fine31 fn31 vdda vss dco_driver2
+Xdb0 band0 bn0 vdda vss dco_driver4
+Xdb1 band1 bn1 vdda vss dco_driver4
+Xdb2 band2 bn2 vdda vss dco_driver4
+Xdb3 band3 bn3 vdda vss dco_driver4
+Xdb4 band4 bn4 vdda vss dco_driver8
+Xdb5 band5 bn5 vdda vss dco_driver8
+Xdf0 fine0 fn0 vdda vss dco_driver4
+Xdf1 fine1 fn1 vdda vss dco_driver4
+Xdf2 fine2 fn2 vdda vss dco_driver4
+Xdf3 fine3 fn3 vdda vss dco_driver4
+Xdf4 fine4 fn4 vdda vss dco_driver4
+Xdf5 fine5 fn5 vdda vss dco_driver4
+Xdf6 fine6 fn6 vdda vss dco_driver4
+Xdf7 fine7 fn7 vdda vss dco_driver4
+Xdf8 fine8 fn8 vdda vss dco_driver4
+Xdf9 fine9 fn9 vdda vss dco_driver4
+Xdf10 fine10 fn10 vdda vss dco_driver4
+Xdf11 fine11 fn11 vdda vss dco_driver4
+Xdf12 fine12 fn12 vdda vss dco_driver4
+Xdf13 fine13 fn13 vdda vss dco_driver4
+Xdf14 fine14 fn14 vdda vss dco_driver4
+Xdf15 fine15 fn15 vdda vss dco_driver4
+Xdf16 fine16 fn16 vdda vss dco_driver4
+Xdf17 fine17 fn17 vdda vss dco_driver4
+Xdf18 fine18 fn18 vdda vss dco_driver4
+Xdf19 fine19 fn19 vdda vss dco_driver4
+Xdf20 fine20 fn20 vdda vss dco_driver4
+Xdf21 fine21 fn21 vdda vss dco_driver4
+Xdf22 fine22 fn22 vdda vss dco_driver4
+Xdf23 fine23 fn23 vdda vss dco_driver4
+Xdf24 fine24 fn24 vdda vss dco_driver4
+Xdf25 fine25 fn25 vdda vss dco_driver4
+Xdf26 fine26 fn26 vdda vss dco_driver4
+Xdf27 fine27 fn27 vdda vss dco_driver4
+Xdf28 fine28 fn28 vdda vss dco_driver4
+Xdf29 fine29 fn29 vdda vss dco_driver4
+Xdf30 fine30 fn30 vdda vss dco_driver4
+Xdf31 fine31 fn31 vdda vss dco_driver4
 
 * Banks, one slice a node so that every phase carries the same load
 Xk0 ph0 bn0 bn1 bn2 bn3 bn4 bn5

@@ -93,10 +93,12 @@ is not built yet.
      - medium
      - At most 900 MOSFETs with compact TDC latches, at most 55 cycles, a
        fit under 3 minutes, and a 2 ps step once it agrees with 1 ps.
-     - Loop bench prints ``mosfets`` and its wall time: 895 MOSFETs, 38 to
-       43 cycles, and 1,157 to 1,616 s for the transistor runs in a whole
-       ``.ci/run`` in a clean clone (schematic), which is over 25 minutes
-       and is listed as pending ``loop_time``.
+     - Loop bench prints ``mosfets``, ``fit_cpu_s`` and its wall time: 895
+       MOSFETs, 38 to 43 cycles, and 1,157 to 1,616 s for the transistor runs
+       in a whole ``.ci/run`` in a clean clone (schematic), which is over 25
+       minutes and is listed as pending ``loop_time``. The fit took 119 to
+       147 CPU seconds a corner after it was shortened
+       (``doc/notes/loop-fit-time.md``).
        ``benches/dco/step_check.py`` at the typical corner read 3.201457 GHz
        at 1 ps and 3.200861 GHz at 2 ps (0.019%), so the loop runs at 2 ps.
    * - R9
@@ -104,7 +106,9 @@ is not built yet.
      - medium
      - At least 3.6:1 in node capacitance, with off-state capacitance in the
        floor and switch loss at ff.
-     - dco bench at each corner (rows band_low, band_high).
+     - dco bench at each corner (rows band_low, band_high), the range
+       crossings in ``doc/crossings.md`` (``make crossings``) and the doubled
+       wire loads in ``doc/wireload.md`` (``make wireload``).
    * - R10
      - With the zero and two IIR poles, 60 degrees of margin still peaks by
        2.1 to 2.3 dB.
@@ -133,7 +137,13 @@ is not built yet.
      - While locked, the band steps before the fine word reaches a rail and
        the integrator moves by the equivalent fine units in the same cycle.
      - ``tests/test_rtl.py::test_locked_band_step_moves_the_integrator``.
-       Supply and temperature ramps in the model: pending ``model``.
+       The model bench ramps the ring's supply by 5% in 10 us and its
+       temperature by 20 C in 100 us while locked (project row
+       ``drift_hold``, at most the lock window of 3 codes). The row is
+       missed: one band_step value cannot match every band pair's own step
+       (11.2 to 20.6 fine units), and the tracking integrator leaves 4 to 12
+       codes on the supply ramp. Three attempts are recorded in
+       ``doc/notes/model-drift.md`` and the row stands in ``signoff/pending``.
    * - S3
      - The frequency gear sums consecutive code differences, so a code wrap
        cancels its correction. From first code 20 at ss it never converges.

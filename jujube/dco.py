@@ -17,6 +17,18 @@ LOAD_FARAD = 20e-15
 # Ring snapshot that sets the oscillation mode: ph2..ph5 high, ph6, ph7, ph0 and ph1 low
 START_HIGH = (2, 3, 4, 5)
 
+# Band search
+FIRST_BAND = 16
+FIRST_PERIOD = 0.45e-9
+SEARCH_RUNS = 12
+PERIOD_MARGIN = 1.15
+LENGTHENINGS = 3
+
+# Mid-fine period growth a band, as a share of band 0's period. The coarse bank
+# is binary against a fixed ring capacitance, so the period is close to linear in
+# band, and this slope (0.034 at ff to 0.042 at ss) places the second run.
+BAND_SHAPE = 0.038
+
 
 
 
@@ -94,41 +106,106 @@ def stop_for(period_s, periods=2, skip=1):
     return (skip + periods + 0.6) * period_s * 1e9
 
 
-def run_frequency(env, folder, band, fine_count, stop_ns, step_ps=1.0, name=None):
-    """One ring run; returns Hz."""
-    name = name or f"b{band:02d}f{fine_count:02d}"
-    folder = Path(folder) / name
-    spice.run_deck(ring_deck(env, band, fine_count, stop_ns, step_ps=step_ps), folder, name)
-    return frequency_from_file(folder / "ring.txt", env["vdd"])
-
-
 def frequency_from_file(path, vdd):
     data = spice.read_columns(path)
     return frequency_of(data[:, 0], data[:, 1], vdd / 2)
 
 
-def frequency(env, folder, band, fine_count, stop_ns=None, step_ps=1.0):
-    """One short run at a band and fine count; returns Hz.
+def bracket(measured, target_hz):
+    """Highest measured band above the target and lowest at or below it, -1 and BANDS where none is."""
+    bands = sorted(measured)
+    values = np.array([measured[band] for band in bands], dtype=float)
+    if not bands or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError(f"band search holds a missing or non-positive frequency: {measured}")
+    if any(not 0 <= band < BANDS for band in bands):
+        raise MeasurementError(f"band search holds a band outside 0 to {BANDS - 1}: {bands}")
+    if np.any(np.diff(values) >= 0):
+        raise MeasurementError(f"mid-fine frequency does not fall with band: {measured}")
+    above = [band for band in bands if measured[band] > target_hz]
+    below = [band for band in bands if measured[band] <= target_hz]
+    return (max(above) if above else -1), (min(below) if below else BANDS)
 
-    With no stop time, a 1.3 ns run is tried, which holds the start-up and two
-    periods near 3.2 GHz, and lengthened if it holds too few (the top bands at
-    the slow corner run near 1 GHz).
+
+def band_position(measured, target_hz):
+    """Fractional band whose mid-fine period meets the target's, with period taken as linear in band.
+
+    The measured bands around the target set the line. A single measured band
+    sets it with the period growing BAND_SHAPE of band 0's period a band.
     """
-    if stop_ns is not None:
-        return run_frequency(env, folder, band, fine_count, stop_ns, step_ps)
-    for stop in (1.3, 3.5, 10.0):
+    low, high = bracket(measured, target_hz)
+    if len(measured) == 1:
+        band, frequency = next(iter(measured.items()))
+        return ((1 + BAND_SHAPE * band) * frequency / target_hz - 1) / BAND_SHAPE
+    if low >= 0 and high < BANDS:
+        first, second = low, high
+    elif low < 0:
+        first, second = sorted(measured)[:2]
+    else:
+        first, second = sorted(measured)[-2:]
+    period_first, period_second = 1 / measured[first], 1 / measured[second]
+    return first + (1 / target_hz - period_first) * (second - first) / (period_second - period_first)
+
+
+def next_bands(measured, target_hz, width=1):
+    """Bands to run next, nearest the predicted crossing first; none once the crossing is bracketed."""
+    low, high = bracket(measured, target_hz)
+    if high == low + 1:
+        return []
+    position = band_position(measured, target_hz)
+    below = min(max(int(np.floor(position)), low + 1), high - 1)
+    pair = [band for band in (below, below + 1) if low < band < high]
+    pair.sort(key=lambda band: abs(band - position))
+    return pair[:width]
+
+
+def chosen_band(measured, target_hz):
+    """The nearer to the target of the first band at or below it and the band above."""
+    low, high = bracket(measured, target_hz)
+    if high != low + 1:
+        raise MeasurementError(f"bands {low} and {high} do not bracket the target")
+    if high == BANDS:
+        return low
+    if low < 0 or abs(measured[high] - target_hz) <= abs(measured[low] - target_hz):
+        return high
+    return low
+
+
+def expected_period(measured, band):
+    """Mid-fine period expected at a band from the bands measured so far, in s."""
+    if not measured:
+        return FIRST_PERIOD
+    bands = sorted(measured, key=lambda known: abs(known - band))[:2]
+    if len(bands) == 1:
+        known = bands[0]
+        return (1 + BAND_SHAPE * band) / (1 + BAND_SHAPE * known) / measured[known]
+    first, second = sorted(bands)
+    period_first, period_second = 1 / measured[first], 1 / measured[second]
+    period = period_first + (period_second - period_first) * (band - first) / (second - first)
+
+    # Fall back on the nearest band where a line from two close bands runs below zero
+    return period if period > 0 else 1 / measured[bands[0]]
+
+
+def steady_frequency(env, folder, band, fine_count, period_s, step_ps=1.0):
+    """One run of a band and fine count that holds one steady period, lengthened if the ring is slower."""
+    for attempt in range(LENGTHENINGS):
+        stop = stop_for(period_s * PERIOD_MARGIN * 2**attempt, periods=1)
+        name = f"b{band:02d}f{fine_count:02d}"
+        spice.run_deck(ring_deck(env, band, fine_count, stop, step_ps=step_ps), Path(folder) / name, name)
+        data = spice.read_columns(Path(folder) / name / "ring.txt")
         try:
-            return run_frequency(env, folder, band, fine_count, stop, step_ps)
+            return frequency_of(data[:, 0], data[:, 1], env["vdd"] / 2, periods=1)
         except MeasurementError:
             continue
-    raise MeasurementError(f"band {band} fine {fine_count}: too few periods in 10 ns")
+    raise MeasurementError(f"band {band} fine {fine_count}: too few periods in {stop:.2f} ns")
 
 
 def nearest(env, folder, target_hz=3.2e9, step_ps=1.0):
     """Band, fine code and fraction nearest the target, from a few short runs.
 
-    The band is searched at mid fine (16 units on), with as many bands a round
-    as runs may go in parallel, then the chosen band's fine ends are run and the
+    The band is searched at mid fine (16 units on), taking the ring period as
+    linear in band, until the first band at or below the target and the band
+    above it are both run. The nearer band's fine ends are then run and the
     target is interpolated between them.
     """
     folder = Path(folder)
@@ -136,38 +213,29 @@ def nearest(env, folder, target_hz=3.2e9, step_ps=1.0):
     measured = {}
 
     def at_mid(bands):
-        bands = [band for band in bands if band not in measured]
+        periods = {band: expected_period(measured, band) for band in bands}
         with concurrent.futures.ThreadPoolExecutor(max_workers=width) as pool:
             runs = {
-                band: pool.submit(frequency, env, folder / "search", band, FINE_UNITS // 2, None, step_ps)
-                for band in bands
+                band: pool.submit(steady_frequency, env, folder / "search", band, FINE_UNITS // 2, period, step_ps)
+                for band, period in periods.items()
             }
             for band, run in runs.items():
                 measured[band] = run.result()
                 print(f"search band {band}: {measured[band] / 1e9:.4f} GHz", flush=True)
 
-    # Search the first band at or below the target
-    low, high = 0, BANDS - 1
-    while low < high:
-        probes = sorted({low + (k + 1) * (high - low) // (width + 1) for k in range(width)})
-        at_mid(probes)
-        for band in probes:
-            if measured[band] > target_hz:
-                low = band + 1
-            else:
-                high = band
-                break
-
-    # Pick the closer of it and the band above
-    band = low
-    at_mid([band] + ([band - 1] if band > 0 else []))
-    if band > 0 and abs(measured[band - 1] - target_hz) < abs(measured[band] - target_hz):
-        band -= 1
+    # Search the bands either side of the target
+    at_mid([FIRST_BAND])
+    while bands := next_bands(measured, target_hz, width):
+        if len(measured) >= SEARCH_RUNS:
+            raise MeasurementError(f"band search not settled in {SEARCH_RUNS} runs: {measured}")
+        at_mid(bands)
+    band = chosen_band(measured, target_hz)
 
     # Interpolate over the band's fine span
+    period = 1 / measured[band]
     with concurrent.futures.ThreadPoolExecutor(max_workers=width) as pool:
         ends = [
-            pool.submit(frequency, env, folder / "ends", band, fine, None, step_ps)
+            pool.submit(steady_frequency, env, folder / "ends", band, fine, period, step_ps)
             for fine in (0, FINE_UNITS)
         ]
         f_fine0, f_fine32 = (end.result() for end in ends)

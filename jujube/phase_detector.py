@@ -12,6 +12,7 @@ FIT_DELTAS = (50e-12, 80e-12, 110e-12, 140e-12, 170e-12)
 WRAP_OPENINGS = ((0.0, -0.125), (-0.25, -0.375))
 WRAP_ROUNDS = 2
 MARGIN_CODES = 2
+FIT_READ_AFTER = 0.2e-9
 
 
 class PhaseDetectorError(ValueError):
@@ -31,11 +32,13 @@ def reference_source(first_edge_s):
     ])
 
 
-def phase_detector_deck(env, delta_s):
+def phase_detector_deck(env, delta_s, read_after_s=None):
     """Reference path and TDC, clocked by a 3.2 GHz stand-in for ring phase 0.
 
     delta_s is the time from the reference source's rising edge to the next
-    rising edge of the stand-in phase.
+    rising edge of the stand-in phase. The taps are read where the logic reads
+    them, half a reference period after the edge, or read_after_s after the
+    stand-in edge, which ends the run sooner.
     """
     first_edge = 0.6e-9
     clock_edge = first_edge + delta_s
@@ -46,6 +49,10 @@ def phase_detector_deck(env, delta_s):
     delay = (clock_edge - rise / 2 - 3e-12) % period
     q = " ".join(f"q{k}" for k in range(TAPS))
     sample = first_edge + REFERENCE_PERIOD / 2
+    tail_ns = 0.1
+    if read_after_s is not None:
+        sample = clock_edge + read_after_s
+        tail_ns = 0.01
     lines = [
         "phase detector fit",
         spice.prelude(env).rstrip(),
@@ -66,7 +73,7 @@ def phase_detector_deck(env, delta_s):
         ".control",
         "set num_threads=1",
         "option method=trap",
-        f"tran 1p {sample * 1e9 + 0.1:.4f}n 0 1p uic",
+        f"tran 1p {sample * 1e9 + tail_ns:.4f}n 0 1p uic",
         "meas tran tphase when v(ph0)={vdd}/2 rise=1 td=%.6e" % first_edge,
     ]
     for k in range(TAPS):
@@ -79,9 +86,9 @@ def phase_detector_deck(env, delta_s):
     return "\n".join(lines)
 
 
-def run_points(env, folder, deltas, prefix="pd"):
+def run_points(env, folder, deltas, prefix="pd", read_after_s=None):
     """Measured phase offset in s and decoded code of each requested offset."""
-    decks = {f"{prefix}{k}": phase_detector_deck(env, delta) for k, delta in enumerate(deltas)}
+    decks = {f"{prefix}{k}": phase_detector_deck(env, delta, read_after_s) for k, delta in enumerate(deltas)}
     results = spice.run_decks(decks, folder, expect=["delta"] + [f"tap{k}" for k in range(TAPS)])
     offsets, codes = [], []
     for name in decks:
@@ -95,7 +102,7 @@ def run_points(env, folder, deltas, prefix="pd"):
 
 def fit_phase_detector(env, folder):
     """Code against phase offset: returns (offset of code 0 in s, stage delay in s)."""
-    offsets, codes = run_points(env, folder, np.array(FIT_DELTAS))
+    offsets, codes = run_points(env, folder, np.array(FIT_DELTAS), read_after_s=FIT_READ_AFTER)
     stage, zero = tdc.fit_stage_delay(offsets, codes)
     return zero, stage
 

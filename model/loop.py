@@ -306,3 +306,95 @@ def parameters_from_fit(band, units, kf_hz, stage_s, zero_s, corner, made_by, wr
         "dco": {"table_hz": table, "kf_hz": kf_hz, "fit": {"band": band, "units": units}, "check": {}},
         "tdc": {"stage_s": stage_s, "zero_s": zero_s, "wrap_s": wrap_s, "stages": STAGES},
     })
+
+
+# Ring drift while locked
+
+class ScaledDco:
+    """A band table whose every frequency is multiplied by one factor, set once a cycle.
+
+    Supply and temperature are taken to move the ring's stage delay alone, so one factor,
+    measured at the code nearest the target, serves every band and fine unit. The capacitor
+    banks are ideal and hold their value, while the TDC stage, its offsets and the reference
+    path stay at the corner's values.
+    """
+
+    def __init__(self, dco):
+        self.dco = dco
+        self.bands = dco.bands
+        self.scale = 1.0
+
+    def period(self, band, units):
+        return self.dco.period(band, units) / self.scale
+
+    def frequency(self, band, units):
+        return 1.0 / self.period(band, units)
+
+
+class ScaledLoop(Loop):
+    """Loop whose ring frequency follows scale(edge) over [t_edge, t_edge+1)."""
+
+    def __init__(self, parameters, scale, registers=None, start=Start(), first_delta_s=None):
+        super().__init__(parameters, registers, start, first_delta_s)
+        self.dco = ScaledDco(self.dco)
+        self.scale = scale
+
+    def step(self):
+        factor = float(self.scale(self.edge))
+        if not (math.isfinite(factor) and factor > 0):
+            raise LoopError(f"ring scale {factor!r} at edge {self.edge} is not a positive number")
+        self.dco.scale = factor
+        return super().step()
+
+
+@dataclass
+class DriftRun:
+    first_lock: int | None
+    code_error: float
+    lock_drops: int
+    band_steps: int
+    fine_min_units: float
+    fine_max_units: float
+    bands: tuple
+    cycles: list = field(default_factory=list, repr=False)
+
+    @property
+    def held(self):
+        return self.first_lock is not None and self.lock_drops == 0
+
+
+def drift_run(parameters, scale, cycles, band=None, fine_units=None, registers=None, tdc_offset=TDC_OFFSET):
+    """Preset tracking start at the fitted code, on code 0, with the ring following scale(edge).
+
+    The code error is the largest decoded |code| from the first locked edge on, and a run
+    that never locks reads infinite. Band steps count the band changes on edges that start
+    locked, and the fine word's range is read from the first lock on.
+    """
+    if cycles < 1:
+        raise LoopError("a drift run needs one cycle or more")
+    if band is None or fine_units is None:
+        if {"band", "units"} <= set(parameters.dco_fit):
+            band, fine_units = int(parameters.dco_fit["band"]), float(parameters.dco_fit["units"])
+        else:
+            band, fine_units = Dco(parameters.table_hz).nearest(parameters.target_hz)
+    values = preset_registers(band, fine_units, "tracking", tdc_offset, registers)
+    tdc = Tdc(parameters.stage_s, parameters.zero_s, parameters.wrap_s, parameters.stages)
+    loop = ScaledLoop(parameters, scale, values, first_delta_s=tdc.centre(tdc_offset))
+    records = [loop.step() for _ in range(cycles)]
+
+    # Read everything from the first locked edge on
+    locks = np.array([record.lock for record in records])
+    locked = np.nonzero(locks)[0]
+    if locked.size == 0:
+        return DriftRun(first_lock=None, code_error=math.inf, lock_drops=0, band_steps=0,
+                        fine_min_units=math.nan, fine_max_units=math.nan,
+                        bands=tuple(sorted({record.band for record in records})), cycles=records)
+    first = int(locked[0])
+    after = records[first:]
+    codes = np.array([record.code for record in after])
+    words = np.array([record.fine_word for record in after]) / float(1 << logic_twin.FINE_FRACTION)
+    drops = int(np.count_nonzero((locks[first:-1] == 1) & (locks[first + 1:] == 0)))
+    steps = sum(1 for before, now in zip(after, after[1:]) if before.lock and now.band != before.band)
+    return DriftRun(first_lock=first, code_error=float(np.abs(codes).max()), lock_drops=drops, band_steps=steps,
+                    fine_min_units=float(words.min()), fine_max_units=float(words.max()),
+                    bands=tuple(sorted({record.band for record in after})), cycles=records)

@@ -213,3 +213,28 @@ def choose_tracking(corner_gains, typical, target_mhz, candidates=None):
     if best is None:
         raise TransferError("no shift setting meets the tracking rules")
     return best[1], best[2]
+
+
+# Responses over frequency in Hz
+
+def _omega(frequency_hz, reference_hz):
+    frequency = np.asarray(frequency_hz, dtype=float)
+    nyquist = reference_hz / 2 * (1 + 1e-9)
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0) or np.any(frequency > nyquist):
+        raise TransferError(f"frequencies must lie above 0 and up to {reference_hz / 2:.4g} Hz, half the reference "
+                            "rate")
+    return 2 * np.pi * frequency / reference_hz
+
+
+def tracking_response(frequency_hz, gain, gains, reference_hz=REFERENCE_HZ):
+    """T = L / (1 + L), from a timing error at the phase detector to the output."""
+    if not np.isfinite(gain) or gain <= 0:
+        raise TransferError(f"loop gain {gain!r} must be positive")
+    return closed_loop(open_loop(_omega(frequency_hz, reference_hz), gain, gains))
+
+
+def error_response(frequency_hz, gain, gains, reference_hz=REFERENCE_HZ):
+    """1 - T = 1 / (1 + L), from a phase disturbance inside the oscillator to the output."""
+    if not np.isfinite(gain) or gain <= 0:
+        raise TransferError(f"loop gain {gain!r} must be positive")
+    return 1 / (1 + open_loop(_omega(frequency_hz, reference_hz), gain, gains))

@@ -1,5 +1,6 @@
 """Closed loop on transistors"""
 
+import resource
 import sys
 import time
 from pathlib import Path
@@ -8,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import numpy as np
 
-from jujube import agreement, cosim, dco, measure, netlist, spice
+from jujube import agreement, cosim, dco, measure, netlist, spice, tdc
 from jujube.phase_detector import fit_phase_detector, reference_source
 from model import loop as model_loop
 
@@ -22,7 +23,11 @@ STEP_CODES = 10
 STEP_LOW = 8
 STEP_HIGH = 12
 AIM_RUNS = 3
-REFINE_NS = 4.0
+AIM_READ = 0.1e-9
+AIM_STOP = 0.25e-9
+AIM_TRUST = 4
+FIRST_EDGE_MIN = 0.3e-9
+REFINE_PERIODS = 2
 WINDOW = 3
 TAPS = 32
 PHASES = 8
@@ -32,9 +37,14 @@ TOP = Path(__file__).resolve().parents[2] / "circuits/top/analog.sp"
 
 
 def refine(env, folder, fit, target_hz):
-    """Fraction between the two fine counts around the target, from longer runs at the loop's step."""
+    """Fraction between the two fine counts around the target, from runs at the loop's step.
+
+    Each run writes every ring phase, so the preset can be taken from the run
+    at the chosen fine count.
+    """
     counts = (fit["fine"], fit["fine"] + 1)
-    decks = {f"fine{count}": dco.ring_deck(env, fit["band"], count, REFINE_NS, step_ps=MAX_STEP_PS)
+    stop = dco.stop_for(dco.PERIOD_MARGIN / target_hz, periods=REFINE_PERIODS)
+    decks = {f"fine{count}": dco.ring_deck(env, fit["band"], count, stop, extra=phase_writer(), step_ps=MAX_STEP_PS)
              for count in counts}
     spice.run_decks(decks, folder)
     low, high = (dco.frequency_from_file(Path(folder) / name / "ring.txt", env["vdd"]) for name in decks)
@@ -48,23 +58,44 @@ def refine(env, folder, fit, target_hz):
     return dict(fit, fine=int(units), fraction=units - int(units), kf_hz=step)
 
 
-def preset_snapshot(env, folder, band, fine_count):
-    """Ring node voltages at a rising crossing of phase 0, and the ring period."""
+def phase_writer():
     names = " ".join(f"v(ph{k})" for k in range(PHASES))
-    deck = dco.ring_deck(env, band, fine_count, 2.5, extra=f"wrdata phases.txt {names}")
-    spice.run_deck(deck, folder, "preset")
-    data = spice.read_columns(Path(folder) / "phases.txt")
+    return f"wrdata phases.txt {names}"
+
+
+def snapshot(path, vdd):
+    """Ring node voltages at the last rising crossing of phase 0 but one, and the ring period.
+
+    The period is the mean of up to three of the last periods, leaving out
+    the first one, which start-up lengthens.
+    """
+    data = spice.read_columns(path)
     time_s, phases = data[:, 0], data[:, 1:]
-    crossings = measure.rising_edges(time_s, phases[:, 0], env["vdd"] / 2)
+    if phases.shape[1] != PHASES:
+        raise measure.MeasurementError(f"{path} holds {phases.shape[1]} phases, expected {PHASES}")
+    crossings = measure.rising_edges(time_s, phases[:, 0], vdd / 2)
     if crossings.size < 4:
-        raise measure.MeasurementError("ring preset run holds too few periods")
-    period = float(np.mean(np.diff(crossings[-4:])))
-    snapshot = crossings[-2]
-    voltages = [float(np.interp(snapshot, time_s, phases[:, k])) for k in range(PHASES)]
+        raise measure.MeasurementError(f"{path}: ring run holds too few periods")
+    period = float(np.mean(np.diff(crossings[max(1, crossings.size - 4):])))
+    voltages = [float(np.interp(crossings[-2], time_s, phases[:, k])) for k in range(PHASES)]
     return voltages, period
 
 
-def loop_deck(env, fit, voltages, first_edge, vvp, stop_s):
+def preset_snapshot(env, folder, band, fine_count):
+    """Ring node voltages at a rising crossing of phase 0, and the ring period."""
+    deck = dco.ring_deck(env, band, fine_count, 2.5, extra=phase_writer())
+    spice.run_deck(deck, folder, "preset")
+    return snapshot(Path(folder) / "phases.txt", env["vdd"])
+
+
+def refined_preset(env, folder, fit, searched):
+    """Preset from the refine run at the chosen fine count, or from a run of its own when refine ran another."""
+    if fit["fine"] in (searched["fine"], searched["fine"] + 1):
+        return snapshot(Path(folder) / "refine" / f"fine{fit['fine']}" / "phases.txt", env["vdd"])
+    return preset_snapshot(env, Path(folder) / "preset", fit["band"], fit["fine"])
+
+
+def loop_deck(env, fit, voltages, first_edge, vvp, stop_s, extra=()):
     q = " ".join(f"q{k}" for k in range(TAPS))
     band = " ".join(f"band{k}" for k in range(6))
     fine = " ".join(f"fine{k}" for k in range(32))
@@ -98,11 +129,83 @@ def loop_deck(env, fit, voltages, first_edge, vvp, stop_s):
         "option method=trap",
         f"tran {MAX_STEP_PS:g}p {stop_s * 1e9:.4f}n 0 {MAX_STEP_PS:g}p uic",
         "wrdata loop_wave.txt v(clk0) v(ref_clk)",
+        *extra,
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+def tap_code(time_s, late, taps, after_s, vdd):
+    """Decoded count of the taps AIM_READ after Late's first rise past after_s, or None if the run ends first."""
+    rises = measure.rising_edges(time_s, late, vdd / 2)
+    rises = rises[rises > after_s]
+    if rises.size == 0 or rises[0] + AIM_READ > time_s[-1]:
+        return None
+    levels = [float(np.interp(rises[0] + AIM_READ, time_s, taps[:, k])) for k in range(TAPS)]
+    return tdc.decode(tdc.bits_of(levels, vdd))
+
+
+def ring_edge(edges, period, after_s):
+    """First rising ring edge after after_s, extrapolated a whole number of periods from the last one seen."""
+    if edges.size == 0:
+        raise measure.MeasurementError("no ring edge in the aim run")
+    seen = edges[edges > after_s]
+    if seen.size:
+        return float(seen[0])
+    return float(edges[-1] + np.floor((after_s - edges[-1]) / period + 1) * period)
+
+
+def placed_edge(edges, period, delta_s):
+    """Reference edge delta_s before the ring edge nearest three periods, kept FIRST_EDGE_MIN from the start."""
+    edge = ring_edge(edges, period, 2.5 * period)
+    while edge - delta_s < FIRST_EDGE_MIN:
+        edge += period
+    return edge - delta_s
+
+
+def aim(env, folder, fit, voltages, period, zero, stage, parameters):
+    """First reference edge whose phase step reads STEP_LOW to STEP_HIGH codes, and the code it reads.
+
+    Each run is the loop deck cut short once the taps have latched the first
+    edge. A miss is placed again from the ring edges that run saw and from its
+    own code, since the ring's start-up in the whole deck shifts its phase and
+    the code's offset from the phase detector fit.
+    """
+    target = zero + (OFFSET + STEP_CODES) * stage
+    first_edge = 3 * period - target
+    while first_edge < FIRST_EDGE_MIN:
+        first_edge += period
+    probes = " ".join(["v(xip.ph0)", "v(xip.late)"] + [f"v(q{k})" for k in range(TAPS)])
+    vdd = env["vdd"]
+
+    for attempt in range(AIM_RUNS):
+        run_folder = Path(folder) / f"aim{attempt}"
+        program = cosim.build(run_folder, parameters)
+        stop = first_edge + target + AIM_STOP
+        deck = loop_deck(env, fit, voltages, first_edge, program.name, stop, [f"wrdata aim_wave.txt {probes}"])
+        spice.run_deck(deck, run_folder, "aim")
+
+        # Read the ring edges and the latched taps
+        wave = spice.read_columns(run_folder / "aim_wave.txt")
+        time_s, ph0, late, taps = wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3:]
+        edges = measure.rising_edges(time_s, ph0, vdd / 2)
+        edges = edges[edges > period]
+        delta = ring_edge(edges, period, first_edge) - first_edge
+        count = tap_code(time_s, late, taps, first_edge, vdd)
+        code = None if count is None else count - OFFSET
+        print(f"aim {attempt}: first reference edge at {first_edge * 1e12:.1f} ps, ring edge {delta * 1e12:.1f} ps "
+              f"later, reads code {'none' if code is None else f'{code:+d}'}", flush=True)
+        if code is not None and STEP_LOW <= code <= STEP_HIGH:
+            return first_edge, code
+
+        # Place it again from this run, taking its code as the new zero unless it read another ring edge
+        expected = np.floor((delta - zero) / stage) + 1
+        if count is not None and 0 < count < TAPS and abs(count - expected) <= AIM_TRUST:
+            target = delta + (STEP_CODES - code) * stage
+        first_edge = placed_edge(edges, period, target)
+    raise measure.MeasurementError(f"phase step not placed in {AIM_RUNS} runs")
 
 
 def codes_at(cycles, edges, tolerance=10e-12):
@@ -166,6 +269,13 @@ def model_entry(record):
     return entry
 
 
+def cpu_seconds():
+    """CPU time of this script and every run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
 def run_cycles(entry):
     """Reference cycles to simulate when the model enters the window at cycle `entry`."""
     if entry is None:
@@ -180,26 +290,20 @@ def main():
     folder = env["folder"]
     started = time.monotonic()
 
-    # Find the band, fine code and fraction nearest 3.2 GHz
+    # Find the band, fine code and fraction nearest 3.2 GHz at the loop's step
     print(f"loop at {env['corner']}: fitting the oscillator", flush=True)
-    fit = dco.nearest(env, folder / "fit", target_hz=RATIO / REFERENCE_PERIOD)
-    print(f"fit: band {fit['band']}, fine {fit['fine']} + {fit['fraction']:.3f}, "
-          f"step {fit['kf_hz'] / 1e6:.2f} MHz", flush=True)
-    fit = refine(env, folder / "refine", fit, RATIO / REFERENCE_PERIOD)
+    searched = dco.nearest(env, folder / "fit", target_hz=RATIO / REFERENCE_PERIOD, step_ps=MAX_STEP_PS)
+    print(f"fit: band {searched['band']}, fine {searched['fine']} + {searched['fraction']:.3f}, "
+          f"step {searched['kf_hz'] / 1e6:.2f} MHz", flush=True)
+    fit = refine(env, folder / "refine", searched, RATIO / REFERENCE_PERIOD)
 
     # Fit the phase detector's code against phase offset
     zero, stage = fit_phase_detector(env, folder / "phase_detector")
     print(f"phase detector: code 0 at {zero * 1e12:.1f} ps, {stage * 1e12:.2f} ps a code", flush=True)
 
-    # Preset the ring from a short run
-    voltages, period = preset_snapshot(env, folder / "preset", fit["band"], fit["fine"])
+    # Preset the ring from the refine run
+    voltages, period = refined_preset(env, folder, fit, searched)
     print(f"preset: ring period {period * 1e12:.2f} ps", flush=True)
-
-    # Place the first reference edge a phase step off the offset
-    target = zero + (OFFSET + STEP_CODES) * stage
-    first_edge = 3 * period - target
-    while first_edge < 0.3e-9:
-        first_edge += period
 
     # Build the logic for the preset
     parameters = {
@@ -211,22 +315,10 @@ def main():
     run_folder = folder / "loop"
     program = cosim.build(run_folder, parameters)
 
-    # Aim the phase step with one-cycle runs of the same deck
-    for attempt in range(AIM_RUNS):
-        aim_folder = folder / f"aim{attempt}"
-        cosim.build(aim_folder, parameters)
-        aim_stop = first_edge + REFERENCE_PERIOD / 2 + 0.1e-9
-        spice.run_deck(loop_deck(env, fit, voltages, first_edge, program.name, aim_stop), aim_folder, "aim")
-        first = cosim.read_cycle_log(aim_folder / "cycles.txt")["code"][0]
-        print(f"aim {attempt}: first reference edge at {first_edge * 1e12:.1f} ps reads code {first:+.0f}",
-              flush=True)
-        if STEP_LOW <= first <= STEP_HIGH:
-            break
-        first_edge += (first - STEP_CODES) * stage
-        while first_edge < 0.3e-9:
-            first_edge += period
-    else:
-        raise measure.MeasurementError(f"phase step not placed in {AIM_RUNS} runs")
+    # Aim the phase step with short runs of the same deck
+    first_edge, first = aim(env, folder, fit, voltages, period, zero, stage, parameters)
+    print(f"fit done in {time.monotonic() - started:.0f} s", flush=True)
+    print(f"fit_cpu_s = {cpu_seconds():.0f}")
 
     # Ask the model how many cycles the same step needs
     record = dict(fit, stage_s=stage, zero_s=zero, offset=OFFSET, window=WINDOW, first_count=int(first) + OFFSET,

@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import band_table  # noqa: E402
+import drift_runs  # noqa: E402
+import jitter_runs  # noqa: E402
 from jujube import dco, measure, phase_detector, spice, tdc  # noqa: E402
 from model import figures, parameters  # noqa: E402
 
@@ -148,6 +150,12 @@ def main():
         "fit_residual_spread_mhz": ring["spread_mhz"],
         "centre_band": ring["centre"],
     })
+
+    # Ramp supply and temperature while locked
+    results.update(drift_runs.figures(env, folder / "drift", corner, ring))
+
+    # Estimate the jitter from device noise
+    results.update(jitter_runs.figures(env, folder / "noise", corner, ring))
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

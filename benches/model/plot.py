@@ -1,7 +1,9 @@
 """Model plots"""
 
 import argparse
+import csv
 import io
+import math
 import sys
 from pathlib import Path
 
@@ -17,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from jujube import spice  # noqa: E402
-from model import figures, loop, parameters, transfer  # noqa: E402
+from model import figures, jitter, loop, parameters, transfer  # noqa: E402
 from model import logic as logic_twin  # noqa: E402
 from model.dco import DcoError  # noqa: E402
 from model.tdc import TdcError  # noqa: E402
@@ -31,6 +33,9 @@ DPI = 100
 PALETTE_COLOURS = 128
 ROW_LIMITS_MHZ = (3.0, 20.0)
 SPAN_HZ = (1e5, 2e8)
+NOISE_FOLDER = "noise"
+NOISE_CSV = "phase_noise.csv"
+POWER_ROW = ("power", "tt_0p70v_25c")
 
 STATE_STYLE = {
     logic_twin.Sequencer.RESET: ("reset", "0.75"),
@@ -228,6 +233,90 @@ def closed_loop_plot(corners, out):
     save(figure, out)
 
 
+def read_phase_noise(path):
+    """Frequency and each source's output spectrum from a jitter run's CSV, with its first line."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 4 or not lines[0].startswith("#") or "estimate" not in lines[0]:
+        raise PlotError(f"{path} does not begin with the line that names its run as an estimate")
+    names = lines[1].split(",")
+    if names[0] != "frequency_hz" or names[-1] != "total" or len(names) < 3:
+        raise PlotError(f"{path}: unexpected columns {names}")
+    try:
+        data = np.loadtxt(path, delimiter=",", skiprows=2, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0):
+        raise PlotError(f"{path}: garbled rows")
+    return lines[0].lstrip("# "), data[:, 0], {name: data[:, k] for k, name in enumerate(names) if k}
+
+
+def power_mw(values_path, row=POWER_ROW):
+    """The power row of a run's values.csv in mW, or None when the row is not there."""
+    values_path = Path(values_path)
+    if not values_path.is_file():
+        return None
+    with open(values_path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if (entry.get("row"), entry.get("where")) == row:
+                try:
+                    value = float(entry["value"])
+                except (TypeError, ValueError):
+                    raise PlotError(f"{values_path}: power row reads {entry.get('value')!r}") from None
+                if not math.isfinite(value) or value <= 0:
+                    raise PlotError(f"{values_path}: power row reads {value}")
+                if entry.get("unit") not in ("mW", "mw"):
+                    raise PlotError(f"{values_path}: power row is in {entry.get('unit')!r}, not mW")
+                return value
+    return None
+
+
+def figure_of_merit(jitter_s, power):
+    return 10 * math.log10(jitter_s**2 * power)
+
+
+def phase_noise_plot(csv_path, values_path, corner_name, out):
+    source, frequency, spectra = read_phase_noise(csv_path)
+    total = spectra.pop("total")
+    figure, axis = plt.subplots(figsize=(6.8, 4.6), dpi=DPI)
+
+    # Draw each source with its share, then the total
+    for number, (name, spectrum) in enumerate(spectra.items()):
+        share = jitter.seconds(jitter.integrate(frequency, spectrum)) * 1e12
+        level = 10 * np.log10(np.maximum(spectrum, 1e-30) / 2)
+        axis.semilogx(frequency, level, color=f"C{number}", lw=1.1, label=f"{name}: {share:.3f} ps")
+    total_s = jitter.seconds(jitter.integrate(frequency, total))
+    axis.semilogx(frequency, 10 * np.log10(total / 2), color="k", lw=1.8, label=f"total: {total_s * 1e12:.3f} ps")
+    print(f"phase noise: {corner_name}, {total_s * 1e12:.3f} ps from {csv_path}", flush=True)
+
+    # Add the figure of merit, or say why it is missing
+    power = power_mw(values_path)
+    if power is None:
+        merit = "FOM: power not run"
+    else:
+        merit = (f"FOM {figure_of_merit(total_s, power):.1f} dB with {power:.2f} mW "
+                 f"(power bench, {POWER_ROW[1]}, schematic)")
+    print(f"phase noise: {merit}", flush=True)
+    axis.text(0.98, 0.97, merit, transform=axis.transAxes, ha="right", va="top", fontsize=8,
+              bbox={"facecolor": "white", "edgecolor": "0.7", "alpha": 0.9})
+
+    floor = np.min(10 * np.log10(np.maximum(total, 1e-30) / 2))
+    axis.set_ylim(max(floor - 40, -200), None)
+    axis.set_xlim(frequency[0], frequency[-1])
+    axis.set_xlabel("offset from the 3.2 GHz carrier (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(loc="lower left", fontsize=7, framealpha=0.95, ncol=2)
+    axis.set_title(f"Output phase noise, estimate from device noise, model, slow corner ({corner_name})\n"
+                   f"jitter integrated from {frequency[0] / 1e3:g} kHz to {frequency[-1] / 1e6:g} MHz", fontsize=9)
+    figure.text(0.01, 0.008, f"drawn by {GENERATOR} from {source}", fontsize=5.5, color="0.35", va="bottom",
+                wrap=True)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    save(figure, out)
+
+
 def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__)
     arguments.add_argument("--run", help=f"folder of a model bench run, holding <corner>/{BENCH_FILE}")
@@ -250,8 +339,16 @@ def main(argv=None):
             raise PlotError(f"the corner table holds {len(slow)} {SLOW} corners, not one")
         lock_transient(corners[slow[0]], out_dir / "lock_from_reset.png")
         closed_loop_plot(corners, out_dir / "closed_loop.png")
+
+        # Draw the slow corner's phase noise from the same run
+        if options.run is None:
+            print("phase noise: not drawn, as the test cases hold no jitter run (give --run)", flush=True)
+        else:
+            run = Path(options.run)
+            phase_noise_plot(run / slow[0] / NOISE_FOLDER / NOISE_CSV, run.parent / "values.csv", slow[0],
+                             out_dir / "phase_noise.png")
     except (parameters.ParameterError, PlotError, loop.LoopError, transfer.TransferError, DcoError,
-            TdcError) as error:
+            TdcError, jitter.JitterError) as error:
         print(f"model plot failed: {error}", file=sys.stderr)
         return 1
     return 0

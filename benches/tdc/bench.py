@@ -1,5 +1,6 @@
 """TDC bench"""
 
+import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ HIGH = 1.25e-9
 EDGE = 20e-12
 START = 0.6e-9
 STEP = 1e-12
+RETRY_STEP = 0.5e-12
 OSCILLATOR_PERIOD_PS = 312.5
 TARGETS = (5, 15, 25)
 REPLICA = Path(__file__).resolve().parents[2] / "circuits/early_replica.sp"
@@ -62,7 +64,7 @@ def replica_include(env):
     return [f".include {REPLICA}"]
 
 
-def deck(env, pulses, title):
+def deck(env, pulses, title, step=STEP):
     cycles = len(pulses)
     stop = START + (cycles - 1) * PERIOD + HIGH + 700e-12
     outputs = " ".join(f"q{k}" for k in range(tdc.STAGES))
@@ -105,7 +107,7 @@ def deck(env, pulses, title):
         ".control",
         "set num_threads=1",
         "option method=trap klu",
-        f"tran 0.5p {stop:.6e} 0 {STEP:.1e} uic",
+        f"tran 0.5p {stop:.6e} 0 {step:.1e} uic",
         "",
         "* Edges of the first cycle inside the block",
         "meas tran clock_rise when v(xtdc.clock)={vdd/2} rise=1 td=0.3n",
@@ -175,11 +177,22 @@ def expected(cycles):
 
 def run(env, decks):
     """Run {name: Late pulses in ps} and return {name: (values, cycles, moves, windows, settle)}."""
-    texts = {
-        name: deck(env, [(delay * 1e-12, width * 1e-12) for delay, width in pulses], name)
-        for name, pulses in decks.items()
-    }
-    results = spice.run_decks(texts, env["folder"])
+    def simulate(name):
+        pulses = [(delay * 1e-12, width * 1e-12) for delay, width in decks[name]]
+        try:
+            return spice.run_deck(deck(env, pulses, name), env["folder"] / name, name)
+        except spice.SimulationError:
+            # Rerun an abort once at a finer step, because ASAP7 decks can stall on one edge at one step size
+            run_log = env["folder"] / name / f"{name}.log"
+            text = run_log.read_text(errors="replace").lower() if run_log.is_file() else ""
+            if "timestep too small" not in text:
+                raise
+            log(f"{name}: timestep too small at a {STEP * 1e12:g} ps step, rerun at {RETRY_STEP * 1e12:g} ps")
+            return spice.run_deck(deck(env, pulses, name, step=RETRY_STEP), env["folder"] / name, name)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
+        futures = {name: pool.submit(simulate, name) for name in decks}
+        results = {name: future.result() for name, future in futures.items()}
     runs = {}
     for name, values in results.items():
         missing = [key for key in expected(len(decks[name])) if key not in values]

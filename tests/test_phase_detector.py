@@ -1,0 +1,63 @@
+"""Phase detector fit decks"""
+
+import re
+
+import numpy as np
+import pytest
+
+from jujube import phase_detector
+
+ENV = {"vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
+
+
+def timing(deck):
+    """Source edge, tap read time and stop of a phase detector deck, in s."""
+    source = re.search(r"^Vref ref_source 0 pulse\(0 \{vdd\} (\S+)", deck, re.M)
+    read = re.search(r"^meas tran tap0 find v\(q0\) at=(\S+)$", deck, re.M)
+    stop = re.search(r"^tran 1p (\S+)n 0 1p uic$", deck, re.M)
+    return float(source.group(1)) + 50e-12, float(read.group(1)), float(stop.group(1)) * 1e-9
+
+
+def test_default_deck_reads_where_the_logic_reads():
+    print("taps read half a reference period after a source edge at 0.6 ns")
+    edge, read, stop = timing(phase_detector.phase_detector_deck(ENV, 110e-12))
+    assert edge == pytest.approx(0.6e-9)
+    assert read == pytest.approx(0.6e-9 + 1.25e-9)
+    assert stop == pytest.approx(read + 0.1e-9)
+
+
+@pytest.mark.parametrize("delta", [50e-12, 170e-12])
+def test_fit_deck_reads_soon_after_the_captured_edge(delta):
+    print(f"fit deck at {delta * 1e12:.0f} ps reads 200 ps after the stand-in edge")
+    deck = phase_detector.phase_detector_deck(ENV, delta, phase_detector.FIT_READ_AFTER)
+    edge, read, stop = timing(deck)
+    assert edge == pytest.approx(0.6e-9)
+    assert read == pytest.approx(0.6e-9 + delta + 0.2e-9)
+    assert stop == pytest.approx(read + 0.01e-9, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("read_after", [None, 0.2e-9])
+def test_stand_in_edge_follows_the_delta(read_after):
+    print("the stand-in's falling source edge sits delta after the reference edge, less the inverter allowance")
+    deck = phase_detector.phase_detector_deck(ENV, 80e-12, read_after)
+    fields = re.search(r"^Vclock clock 0 pulse\(\{vdd\} 0 (\S+) (\S+)", deck, re.M)
+    delay, rise = float(fields.group(1)), float(fields.group(2))
+    period = 2.5e-9 / 8
+    edges = delay + rise / 2 + period * np.arange(8)
+    assert np.min(np.abs(edges - (0.6e-9 + 80e-12 - 3e-12))) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_fit_uses_the_short_decks(monkeypatch):
+    print("the fit runs the five deltas with the short decks and fits their codes")
+    asked = {}
+
+    def run_points(env, folder, deltas, prefix="pd", read_after_s=None):
+        asked.update(deltas=list(deltas), read_after=read_after_s)
+        offsets = [delta + 3.7e-12 for delta in deltas]
+        return offsets, [int(np.floor((offset - 8.4e-12) / 5.45e-12)) + 1 for offset in offsets]
+
+    monkeypatch.setattr(phase_detector, "run_points", run_points)
+    zero, stage = phase_detector.fit_phase_detector(ENV, "unused")
+    assert asked == {"deltas": list(phase_detector.FIT_DELTAS), "read_after": 0.2e-9}
+    assert stage == pytest.approx(5.45e-12, rel=0.03)
+    assert zero == pytest.approx(8.4e-12, abs=2e-12)
