@@ -175,11 +175,11 @@ is not built yet.
        zero at the typical corner (model bench, G 0.466), and 4.5 and 6.5
        times at ff and ss, because a ratio set by shifts follows G. The ss
        case is listed in ``signoff/pending`` as ``tracking_zero_ratio``.
-     - Model bench, rows bandwidth and peaking (7.31, 8.27 and 5.35 MHz and
-       1.11, 1.04 and 1.34 dB at tt, ss and ff), and
-       ``tests/test_rtl_gains.py``. The loop bench's ``model_error_pct``
-       (row model_agreement) compares the same phase step on transistors:
-       7.0, 4.4 and 5.0%.
+     - Model bench, rows bandwidth and peaking (7.36, 8.30 and 5.41 MHz and
+       1.11, 1.03 and 1.33 dB at tt, ss and ff in the whole CI run at commit
+       01d1128), and ``tests/test_rtl_gains.py``. The loop bench's
+       ``model_error_pct`` (row model_agreement) compares the same phase step
+       on transistors: 4.4, 5.1 and 4.8% in the same run.
    * - F3
      - The loop ran 55 reference cycles at every corner while the step
        entered the window by cycle 12 to 21, and the time reported for CI
@@ -190,7 +190,8 @@ is not built yet.
      - Loop bench (``model_entry_cycle``, ``cycles`` and its wall time).
        The steps entered the window at cycles 13, 12 and 16 on transistors
        and were held for 25 to 27 cycles. Whole ``.ci/run`` runs in a clean
-       clone took 38 and 40 minutes, recorded in ``signoff/pending`` row
+       clone took 38 and 40 minutes, and 40 minutes at commit 01d1128 with the
+       quadrature and power benches added, recorded in ``signoff/pending`` row
        ``loop_time`` while the bench is over its budget.
    * - F4
      - No row used the resampler, clkbuf or refbuf benches, so signoff never

@@ -694,3 +694,23 @@ def estimated_source(path, report):
     else:
         words += f", with no `{shown(report)}` beside it to name its run further"
     return words + f". That tree is at {tree_state(Path(path).resolve().parent)}."
+
+
+# Finishing
+
+def finish(results, text, out, place=lambda run: run.where, report=print):
+    """Write the document, list the rows not met, and return the exit code of the sweep.
+
+    A run that gave no value is a sweep that did not run, so it fails the target, while a row that
+    was run and missed is only listed in the document.
+    """
+    path = ROOT / out
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    held = [result for result in results if result.row.holds_at(result.run.corner)]
+    listed = [result for result in held if result.listed]
+    failed = [result for result in held if result.failed]
+    for result in listed:
+        report(f"listed: {result.row.name} at {place(result.run)}: {result.status or 'failed'} {result.reason}")
+    report(f"wrote {out}: {len(results)} row results, {len(listed)} not met, {len(failed)} without a value")
+    return 1 if failed else 0

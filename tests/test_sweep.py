@@ -308,3 +308,17 @@ def test_kept_runs_are_read_and_others_rerun(config, tmp_path):
     (first.folder / "exit_code").write_text("zero\n")
     with pytest.raises(sweep.SweepError):
         sweep.kept_outcome(first)
+
+
+def test_finish_writes_and_fails_only_on_a_missing_value(config, tmp_path, monkeypatch):
+    print("a missed row is listed with exit 0, a run without a value gives exit 1")
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    run = sweep.crossing_runs(config, ["buffer"], tmp_path)[0]
+    row = next(row for row in config["rows"] if row.bench == "buffer" and row.holds_at(run.corner))
+    missed = sweep.Result(row=row, run=run, where=run.where, value=20.0, status="missed on the schematic")
+    empty = sweep.Result(row=row, run=run, where=run.where, value=None, reason="no value")
+    lines = []
+    assert sweep.finish([missed], "text", "doc/a.md", report=lines.append) == 0
+    assert (tmp_path / "doc/a.md").read_text() == "text"
+    assert any(line.startswith(f"listed: {row.name}") for line in lines)
+    assert sweep.finish([missed, empty], "text", "doc/b.md", report=lines.append) == 1

@@ -220,6 +220,16 @@ def codes_at(cycles, edges, tolerance=10e-12):
     return np.array(codes)
 
 
+def preset_parameters(fit):
+    """Logic parameters that start the co-simulated loop in the tracking gear at the fitted code."""
+    return {
+        "PRESET_BAND": fit["band"],
+        "PRESET_FINE": cosim.fine_word(fit["fine"] + fit["fraction"]),
+        "TDC_OFFSET": OFFSET,
+        "START_GEAR": "tracking",
+    }
+
+
 def logic_registers():
     """Gain, window and band-step registers at the reset values the co-simulated logic starts from."""
     values = cosim.reset_values()
@@ -306,12 +316,7 @@ def main():
     print(f"preset: ring period {period * 1e12:.2f} ps", flush=True)
 
     # Build the logic for the preset
-    parameters = {
-        "PRESET_BAND": fit["band"],
-        "PRESET_FINE": cosim.fine_word(fit["fine"] + fit["fraction"]),
-        "TDC_OFFSET": OFFSET,
-        "START_GEAR": "tracking",
-    }
+    parameters = preset_parameters(fit)
     run_folder = folder / "loop"
     program = cosim.build(run_folder, parameters)
 

@@ -21,10 +21,10 @@ _loop_spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benche
 loop_bench = importlib.util.module_from_spec(_loop_spec)
 _loop_spec.loader.exec_module(loop_bench)
 
-REFERENCE_PERIOD = 2.5e-9
-RATIO = 8
-OFFSET = 16
-WINDOW = 3
+REFERENCE_PERIOD = loop_bench.REFERENCE_PERIOD
+RATIO = loop_bench.RATIO
+OFFSET = loop_bench.OFFSET
+WINDOW = loop_bench.WINDOW
 SETTLE_CYCLES = 2
 MEASURED_CYCLES = 4
 TOP_NAME = "jujube_strobe_analog"
@@ -136,13 +136,7 @@ def analog(env, folder):
     print(f"derived top: {len(kept)} instances, {len(instances)} on their own ammeters", flush=True)
 
     # Build the logic for the preset, in the tracking gear
-    parameters = {
-        "PRESET_BAND": fit["band"],
-        "PRESET_FINE": cosim.fine_word(fit["fine"] + fit["fraction"]),
-        "TDC_OFFSET": OFFSET,
-        "START_GEAR": "tracking",
-    }
-    program = cosim.build(run_folder, parameters)
+    program = cosim.build(run_folder, loop_bench.preset_parameters(fit))
 
     # Correct the placement from the first code of a one-cycle run
     aim_folder = folder / "aim"

@@ -25,7 +25,7 @@ def main():
     parser.add_argument("--out", default="doc/crossings.md", help="document to write")
     args = parser.parse_args()
 
-    # plan the runs
+    # Plan the runs
     config = sweep.load_config(args.config)
     benches = args.bench or list(BENCHES)
     left_out = {name: "left out by --bench on the command line" for name in BENCHES if name not in benches}
@@ -35,27 +35,16 @@ def main():
         print(f"crossing {name}: {base['name']} {settings}")
     print(f"{len(runs)} runs, {args.jobs} at a time, in {args.work}")
 
-    # run them
+    # Run them
     start = time.monotonic()
     outcomes = sweep.run_all(runs, args.config, args.jobs, keep=args.keep)
     wall = time.monotonic() - start
     results = [result for run in runs for result in sweep.collect(run, config["rows"], outcomes[run][0])]
 
-    # write the document
+    # Write the document
     command = sweep.command_text("crossings", "benches/sweeps/crossings.py", sys.argv[1:])
     text = sweep.crossings_document(config, results, outcomes, left_out, command, wall, args.jobs)
-    out = sweep.ROOT / args.out
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-
-    listed = [result for result in results if result.listed and result.row.holds_at(result.run.corner)]
-    failed = [result for result in results if result.failed and result.row.holds_at(result.run.corner)]
-    for result in listed:
-        print(f"listed: {result.row.name} at {result.run.label}: {result.status or 'failed'} {result.reason}")
-    print(f"wrote {args.out}: {len(results)} row results, {len(listed)} not met, {len(failed)} without a value")
-
-    # A run that gave no value is a sweep that did not run, so it fails the target
-    return 1 if failed else 0
+    return sweep.finish(results, text, args.out, place=lambda run: run.label)
 
 
 if __name__ == "__main__":

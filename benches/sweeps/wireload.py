@@ -22,7 +22,7 @@ def main():
     parser.add_argument("--out", default="doc/wireload.md", help="document to write")
     args = parser.parse_args()
 
-    # read the estimated figures before any run
+    # Read the estimated figures before any run
     config = sweep.load_config(args.config)
     estimated_path = Path(args.estimated)
     if not estimated_path.is_absolute():
@@ -30,7 +30,7 @@ def main():
     estimated = sweep.estimated_figures(estimated_path, config["rows"])
     print(f"estimated loads: {len(estimated)} figures from {args.estimated}")
 
-    # plan the runs
+    # Plan the runs
     runs, left_out = sweep.wire_load_runs(config, sweep.ROOT / args.work)
     if args.bench:
         unknown = sorted(set(args.bench) - {run.bench for run in runs})
@@ -43,28 +43,17 @@ def main():
         print(f"not rerun: {bench}: {reason}")
     print(f"{len(runs)} runs, {args.jobs} at a time, in {args.work}")
 
-    # run them
+    # Run them
     start = time.monotonic()
     outcomes = sweep.run_all(runs, args.config, args.jobs)
     wall = time.monotonic() - start
     results = [result for run in runs for result in sweep.collect(run, config["rows"], outcomes[run][0])]
 
-    # write the document
+    # Write the document
     command = sweep.command_text("wireload", "benches/sweeps/wireload.py", sys.argv[1:])
     text = sweep.wireload_document(config, results, outcomes, left_out, estimated_path, estimated, command, wall,
                                    args.jobs)
-    out = sweep.ROOT / args.out
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-
-    failed = [result for result in results if result.failed and result.row.holds_at(result.run.corner)]
-    listed = [result for result in results if result.listed and result.row.holds_at(result.run.corner)]
-    for result in listed:
-        print(f"listed: {result.row.name} at {result.run.corner}: {result.status or 'failed'} {result.reason}")
-    print(f"wrote {args.out}: {len(results)} row results, {len(listed)} not met, {len(failed)} without a value")
-
-    # A run that gave no value is a sweep that did not run, so it fails the target
-    return 1 if failed else 0
+    return sweep.finish(results, text, args.out, place=lambda run: run.corner)
 
 
 if __name__ == "__main__":

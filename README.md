@@ -18,23 +18,27 @@ ref_in ─► refbuf ─┬─► early_replica ─► tdc (32 stages) ─► q[
 
 ## Results
 
-Each figure names the run that made it and says whether it comes from the schematic (the transistor netlist with estimated wire loads, no extraction) or from the model. Nothing here is extracted. Every figure below comes from one whole `.ci/run` of this revision in a clean clone with an empty HOME on 2026-12-20, which ran `signoff run signoff/jujube_strobe.toml` and ended in SIGNOFF OPEN. Every failure in that run is a row of `signoff/pending` (jitter, quadrature, power and the flow, whose benches are not built yet).
+Each figure names the run that made it and says whether it comes from the schematic (the transistor netlist with estimated wire loads, no extraction), from the model fitted to the schematic, or is an estimate from device noise. Nothing here is extracted. Every figure below comes from one whole `.ci/run` of commit 01d1128 in a clean clone with an empty HOME on 2026-12-20, which ran `signoff run signoff/jujube_strobe.toml` and ended in SIGNOFF OPEN. Every failure in that run is a row of `signoff/pending`: the flow's seven rows, whose bench is not built yet, and the project's row `drift_hold`.
 
 | row | limit | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_m40c | bench | source |
 |---|---|---|---|---|---|---|
-| lowest band frequency | at most 2.8 GHz | 1.628 | 1.020 | 2.629 | dco | schematic |
-| highest band frequency | at least 3.6 GHz | 5.898 | 3.946 | 8.744 | dco | schematic |
-| least adjacent fine overlap, 2.8 to 3.6 GHz | at least 25% | 41.4 | 51.7 | 35.0 | dco | schematic |
-| widest fine span, 2.8 to 3.6 GHz | at most 360 MHz | 190.3 | 304.7 | 102.3 | dco | schematic |
-| closed-loop bandwidth | 3 to 20 MHz | 7.31 | 8.27 | 5.35 | model | model fitted to the schematic |
-| closed-loop peaking | at most 2 dB | 1.11 | 1.04 | 1.34 | model | model fitted to the schematic |
-| lock from reset, worst of 64 starts | at most 3 us | 1.66 | 1.73 | 1.96 | model | model fitted to the schematic |
+| lowest band frequency | at most 2.8 GHz | 1.638 | 1.023 | 2.659 | dco | schematic |
+| highest band frequency | at least 3.6 GHz | 6.040 | 3.984 | 9.107 | dco | schematic |
+| least adjacent fine overlap, 2.8 to 3.6 GHz | at least 25% | 47.3 | 51.3 | 40.6 | dco | schematic |
+| widest fine span, 2.8 to 3.6 GHz | at most 360 MHz | 185.6 | 311.5 | 103.5 | dco | schematic |
+| closed-loop bandwidth | 3 to 20 MHz | 7.36 | 8.30 | 5.41 | model | model fitted to the schematic |
+| closed-loop peaking | at most 2 dB | 1.11 | 1.03 | 1.33 | model | model fitted to the schematic |
+| lock from reset, worst of 64 starts | at most 3 us | 1.72 | 1.69 | 1.88 | model | model fitted to the schematic |
 | TDC span at 3.2 GHz (slow corner only) | at least 1 period | | 1.18 | | model | schematic |
+| random jitter, 10 kHz to 200 MHz (row at the slow corner) | at most 5 ps | 1.55 | 2.35 | 1.10 | model | estimate from device noise |
 | reference cycles held in the lock window | at least 20 | 25 | 26 | 27 | loop | schematic |
-| reference spur | at most -32 dBc | -48.1 | -44.0 | -50.8 | loop | schematic |
-| model against transistors on the phase step | at most 20% | 7.0 | 4.4 | 5.0 | loop | schematic and model |
+| reference spur | at most -32 dBc | -48.1 | -44.9 | -50.5 | loop | schematic |
+| model against transistors on the phase step | at most 20% | 4.4 | 5.1 | 4.8 | loop | schematic and model |
+| quadrature error, worse edge, mean plus 3 sigma | at most 5 deg | 4.09 | 4.23 | 3.69 | quadrature | schematic, 40 seeds |
+| whole IP in lock (row at the typical corner) | at most 32 mW (stretch 16) | 1.20 | | | power | schematic and synthesised logic |
 | failed cases of the logic bench (no corner) | 0 | 0 of 25 | | | logic | model |
 | unknown outputs after reset (no corner) | 0 | 0 | | | logic | RTL |
+| largest code error in the locked supply and temperature ramps (project row) | at most 3 codes | 16 | 16 | 16 | model | model fitted to the schematic, not met |
 | TDC code error at 5, 15 and 25 stages (project row) | at most 1 code | 0 | 0 | 0 | tdc | schematic |
 | TDC output moves while Late is high (project row) | 0 | 0 | 0 | 0 | tdc | schematic |
 | TDC output distance from a rail at the read (project row) | at most 70 mV | 0.08 | 0.17 | 0.04 | tdc | schematic |
@@ -42,7 +46,7 @@ Each figure names the run that made it and says whether it comes from the schema
 | prescaler ratio and first edge at 1.2 and 10 GHz (project rows) | exactly 8 | 8 | 8 | 8 | prescaler | schematic |
 | clock buffer duty cycle error at 20 fF (project row) | within 0.5% | +0.17 | -0.30 | +0.30 | clkbuf | schematic |
 | clock buffer rising and falling edge at 20 fF (project rows) | at most 16.5 ps | 7.5, 8.1 | 12.3, 12.6 | 4.6, 5.3 | clkbuf | schematic |
-| resampler clock to Late, rising and falling (project rows) | at most 200 ps | 27.6, 27.2 | 39.4, 39.4 | 20.2, 19.9 | resampler | schematic |
+| resampler clock to Late, rising and falling (project rows) | at most 200 ps | 28.1, 27.8 | 39.4, 39.4 | 20.2, 19.9 | resampler | schematic |
 | reference buffer duty cycle error (project row) | within 1% | +0.00 | -0.07 | +0.06 | refbuf | schematic |
 | reference buffer rising and falling edge (project rows) | at most 25 ps | 5.8, 5.8 | 8.5, 8.4 | 4.1, 4.2 | refbuf | schematic |
 
@@ -50,30 +54,56 @@ These figures from the same run are recorded but judged by no row:
 
 | figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_m40c | bench |
 |---|---|---|---|---|
-| fine step nearest 3.2 GHz | 4.46 MHz | 7.58 MHz | 2.46 MHz | dco |
-| widest fine span of all bands | 423 MHz | 326 MHz | 525 MHz | dco |
-| loop gain G, codes per fine unit a cycle | 0.466 | 0.516 | 0.355 | model |
-| tracking crossover and phase margin | 4.68 MHz, 65.7 deg | 5.16 MHz, 65.1 deg | 3.61 MHz, 66.3 deg | model |
-| acquisition crossover and phase margin | 7.35 MHz, 59.4 deg | 8.09 MHz, 57.8 deg | 5.68 MHz, 62.3 deg | model |
-| band nearest 3.2 GHz and band-fit check error | 21, -0.27 MHz | 5, -2.28 MHz | 48, +0.07 MHz | model |
+| fine step nearest 3.2 GHz | 4.42 MHz | 7.69 MHz | 2.49 MHz | dco |
+| widest fine span of all bands | 449 MHz | 334 MHz | 579 MHz | dco |
+| loop gain G, codes per fine unit a cycle | 0.469 | 0.518 | 0.358 | model |
+| tracking crossover and phase margin | 4.71 MHz, 65.7 deg | 5.18 MHz, 65.1 deg | 3.65 MHz, 66.3 deg | model |
+| acquisition crossover and phase margin | 7.39 MHz, 59.3 deg | 8.11 MHz, 57.8 deg | 5.74 MHz, 62.2 deg | model |
+| band nearest 3.2 GHz and band-fit check error | 21, -0.04 MHz | 5, +0.06 MHz | 49, +0.09 MHz | model |
+| jitter of the ring, the DSM and the TDC's quantization | 1.04, 1.04, 0.48 ps | 1.32, 1.77, 0.78 ps | 0.88, 0.58, 0.31 ps | model, estimate |
+| ring supply and temperature sensitivity | 1.60 %/%, -883 ppm/C | 1.60 %/%, -419 ppm/C | 1.48 %/%, -1,306 ppm/C | model (ring runs, schematic) |
+| lock drops and locked band steps over the four ramps | 3, 1 | 2, 0 | 6, 4 | model |
+| quadrature sigma, rising and falling | 1.12, 1.25 deg | 1.18, 1.29 deg | 1.01, 1.13 deg | quadrature |
 | TDC stage delay and span | 7.65 ps, 0.78 period | 10.69 ps, 1.09 periods | 5.26 ps, 0.54 period | tdc |
 | TDC read window after ref_clk falls | 46.7 ps | 61.7 ps | 36.3 ps | tdc |
 | phase step at the first reference edge | +9 codes | +11 codes | +11 codes | loop |
 | model's entry cycle and cycles run | 13, 38 | 13, 38 | 18, 43 | loop |
-| MOSFETs in the closed-loop deck | 895 | 895 | 895 | loop |
-| wall time of the transistor run and of the whole bench | 1,298 s, 1,628 s | 1,157 s, 1,527 s | 1,616 s, 1,959 s | loop |
+| CPU time of the loop bench's own fit | 137 s | 150 s | 137 s | loop |
+| wall time of the transistor run and of the whole bench | 1,368 s, 1,507 s | 1,215 s, 1,369 s | 1,636 s, 1,775 s | loop |
 
-The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` took 38 minutes on 8 cores, and a second such run gave the same figures in 40 minutes.
+The power bench split its 1.20 mW at the typical corner as follows: ring 0.469 mW (39%), the eight clock buffers with the 20 fF loads on clk0 and clk90 0.446 mW (37%), logic 0.272 mW (23%, OpenSTA on the synthesised netlist), TDC 0.011 mW, both resamplers 0.004 mW, reference buffer and Early replica under 0.001 mW each, and the gated prescaler 4 nW. The figure of merit, 10 log10 of the slow corner's jitter squared times the typical corner's power in mW, is -231.8 dB.
 
-At the typical corner, a ring run at a 2 ps maximum step agreed with one at 1 ps within 0.019% (3.200861 against 3.201457 GHz at band 21, fine 14, `benches/dco/step_check.py`, schematic), so the loop runs at 2 ps. The plots in `doc/` are made by `make plots` from the runs of a signoff run: `dco_tuning.png` (tuning curves, schematic), `lock_transient.png` (the typical corner's phase step on transistors beside the model), `lock_from_reset.png` (lock from reset at the slow corner, model) and `closed_loop.png` (closed-loop transfer at every corner, model). The committed plots were made from the same fits and runs as the figures above.
+The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` took 40 minutes (2,406 s) on 8 cores with nothing else running.
+
+At the typical corner, a ring run at a 2 ps maximum step agreed with one at 1 ps within 0.019% (3.200861 against 3.201457 GHz at band 21, fine 14, `benches/dco/step_check.py`, schematic, with the ring before its devices were doubled), so the loop runs at 2 ps. The plots in `doc/` are made by `make plots` from the runs of a signoff run: `dco_tuning.png` (tuning curves, schematic), `lock_transient.png` (the typical corner's phase step on transistors beside the model), `lock_from_reset.png` (lock from reset at the slow corner, model), `closed_loop.png` (closed-loop transfer at every corner, model) and `phase_noise.png` (phase noise by source at the slow corner, estimate from device noise). The committed plots were made from the same run as the figures above.
 
 The closed loop starts in preset mode, in the tracking gear, from the band, fine code and fraction nearest 3.2 GHz, with the ring's nodes preset from a short run and the first reference edge placed 8 to 12 codes off TDCos. The logic acts through ngspice's `d_cosim` and Icarus Verilog. The run covers the cycles that the model says the step needs to enter the lock window, plus 20 held and 5 spare, and never more than 55.
 
 The rows not met or not built yet are listed, with their reasons and best figures, in `signoff/pending`.
 
+## Jitter, quadrature, power and drift
+
+ngspice's devices are silent in transient and it has no periodic noise analysis, so the random jitter is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. The model bench measures the ring's impulse sensitivity function from 32 small charge kicks in one transient and the drain-current noise of each ring device at 24 bias points of the same cycle with `.noise`, and turns them into the free-running phase noise with its 1/f^3 and 1/f^2 parts (`jujube/ring_noise.py`). It biases the TDC's input gates, the resampler's clock stages, the Early replica, the reference buffer and the clock buffer at their switching points for the per-edge device noise (`jujube/switching_noise.py`). `model/jitter.py` passes each source through its own transfer function of the closed loop: the ring and the DSM's quantization through the high-pass from the oscillator, the TDC's quantization and the reference-path noise through the low-pass from the phase detector, and the clock buffer straight to the output. The reference is taken as noiseless. The kit's model cards set no noise parameters, so BSIM-CMG's default thermal and flicker noise apply, and every noise figure here carries that caveat. `make ring-noise-check` checks the ring's estimate another way, with seeded `trrandom` current sources in a 300-cycle transient of the free-running ring at the slow corner, and writes `doc/ring_noise_check.md`.
+
+The quadrature bench runs the ring with its banks and all eight clock buffers with their loads as in the analog top, over 40 fixed seeds, with `delvtrand` on every MOSFET at 15 mV for 2 fins scaled by the square root of 2 over its fin count. The figure is the worse of the rising and falling edges' absolute mean plus three sigma of the clk0-to-clk90 error from 90 degrees, before any trim.
+
+The power bench presets the analog IP on transistors in lock at the typical corner from the loop's own fit and integrates the charge of each block's supply over whole reference periods after two settling cycles. The logic is synthesised by Yosys with the kit's typical Liberty, run at gate level in Icarus through band search to lock with the model twin feeding it, and OpenSTA's `report_power` reads that activity at 400 MHz. The logic figure comes from the synthesised netlist without a clock tree or wire load.
+
+The model bench also measures the ring at its corner's supply plus and minus 5% and its temperature plus and minus 20 C, and runs the model locked through a 5% supply ramp in 10 us and a 20 C temperature ramp in 100 us in both directions (row `drift_hold`). The ramps lose lock, as `doc/notes/model-drift.md` explains with three recorded attempts. One `band_step` value cannot match every band pair's own step, and the tracking integrator leaves several codes of error on the supply ramp.
+
+## Sweeps outside CI
+
+These runs are long, so they are make targets whose documents are committed with their generators, failures included.
+
+| target | what it runs | document |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges: ss at 0.665 V and -40 C, ff at 0.665 V and 105 C, ss with capacitors 10% low and ff with capacitors 10% high | `doc/crossings.md` |
+| `make wireload RUN=...` | every bench and the loop at each corner with `wire_cap` doubled, against the figures of the whole `signoff run` whose `values.csv` lies in `RUN` | `doc/wireload.md` |
+| `make ring-noise-check` | the free-running ring at the slow corner with seeded noise sources, against the ISF estimate | `doc/ring_noise_check.md` |
+
 ## Getting started
 
-The project needs these tools on the path: `signoff` (the project's sign-off tool), ngspice 45 with OSDI and XSPICE `d_cosim` support, Icarus Verilog 13, GNU Make and Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb. The ASAP7 kit must be under `$PDK_ROOT` (default `/opt/pdk`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and that is not a sign-off.
+The project needs these tools on the path: `signoff` (the project's sign-off tool), ngspice 45 with OSDI and XSPICE `d_cosim` support, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA (`sta`), GNU Make and Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb. The power bench reads the kit's typical Liberty and cell Verilog from the OpenROAD flow scripts' ASAP7 platform under `$FLOW_HOME`. The ASAP7 kit must be under `$PDK_ROOT` (default `/opt/pdk`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and that is not a sign-off.
 
 Run the closed loop on transistors at one corner (the main job, about 30 minutes):
 
@@ -105,6 +135,13 @@ Run the tests and the whole sign-off (the test command that CI runs):
 make check
 ```
 
+Run the quadrature bench (40 mismatch seeds) at one corner, or the power bench at the typical corner:
+
+```
+make bench BLOCK=quadrature CORNER=ss_0p665v_105c
+make bench BLOCK=power CORNER=tt_0p70v_25c
+```
+
 Run one block's bench at one corner while you work on it:
 
 ```
@@ -119,8 +156,8 @@ The corners are `tt_0p70v_25c`, `ss_0p665v_105c` and `ff_0p735v_m40c`. Run folde
 |---|---|
 | `circuits/` | one SPICE subcircuit per analog block, and `top/analog.sp`, which wires the blocks together |
 | `rtl/` | the loop logic, and `cosim/cosim_top.sv`, its wrapper for co-simulation in ngspice |
-| `model/` | the phase-domain model: DCO table, TDC, a cycle-exact twin of the logic, the loop stepped once a reference cycle, and the z-domain transfer |
-| `benches/` | one bench per block, the model bench `model`, the logic bench `logic`, the closed-loop bench `loop`, and a behavioural loop that is never signed off |
+| `model/` | the phase-domain model: DCO table, TDC, a cycle-exact twin of the logic, the loop stepped once a reference cycle, the z-domain transfer, the jitter budget and the locked ramps |
+| `benches/` | one bench per block, the model bench `model` (with the jitter estimate and the locked ramps), the logic bench `logic`, the closed-loop bench `loop`, the `quadrature` and `power` benches, the sweeps outside CI (`sweeps/`, `ring_noise/`), and a behavioural loop that is never signed off |
 | `jujube/` | Python used by the benches: ngspice runs, co-simulation, measurements |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `tests/` | pytest tests of the measurements, the logic and the model; `tests/cases/` holds the fitted parameter files and the recorded transistor codes they use |
@@ -130,7 +167,7 @@ The corners are `tt_0p70v_25c`, `ss_0p665v_105c` and `ff_0p735v_m40c`. Run folde
 
 | block | ports | MOSFETs | function |
 |---|---|---|---|
-| dco | band[5:0] fine[31:0] ph[7:0] vdda vss | 412 | four-stage pseudo-differential ring with cross-coupled keepers, coarse and fine banks on every node, bank drivers |
+| dco | band[5:0] fine[31:0] ph[7:0] vdda vss | 412 | four-stage pseudo-differential ring of 16-fin inverters with 8-fin cross-coupled keepers (sized for the quadrature row), coarse and fine banks on every node, bank drivers |
 | clkbuf | in out vdda vss | 8 | tapered buffer into 20 fF, one per ring phase |
 | resampler | d ck q vdd vss | 22 | master-slave flop clocked by clk0, output Late |
 | tdc | early late q[31:0] vdd vss | 364 | 32-stage inverter chain launched through a NOR of Early and Late, so that its reset waits for Late to fall, with compact 9-device latches that regenerate while they hold, q[k] is 1 when the edge has passed stage k |
