@@ -250,7 +250,16 @@ def test_aim_that_never_lands_fails(monkeypatch, tmp_path):
     loop = FakeLoop(shift=0.0, zero=8.4e-12, stage=5.45e-12, saturate=True)
     with pytest.raises(MeasurementError, match="not placed"):
         aim_with(monkeypatch, tmp_path, loop, 8.4e-12, 5.45e-12)
-    assert len(loop.edges) == bench.AIM_RUNS
+    assert len(loop.edges) == 2 * bench.AIM_RUNS
+
+
+def test_aim_takes_a_step_below_the_offset_when_a_step_above_is_past_the_wrap(monkeypatch, tmp_path):
+    print("13 ps stages from 25 ps read at most 23 within a period, so +10 is out of reach and -10 is taken")
+    loop = FakeLoop(shift=0.0, zero=25e-12, stage=13.04e-12)
+    first_edge, code = aim_with(monkeypatch, tmp_path, loop, 25e-12, 13.04e-12)
+    assert -bench.STEP_HIGH <= code <= -bench.STEP_LOW
+    assert len(loop.edges) > bench.AIM_RUNS
+    assert first_edge == pytest.approx(loop.edges[-1], abs=0.01e-12)
 
 
 @pytest.mark.parametrize("fine, reused", [(10, True), (11, True), (9, False), (12, False)])

@@ -171,41 +171,48 @@ def aim(env, folder, fit, voltages, period, zero, stage, parameters):
     Each run is the loop deck cut short once the taps have latched the first
     edge. A miss is placed again from the ring edges that run saw and from its
     own code, since the ring's start-up in the whole deck shifts its phase and
-    the code's offset from the phase detector fit.
+    the code's offset from the phase detector fit. Where the chain spans well
+    over a period, a positive step can lie past the resampler's wrap, so a
+    step that is not placed in AIM_RUNS runs is tried once more below TDCos.
     """
-    target = zero + (OFFSET + STEP_CODES) * stage
-    first_edge = 3 * period - target
-    while first_edge < FIRST_EDGE_MIN:
-        first_edge += period
     probes = " ".join(["v(xip.ph0)", "v(xip.late)"] + [f"v(q{k})" for k in range(TAPS)])
     vdd = env["vdd"]
+    attempt = 0
+    for sign in (1, -1):
+        step_codes = sign * STEP_CODES
+        target = zero + (OFFSET + step_codes) * stage
+        first_edge = 3 * period - target
+        while first_edge < FIRST_EDGE_MIN:
+            first_edge += period
 
-    for attempt in range(AIM_RUNS):
-        run_folder = Path(folder) / f"aim{attempt}"
-        program = cosim.build(run_folder, parameters)
-        stop = first_edge + target + AIM_STOP
-        deck = loop_deck(env, fit, voltages, first_edge, program.name, stop, [f"wrdata aim_wave.txt {probes}"])
-        spice.run_deck(deck, run_folder, "aim")
+        for _ in range(AIM_RUNS):
+            run_folder = Path(folder) / f"aim{attempt}"
+            attempt += 1
+            program = cosim.build(run_folder, parameters)
+            stop = first_edge + target + AIM_STOP
+            deck = loop_deck(env, fit, voltages, first_edge, program.name, stop, [f"wrdata aim_wave.txt {probes}"])
+            spice.run_deck(deck, run_folder, "aim")
 
-        # Read the ring edges and the latched taps
-        wave = spice.read_columns(run_folder / "aim_wave.txt")
-        time_s, ph0, late, taps = wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3:]
-        edges = measure.rising_edges(time_s, ph0, vdd / 2)
-        edges = edges[edges > period]
-        delta = ring_edge(edges, period, first_edge) - first_edge
-        count = tap_code(time_s, late, taps, first_edge, vdd)
-        code = None if count is None else count - OFFSET
-        print(f"aim {attempt}: first reference edge at {first_edge * 1e12:.1f} ps, ring edge {delta * 1e12:.1f} ps "
-              f"later, reads code {'none' if code is None else f'{code:+d}'}", flush=True)
-        if code is not None and STEP_LOW <= code <= STEP_HIGH:
-            return first_edge, code
+            # Read the ring edges and the latched taps
+            wave = spice.read_columns(run_folder / "aim_wave.txt")
+            time_s, ph0, late, taps = wave[:, 0], wave[:, 1], wave[:, 2], wave[:, 3:]
+            edges = measure.rising_edges(time_s, ph0, vdd / 2)
+            edges = edges[edges > period]
+            delta = ring_edge(edges, period, first_edge) - first_edge
+            count = tap_code(time_s, late, taps, first_edge, vdd)
+            code = None if count is None else count - OFFSET
+            print(f"aim {attempt - 1}: first reference edge at {first_edge * 1e12:.1f} ps, ring edge "
+                  f"{delta * 1e12:.1f} ps later, reads code {'none' if code is None else f'{code:+d}'}", flush=True)
+            if code is not None and STEP_LOW <= sign * code <= STEP_HIGH:
+                return first_edge, code
 
-        # Place it again from this run, taking its code as the new zero unless it read another ring edge
-        expected = np.floor((delta - zero) / stage) + 1
-        if count is not None and 0 < count < TAPS and abs(count - expected) <= AIM_TRUST:
-            target = delta + (STEP_CODES - code) * stage
-        first_edge = placed_edge(edges, period, target)
-    raise measure.MeasurementError(f"phase step not placed in {AIM_RUNS} runs")
+            # Place it again from this run, taking its code as the new zero unless it read another ring edge
+            expected = np.floor((delta - zero) / stage) + 1
+            if count is not None and 0 < count < TAPS and abs(count - expected) <= AIM_TRUST:
+                target = delta + (step_codes - code) * stage
+            first_edge = placed_edge(edges, period, target)
+        print(f"aim: a step of {step_codes:+d} codes was not placed in {AIM_RUNS} runs", flush=True)
+    raise measure.MeasurementError(f"phase step not placed in {2 * AIM_RUNS} runs of either sign")
 
 
 def codes_at(cycles, edges, tolerance=10e-12):

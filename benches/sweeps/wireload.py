@@ -18,6 +18,8 @@ def main():
     parser.add_argument("--bench", action="append", help="run only these benches")
     parser.add_argument("--estimated", default="build/signoff/jujube_strobe/spec/values.csv",
                         help="values.csv of a whole signoff run with the estimated loads")
+    parser.add_argument("--keep", action="append", default=[],
+                        help="read this bench's runs in --work that finished with exit 0 as they are")
     parser.add_argument("--work", default="build/sweeps/wireload", help="folder for the runs")
     parser.add_argument("--out", default="doc/wireload.md", help="document to write")
     args = parser.parse_args()
@@ -45,7 +47,7 @@ def main():
 
     # Run them
     start = time.monotonic()
-    outcomes = sweep.run_all(runs, args.config, args.jobs)
+    outcomes = sweep.run_all(runs, args.config, args.jobs, keep=args.keep)
     wall = time.monotonic() - start
     results = [result for run in runs for result in sweep.collect(run, config["rows"], outcomes[run][0])]
 

@@ -91,6 +91,13 @@ The power bench presets the analog IP on transistors in lock at the typical corn
 
 The model bench also measures the ring at its corner's supply plus and minus 5% and its temperature plus and minus 20 C, and runs the model locked through a 5% supply ramp in 10 us and a 20 C temperature ramp in 100 us in both directions (row `drift_hold`). The ramps lose lock, as `doc/notes/model-drift.md` explains with three recorded attempts. One `band_step` value cannot match every band pair's own step, and the tracking integrator leaves several codes of error on the supply ramp.
 
+The ring was widened once, from 8-fin to 16-fin stage devices with the banks scaled to match, for the quadrature row (`doc/notes/dco-quadrature-sizing.md`). Jitter and power for both choices are below. The 8-fin figures come from single `signoff sim` runs of the model and power benches on the working tree before the change, and the 16-fin figures from the whole CI run at commit 01d1128 (schematic, jitter an estimate from device noise).
+
+| ring stage devices | jitter at ss_0p665v_105c | ring power at tt_0p70v_25c | whole IP at tt_0p70v_25c | quadrature at ss_0p665v_105c |
+|---|---|---|---|---|
+| 8 fins, keepers 4 | 3.28 ps | 0.235 mW | 0.97 mW | 5.41 deg |
+| 16 fins, keepers 8 | 2.35 ps | 0.469 mW | 1.20 mW | 4.23 deg |
+
 ## Sweeps outside CI
 
 These runs are long, so they are make targets whose documents are committed with their generators, failures included.
@@ -100,6 +107,8 @@ These runs are long, so they are make targets whose documents are committed with
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges: ss at 0.665 V and -40 C, ff at 0.665 V and 105 C, ss with capacitors 10% low and ff with capacitors 10% high | `doc/crossings.md` |
 | `make wireload RUN=...` | every bench and the loop at each corner with `wire_cap` doubled, against the figures of the whole `signoff run` whose `values.csv` lies in `RUN` | `doc/wireload.md` |
 | `make ring-noise-check` | the free-running ring at the slow corner with seeded noise sources, against the ISF estimate | `doc/ring_noise_check.md` |
+
+The committed `doc/ring_noise_check.md` was made with the 8-fin ring, before the ring was widened, and has not been rerun on the present ring.
 
 ## Getting started
 
