@@ -20,6 +20,8 @@ Vosc_low  osc_low  0 PULSE({vdd} 0 {period_low+3p} {edge} {edge} {period_low/2-e
 Vosc_high osc_high 0 PULSE({vdd} 0 {period_high} {edge} {edge} {period_high/2-edge} {period_high})
 Xbuffer_low  osc_low  in_low  drive 0 bench_inverter fins=4
 Xbuffer_high osc_high in_high drive 0 bench_inverter fins=4
+Cwire_low  in_low  0 {wire_cap}
+Cwire_high in_high 0 {wire_cap}
 
 * Enables from the reference logic
 * en of the low instance rises in the high phase of in and falls in its low phase. The high instance has the

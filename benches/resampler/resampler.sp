@@ -22,6 +22,7 @@ Cd d vss {2f*cap_scale}
 
 * Flop loaded by the TDC, its chain held still
 Xflop d ck q vdd vss resampler
+Cwq q vss {wire_cap}
 Xtdc vss q t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 vdd vss tdc
 

@@ -1,0 +1,19 @@
+# Fine overlap collapses with doubled wire loads
+
+With every local net at twice its estimated load (`make wireload`, `wire_cap` 0.3 fF against 0.15 fF), the dco bench missed the fine-overlap row at every corner (schematic). The other three dco rows held, with the slow corner's top band at 3.66 GHz against the 3.6 GHz row.
+
+| corner | least overlap, estimated loads | least overlap, doubled loads | widest fine span in the window, estimated | doubled |
+|---|---|---|---|---|
+| tt_0p70v_25c | 47.3% | -18.1% | 185.6 MHz | 119.8 MHz |
+| ss_0p665v_105c | 51.3% | 12.7% | 311.5 MHz | 189.9 MHz |
+| ff_0p735v_m40c | 40.6% | -36.2% | 103.5 MHz | 66.1 MHz |
+
+The estimated-load figures come from the whole CI run at commit 01d1128 and the doubled-load figures from `make wireload` on the same circuits. A negative overlap is a gap between the fine ranges of two adjacent bands, so some frequencies in 2.8 to 3.6 GHz could not be reached.
+
+## Cause
+
+An off switch leaves its local net in series with its capacitor, and the slice is sized around that divider. A fine unit of 0.1065 fF on a 0.172 fF net (0.15 fF of wire and two fins of junction) steps the node by Cf^2 / (Cf + Cnet) = 0.0406 fF. At 0.3 fF of wire the same unit steps it by 0.0265 fF, 35% less, which is the span's loss in the table. The coarse bits are far larger than their nets, so their steps move by only about one net's worth, and the fine span no longer covers a band step.
+
+## Fix
+
+Not made. The fine step must not hang on the wire load: a fine unit much larger than its net with the step taken as a difference of two such units, or a unit whose switch sits at the ring node so that the off state leaves only the switch's own drain, would hold the step within a few percent of its value for either load. The ring's bands and the loop's fitted gain would then be rerun at every corner. The row stands in `signoff/pending` as `dco_wireload_overlap` with these figures.
