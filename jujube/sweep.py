@@ -297,14 +297,14 @@ def run_one(run, config, root=ROOT):
 def run_all(runs, config, jobs, root=ROOT, report=print, keep=()):
     """Run every sweep point, longest benches first; returns {run: (exit code, seconds)}.
 
-    Points of the benches in `keep` that finished with exit 0 in an earlier sweep are read as they are,
-    and a point that failed there is run again.
+    Points of the benches in `keep` that finished in an earlier sweep are read as they are, whatever their
+    exit code, since a missed row exits 1 and is a result. Remove a point's folder to run it again.
     """
     benches = load_config(config, root)["benches"]
     outcomes = {}
     for run in runs:
         kept = kept_outcome(run) if run.bench in keep else None
-        if kept is not None and kept[0] == 0:
+        if kept is not None:
             outcomes[run] = kept
             report(f"kept {run.bench} {run.where}: exit {kept[0]}, {kept[1]:.0f} s in an earlier sweep")
     runs = [run for run in runs if run not in outcomes]

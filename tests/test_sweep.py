@@ -324,16 +324,15 @@ def test_finish_writes_and_fails_only_on_a_missing_value(config, tmp_path, monke
     assert sweep.finish([missed, empty], "text", "doc/b.md", report=lines.append) == 1
 
 
-def test_run_all_reruns_a_kept_point_that_failed(config, tmp_path, monkeypatch):
-    print("of two kept points, the one that passed is read and the one that failed is run again")
+def test_run_all_reads_kept_points_and_runs_the_rest(config, tmp_path, monkeypatch):
+    print("a kept point with a missed row is read as it is, a point with no record is run")
     runs = sweep.crossing_runs(config, ["buffer"], tmp_path)[:2]
-    for run, code in zip(runs, (0, 1)):
-        run.values.parent.mkdir(parents=True)
-        run.values.write_text((CASES / "sweep_values.csv").read_text())
-        (run.folder / "exit_code").write_text(f"{code} 3.0\n")
+    runs[0].values.parent.mkdir(parents=True)
+    runs[0].values.write_text((CASES / "sweep_values.csv").read_text())
+    (runs[0].folder / "exit_code").write_text("1 3.0\n")
     ran = []
     monkeypatch.setattr(sweep, "run_one", lambda run, config, root=sweep.ROOT: ran.append(run) or (0, 1.0))
     monkeypatch.setattr(sweep, "load_config", lambda config, root=sweep.ROOT: {"benches": {}})
     outcomes = sweep.run_all(runs, CONFIG, 1, keep=("buffer",), report=lambda text: None)
     assert ran == [runs[1]]
-    assert outcomes[runs[0]] == (0, 3.0)
+    assert outcomes[runs[0]] == (1, 3.0)

@@ -136,7 +136,8 @@ def analog(env, folder):
     print(f"derived top: {len(kept)} instances, {len(instances)} on their own ammeters", flush=True)
 
     # Build the logic for the preset, in the tracking gear
-    program = cosim.build(run_folder, loop_bench.preset_parameters(fit))
+    parameters = loop_bench.preset_parameters(fit)
+    program = cosim.build(run_folder, parameters)
 
     # Correct the placement from the first code of a one-cycle run
     aim_folder = folder / "aim"

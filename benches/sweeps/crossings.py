@@ -20,7 +20,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=sweep.default_jobs(), help="signoff sim runs at a time")
     parser.add_argument("--bench", action="append", choices=BENCHES, help="run only these benches")
     parser.add_argument("--keep", action="append", default=[], choices=BENCHES,
-                        help="read this bench's runs in --work that finished with exit 0 as they are")
+                        help="read this bench's finished runs in --work as they are")
     parser.add_argument("--work", default="build/sweeps/crossings", help="folder for the runs")
     parser.add_argument("--out", default="doc/crossings.md", help="document to write")
     args = parser.parse_args()

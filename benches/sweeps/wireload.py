@@ -19,7 +19,7 @@ def main():
     parser.add_argument("--estimated", default="build/signoff/jujube_strobe/spec/values.csv",
                         help="values.csv of a whole signoff run with the estimated loads")
     parser.add_argument("--keep", action="append", default=[],
-                        help="read this bench's runs in --work that finished with exit 0 as they are")
+                        help="read this bench's finished runs in --work as they are")
     parser.add_argument("--work", default="build/sweeps/wireload", help="folder for the runs")
     parser.add_argument("--out", default="doc/wireload.md", help="document to write")
     args = parser.parse_args()

@@ -17,3 +17,7 @@ An off switch leaves its local net in series with its capacitor, and the slice i
 ## Fix
 
 Not made. The fine step must not hang on the wire load: a fine unit much larger than its net with the step taken as a difference of two such units, or a unit whose switch sits at the ring node so that the off state leaves only the switch's own drain, would hold the step within a few percent of its value for either load. The ring's bands and the loop's fitted gain would then be rerun at every corner. The row stands in `signoff/pending` as `dco_wireload_overlap` with these figures.
+
+## Effect on the loop
+
+With the doubled loads the transistor loop still locked at tt and ss (26 cycles held at each, spur -48.2 and -43.2 dBc). At ff the fit put 3.2 GHz at band 48, 1.2 fine units above the bottom of its 66 MHz span, and the phase step of +10 codes drove the fine word into the rail. The code stayed 6 to 10 above TDCos for all 55 cycles (hold_cycles 0), and the model, run from the same fit, read the same. These runs are `make wireload` on commit 87709ac's circuits (schematic).
