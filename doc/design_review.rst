@@ -67,7 +67,11 @@ is not built yet.
      - Each coarse bit is sized for an on-off step of exactly 2^k units,
        counting its own local net and off-state capacitance.
      - dco bench prints every adjacent overlap and the carries 7/8, 15/16,
-       31/32 and 47/48 at each corner. ``make wireload``: pending.
+       31/32 and 47/48 at each corner. ``make wireload`` (``doc/wireload.md``)
+       doubles every wire load: the carries hold, but the fine units' own
+       off-state nets shrink their step by 35% and the fine overlap fails at
+       every corner, listed in ``signoff/pending`` as
+       ``dco_wireload_overlap`` (``doc/notes/dco-wireload-fine-step.md``).
    * - R6
      - Fine spans grow as the square of frequency, so the top bands at ff
        span 560 to 840 MHz and a figure over every band fails.

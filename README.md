@@ -110,6 +110,8 @@ These runs are long, so they are make targets whose documents are committed with
 
 The committed `doc/ring_noise_check.md` was made with the 8-fin ring, before the ring was widened, and has not been rerun on the present ring.
 
+At the crossings every row of every block bench was met (88 row results, schematic). With every wire load doubled the fine overlap fails at every corner (-18.1%, 12.7% and -36.2% at tt, ss and ff), because each fine unit's step hangs on its series divider with the off-state local net and falls by 35%. The loop still locks at tt and ss, but at ff 3.2 GHz falls 1.2 units above a fine rail and the loop never holds the window, the quadrature bench finds no code near 3.2 GHz at ss and ff, and the model's lock from reset at ff gives no lock time. The loop bandwidth falls with the fine step, to 3.75, 4.40 and 3.06 MHz, still inside the row, and the prescaler's first edge at 10 GHz comes one input edge late at the slow corner. `doc/notes/dco-wireload-fine-step.md` gives the cause and the fix, and `signoff/pending` lists these misses.
+
 ## Getting started
 
 The project needs these tools on the path: `signoff` (the project's sign-off tool), ngspice 45 with OSDI and XSPICE `d_cosim` support, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA (`sta`), GNU Make and Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb. The power bench reads the kit's typical Liberty and cell Verilog from the OpenROAD flow scripts' ASAP7 platform under `$FLOW_HOME`. The ASAP7 kit must be under `$PDK_ROOT` (default `/opt/pdk`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and that is not a sign-off.
