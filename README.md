@@ -73,7 +73,7 @@ These figures from the same run are recorded but judged by no row:
 
 The power bench split its 1.20 mW at the typical corner as follows: ring 0.469 mW (39%), the eight clock buffers with the 20 fF loads on clk0 and clk90 0.446 mW (37%), logic 0.272 mW (23%, OpenSTA on the synthesised netlist), TDC 0.011 mW, both resamplers 0.004 mW, reference buffer and Early replica under 0.001 mW each, and the gated prescaler 4 nW. The figure of merit, 10 log10 of the slow corner's jitter squared times the typical corner's power in mW, is -231.8 dB.
 
-The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` took 40 minutes (2,406 s) on 8 cores with nothing else running.
+The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` took 40 minutes (2,406 s) on 8 cores with nothing else running. A second whole run in a clean clone at commit dab4982, after the sweeps, took 39 minutes (2,348 s) and gave the same figures except the resampler's clock to Late, which its bench now loads with the Late net's wire as the analog top does: 29.0 and 28.7 ps at tt, 40.8 and 40.8 ps at ss, 20.8 and 20.5 ps at ff (rising and falling, schematic).
 
 At the typical corner, a ring run at a 2 ps maximum step agreed with one at 1 ps within 0.019% (3.200861 against 3.201457 GHz at band 21, fine 14, `benches/dco/step_check.py`, schematic, with the ring before its devices were doubled), so the loop runs at 2 ps. The plots in `doc/` are made by `make plots` from the runs of a signoff run: `dco_tuning.png` (tuning curves, schematic), `lock_transient.png` (the typical corner's phase step on transistors beside the model), `lock_from_reset.png` (lock from reset at the slow corner, model), `closed_loop.png` (closed-loop transfer at every corner, model) and `phase_noise.png` (phase noise by source at the slow corner, estimate from device noise). The committed plots were made from the same run as the figures above.
 
