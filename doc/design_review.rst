@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could
 show. A second reading of the plan and the specification added cases S1 to S3,
-and a review of the first closed loop on transistors added F1 to F4.
+and a review of the first closed loop on transistors added F1 to F4. The
+first layout of the logic added F5.
 Each row gives the failing case, its severity, the fix or the reason for none,
 and what covers it now. A row covered by "pending" is listed in
 ``signoff/pending`` under the key shown, because the part that carries the fix
@@ -105,6 +106,10 @@ is not built yet.
        (``doc/notes/loop-fit-time.md``).
        ``benches/dco/step_check.py`` at the typical corner read 3.201457 GHz
        at 1 ps and 3.200861 GHz at 2 ps (0.019%), so the loop runs at 2 ps.
+       The circuit faults aim at ``tdc_span`` (model bench at the slow
+       corner only) and at ``clkbuf_duty`` (a deck of seconds). None aims
+       at the dco rows, because the dco bench takes 10 to 21 minutes a
+       corner and a fault reruns it at every corner after the other checks.
    * - R9
      - A 3.3:1 bank topped at 3.75 GHz at ss bottoms out at 2.89 GHz at ff.
      - medium
@@ -167,8 +172,11 @@ is not built yet.
        and the closed-loop deck holds 895.
      - The project's row ``tdc_hold`` (tdc bench, moves while Late is high,
        Late falling 5 to 360 ps after Early): 0 at every corner, where the
-       old circuit counted 524 at tt. The bench prints ``read_window_ps``
-       for the flow.
+       old circuit counted 524 at tt. The bench prints ``read_window_ps``,
+       and the flow's constraints hold ``tdc_q`` 36 ps past the falling edge
+       (the fast corner's window). The routed capture keeps 57.7 ps of hold
+       slack at the slow corner and 31.7 ps at the fast corner (flow bench,
+       2026-12-21).
    * - F2
      - The tracking bandwidth sat near the row's floor (time constants of
        13 to 20 reference cycles, 3.3 MHz at ff), and the integral path
@@ -190,7 +198,10 @@ is not built yet.
        came from a loaded machine.
      - medium
      - The loop bench runs the cycles that the model says the step needs to
-       enter the window, plus 20 held and 5 spare.
+       enter the window, plus 20 held and 2 spare. The spare was cut from 5
+       to 2 when the flow and the faults joined CI, because in every
+       whole run the transistors entered the window 0 to 2 cycles before
+       the model.
      - Loop bench (``model_entry_cycle``, ``cycles`` and its wall time).
        The steps entered the window at cycles 13, 12 and 16 on transistors
        and were held for 25 to 27 cycles. Whole ``.ci/run`` runs in a clean
@@ -206,3 +217,24 @@ is not built yet.
        ``resampler_clk_to_q_rise``, ``resampler_clk_to_q_fall``,
        ``resampler_late``, ``refbuf_duty``, ``refbuf_rise`` and
        ``refbuf_fall`` at every corner.
+   * - F5
+     - The first layout of the logic misses setup by 6.36 ns at the slow
+       corner and 2.44 ns at the fast corner. The TDC word is captured on
+       ref_clk's falling edge and the bank codes are registered on the next
+       rising edge, so the decode, both IIR stages, the PI terms, their
+       clamps and the DSM must settle in 1.225 ns. Synthesis alone needs
+       6.31 ns on RVT cells and 3.80 ns on SLVT cells at the slow corner.
+     - high
+     - Not fixed yet. The filter must be pipelined over two to three more
+       register stages, which adds loop latency. The z-domain model with the
+       reset gains and each corner's G from the whole run at commit 01d1128
+       (model/transfer.py with the open loop multiplied by z^-1 for each
+       added cycle, run by hand outside the benches) keeps the tracking rows with one extra cycle (bandwidth 8.2, 9.4 and
+       5.9 MHz, peaking 1.18, 1.12 and 1.40 dB, margin 61, 60 and 63 degrees
+       at tt, ss and ff) and with two (9.2, 10.5 and 6.4 MHz, 1.29, 1.24 and
+       1.49 dB, 56 to 60 degrees). With three the margin falls to 51 to 57
+       degrees, and the acquisition gear peaks by up to 4.9 dB, so its gains
+       must be revised with the pipeline. The RTL, the model's twin and the
+       co-simulation change together, and the change needs its own review.
+     - Flow bench rows ``setup_slack_slow`` and ``setup_slack_fast``, listed
+       in ``signoff/pending`` with ``doc/notes/flow-half-period-filter.md``.

@@ -34,13 +34,13 @@ FIT_TOLERANCE = 0.05
 RESIDUAL_LIMIT_S = 10e-15
 CHECK_LIMIT = 0.1
 
-# Devices whose drain is ring node ph0, with the node that drives their gate
-# (stage Xs0: inp ph3, outn ph4)
+# Devices whose drain is ring node ph0, with their instance in dco_stage and the node that drives
+# their gate (stage Xs0: inp ph3, outn ph4)
 DEVICES = {
-    "main_n": ("nmos_rvt", 8, "ph3"),
-    "main_p": ("pmos_rvt", 8, "ph3"),
-    "keeper_n": ("nmos_rvt", 4, "ph4"),
-    "keeper_p": ("pmos_rvt", 4, "ph4"),
+    "main_n": ("nmos_rvt", "nmn1", "ph3"),
+    "main_p": ("pmos_rvt", "nmp1", "ph3"),
+    "keeper_n": ("nmos_rvt", "nkn1", "ph4"),
+    "keeper_p": ("pmos_rvt", "nkp1", "ph4"),
 }
 SWITCH_MODEL = "pmos_rvt"
 
@@ -246,13 +246,14 @@ def noise_deck(env, biases):
         "",
         "Vdda vdda 0 {vdd}",
     ]
-    for name, (model, fins, _) in DEVICES.items():
+    fins = stage_fins(env)
+    for name, (model, _, _) in DEVICES.items():
         rail = "0" if model.startswith("n") else "vdda"
         lines += [
             f"Vg_{name} g_{name} 0 dc 0 ac 1",
             f"Vd_{name} d_{name} 0 0",
             f"Vs_{name} d_{name} x_{name} 0",
-            f"N{name} x_{name} g_{name} {rail} {rail} {model} l=20n nfin={fins}",
+            f"N{name} x_{name} g_{name} {rail} {rail} {model} l=20n nfin={fins[name]}",
             f"H_{name} o_{name} 0 Vs_{name} 1",
         ]
     lines += [
@@ -304,6 +305,29 @@ def read_spectrum(path):
     if data.shape[1] < 2:
         raise MeasurementError(f"garbled noise output {path}")
     return data[:, 0], data[:, 1] ** 2
+
+
+# Ring devices
+
+def stage_fins(env):
+    """Fin count of each device in DEVICES, read from dco_stage in the netlist under test."""
+    bodies = netlist.subcircuits(Path(env["netlist"]).read_text())
+    body = bodies.get("dco_stage")
+    if not body:
+        raise MeasurementError("no dco_stage in the netlist")
+    found = {}
+    for words in body:
+        instance = words[0].lower()
+        fins = [word.split("=")[1] for word in words[1:] if word.lower().startswith("nfin=")]
+        for name, (model, wanted, _) in DEVICES.items():
+            if instance != wanted:
+                continue
+            if len(words) < 6 or words[5].lower() != model or len(fins) != 1 or not fins[0].isdigit():
+                raise MeasurementError(f"dco_stage device {words[0]} is not a {model} with a fin count")
+            found[name] = int(fins[0])
+    if missing := sorted(set(DEVICES) - set(found)):
+        raise MeasurementError(f"dco_stage lacks {', '.join(missing)}")
+    return found
 
 
 # Bank switches

@@ -9,13 +9,14 @@ import re
 import shutil
 import subprocess
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from jujube import config as configuration
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/jujube_strobe.toml")
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
+COLUMNS = configuration.COLUMNS
 STATUS = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 
 # Crossings of the corner ranges: (name, process of the base corner, {setting: end of its range})
@@ -32,16 +33,8 @@ class SweepError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Row:
-    name: str
-    bench: str
-    unit: str
-    minimum: float | None
-    maximum: float | None
-    about: str = ""
-    corners: tuple = ()
+class Row(configuration.Row):
     reason: str = ""
-    stretch: bool = False
 
     @property
     def limit_text(self):
@@ -136,38 +129,11 @@ def percent_of(amount, limit):
 
 def load_config(config, root=ROOT):
     """Corners, benches and rows of a configuration and the files it includes."""
-    path = Path(root) / config
-    tables = {"corner": [], "bench": [], "spec": []}
-    pending = [path]
-    while pending:
-        current = pending.pop(0)
-        if not current.is_file():
-            raise SweepError(f"missing configuration {current}")
-        with open(current, "rb") as handle:
-            data = tomllib.load(handle)
-        included = data.get("include", [])
-        pending += [Path(root) / name for name in ([included] if isinstance(included, str) else included)]
-        for key in tables:
-            tables[key] += data.get(key, [])
+    tables = configuration.read_tables(config, root, SweepError)
     corners = {entry["name"]: entry for entry in tables["corner"]}
     benches = {entry["name"]: entry for entry in tables["bench"]}
-    rows = []
-    for entry in tables["spec"]:
-        if "." not in entry.get("figure", ""):
-            raise SweepError(f"row {entry.get('name')} has no figure BENCH.NAME")
-        if "min" not in entry and "max" not in entry:
-            raise SweepError(f"row {entry['name']} has neither min nor max")
-        rows.append(Row(
-            name=entry["name"],
-            bench=entry["figure"].split(".", 1)[0],
-            unit=entry.get("unit", ""),
-            minimum=entry.get("min"),
-            maximum=entry.get("max"),
-            about=entry.get("about", ""),
-            corners=tuple(entry.get("corners", ())),
-            reason=entry.get("reason", ""),
-            stretch=bool(entry.get("stretch", False)),
-        ))
+    rows = [Row(**configuration.row_fields(entry, SweepError), corners=tuple(entry.get("corners", ())),
+                reason=entry.get("reason", "")) for entry in tables["spec"]]
     return {"corners": corners, "benches": benches, "rows": rows}
 
 
@@ -323,25 +289,7 @@ def run_all(runs, config, jobs, root=ROOT, report=print, keep=()):
 
 def read_values(path):
     """Lines of a signoff values.csv as dicts, value as a float."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"missing {path}")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != COLUMNS:
-        raise SweepError(f"garbled {path}: header is not {','.join(COLUMNS)}")
-    values = []
-    for index, line in enumerate(lines[1:], 2):
-        if len(line) != len(COLUMNS) or not line[0] or not line[1]:
-            raise SweepError(f"garbled {path} line {index}: {','.join(line)}")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise SweepError(f"garbled {path} line {index}: value {line[2]!r}") from None
-        if not math.isfinite(value):
-            raise SweepError(f"garbled {path} line {index}: value {line[2]!r}")
-        values.append(dict(zip(COLUMNS, line)) | {"value": value})
-    return values
+    return [dict(zip(COLUMNS, line)) for line in configuration.read_values_csv(path, SweepError)]
 
 
 def read_statuses(text):

@@ -242,7 +242,7 @@ def fake_noise_run(skip=None, log="Doing analysis at TEMP = 25\n"):
     return run
 
 
-ENV = {"vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
+ENV = {"vdd": 0.7, "header": "h.spice", "netlist": ROOT / "circuits/dco.sp"}
 VOLTAGES = {f"ph{k}": np.linspace(0, 0.7, 4) for k in range(8)}
 
 
@@ -280,6 +280,37 @@ def test_on_switches_of_the_project_bank():
     series = sorted(capacitance for _, capacitance, _ in switches)
     assert series[-1] == pytest.approx(2.9029e-15 * 1.1)
     assert all(local == pytest.approx(0.15e-15) for _, _, local in switches)
+
+
+def test_stage_fins_of_the_project_ring():
+    print("the noise runs take each ring device's fins from dco_stage")
+    fins = ring_noise.stage_fins({"netlist": ROOT / "circuits/dco.sp"})
+    assert fins == {"main_n": 16, "main_p": 16, "keeper_n": 8, "keeper_p": 8}
+
+
+def test_stage_fins_follow_the_netlist(tmp_path):
+    print("halved main devices read as half, and the keepers are not taken for the main devices")
+    text = (ROOT / "circuits/dco.sp").read_text()
+    path = tmp_path / "dco.sp"
+    path.write_text(text.replace("Nmn1 outp inp vss vss nmos_rvt l=20n nfin=16", "Nmn1 outp inp vss vss nmos_rvt l=20n nfin=8"))
+    fins = ring_noise.stage_fins({"netlist": path})
+    assert fins["main_n"] == 8 and fins["main_p"] == 16 and fins["keeper_n"] == 8
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Nkp1 outp outn vdda vdda pmos_rvt l=20n nfin=8", ""),
+    ("Nkp1 outp outn vdda vdda pmos_rvt l=20n nfin=8", "Nkp1 outp outn vdda vdda pmos_rvt l=20n"),
+    ("Nmp1 outp inp vdda vdda pmos_rvt l=20n nfin=16", "Nmp1 outp inp vdda vdda nmos_rvt l=20n nfin=16"),
+    (".subckt dco_stage", ".subckt dco_other"),
+])
+def test_stage_fins_refuse_a_garbled_stage(tmp_path, old, new):
+    print(f"a stage with {old!r} changed to {new!r} is refused")
+    path = tmp_path / "dco.sp"
+    text = (ROOT / "circuits/dco.sp").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new).replace(".ends dco_stage", ".ends dco_other" if "other" in new else ".ends dco_stage"))
+    with pytest.raises(ring_noise.MeasurementError):
+        ring_noise.stage_fins({"netlist": path})
 
 
 def test_a_netlist_without_the_bank_fails(tmp_path):

@@ -11,13 +11,24 @@ import numpy as np  # noqa: E402
 
 from jujube import dco, netlist, spice  # noqa: E402
 
-# Checked against 1 ps on the ring's frequency nearest 3.2 GHz at the typical corner
+# Checked against 1 ps on the ring's frequency nearest 3.2 GHz at the typical corner, where 2 ps is
+# 156 steps a period. Slower bands keep that many steps a period rather than the 2 ps.
 STEP_PS = 2.0
+STEPS_PER_PERIOD = 156
 TARGET_HZ = 3.2e9
 CARRIES = (7, 15, 31, 47)
 
 
-def run_batch(env, folder, settings, periods=1):
+def max_step_ps(period_s, by_period):
+    """The checked step, or a longer one that keeps as many steps a predicted period."""
+    if not by_period:
+        return STEP_PS
+    if not period_s > 0:
+        raise dco.MeasurementError(f"predicted period {period_s!r} must be positive")
+    return max(STEP_PS, period_s / STEPS_PER_PERIOD * 1e12)
+
+
+def run_batch(env, folder, settings, periods=1, by_period=False):
     """Frequencies of {(band, fine): predicted period}, lengthening runs that hold too few periods."""
     found = {}
     pending = dict(settings)
@@ -25,7 +36,8 @@ def run_batch(env, folder, settings, periods=1):
         decks = {}
         for (band, fine), period in pending.items():
             stop = dco.stop_for(period * 1.1 * 2**attempt, periods=periods)
-            decks[f"b{band:02d}f{fine:02d}"] = dco.ring_deck(env, band, fine, stop, step_ps=STEP_PS)
+            step = max_step_ps(period, by_period)
+            decks[f"b{band:02d}f{fine:02d}"] = dco.ring_deck(env, band, fine, stop, step_ps=step)
         spice.run_decks(decks, folder)
         retry = {}
         for (band, fine), period in pending.items():
@@ -47,7 +59,8 @@ def run_batch(env, folder, settings, periods=1):
 def main():
     env = spice.corner_environment()
     folder = env["folder"]
-    print(f"dco bench at {env['corner']}, {STEP_PS:g} ps max step", flush=True)
+    print(f"dco bench at {env['corner']}, {STEP_PS:g} ps max step, or {STEPS_PER_PERIOD} steps a period "
+          f"in slower bands", flush=True)
 
     # Count devices
     count = netlist.mosfet_count(env["netlist"].read_text(), "dco")
@@ -70,7 +83,7 @@ def main():
             settings[(band, fine)] = fastest + (slowest - fastest) * units / (dco.BANDS - 1 + 1.9)
     print(f"running {len(settings)} band settings", flush=True)
     found = dict(ends)
-    found.update(run_batch(env, folder, settings))
+    found.update(run_batch(env, folder, settings, by_period=True))
     table = np.array([[found[(band, 0)], found[(band, dco.FINE_UNITS)]] for band in range(dco.BANDS)])
 
     # Write the band table

@@ -1,0 +1,3 @@
+# Final design area
+
+report_design_area
