@@ -1,5 +1,6 @@
 """Flow bench report readers"""
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -197,3 +198,16 @@ def test_cell_usage_without_total_fails():
         reports.cell_count(text)
     with pytest.raises(ReportError):
         reports.cell_count("")
+
+
+def test_flow_runs_free_of_the_callers_make_flags(monkeypatch):
+    print("a jobserver from a parallel make that runs the tests is not handed to the stock flow")
+    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches/flow/bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:/tmp/x")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("FLOW_HOME", "/opt/orfs/flow")
+    env = bench.environment()
+    assert "MAKEFLAGS" not in env and "MAKELEVEL" not in env
+    assert env["FLOW_HOME"] == "/opt/orfs/flow" and env["JUJUBE_SDC"].endswith("constraints.sdc")

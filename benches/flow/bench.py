@@ -25,6 +25,7 @@ TOOLS = ("make", "yosys", "openroad")
 CORES = 4
 FLOW_TIMEOUT = 27 * 60
 REPORT_TIMEOUT = 5 * 60
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "GNUMAKEFLAGS")
 
 
 class FlowError(RuntimeError):
@@ -51,7 +52,9 @@ def flow_home():
 
 
 def environment():
-    env = dict(os.environ)
+    # Drop the caller's make flags, because a parallel make that calls this bench hands its jobserver
+    # down, and the stock Makefile's steps must run one after another
+    env = {name: value for name, value in os.environ.items() if name not in MAKE_VARIABLES}
     env["JUJUBE_ROOT"] = str(ROOT)
     env["JUJUBE_SDC"] = str(SDC)
     return env
