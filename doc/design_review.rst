@@ -99,11 +99,11 @@ is not built yet.
      - At most 900 MOSFETs with compact TDC latches, at most 55 cycles, a
        fit under 3 minutes, and a 2 ps step once it agrees with 1 ps.
      - Loop bench prints ``mosfets``, ``fit_cpu_s`` and its wall time: 895
-       MOSFETs, 38 to 43 cycles, and 1,157 to 1,616 s for the transistor runs
-       in a whole ``.ci/run`` in a clean clone (schematic), which is over 25
-       minutes and is listed as pending ``loop_time``. The fit took 119 to
-       147 CPU seconds a corner after it was shortened
-       (``doc/notes/loop-fit-time.md``).
+       MOSFETs, 35 to 40 cycles, and 902 to 1,215 s for the transistor runs
+       (1,048 to 1,326 s for the whole bench) in the whole ``.ci/run`` of
+       commit 3389037 in a clean clone (schematic), inside 25 minutes a
+       corner. The fit took 111 to 138 CPU seconds a corner after it was
+       shortened (``doc/notes/loop-fit-time.md``).
        ``benches/dco/step_check.py`` at the typical corner read 3.201457 GHz
        at 1 ps and 3.200861 GHz at 2 ps (0.019%), so the loop runs at 2 ps.
        The circuit faults aim at ``tdc_span`` (model bench at the slow
@@ -204,10 +204,10 @@ is not built yet.
        the model.
      - Loop bench (``model_entry_cycle``, ``cycles`` and its wall time).
        The steps entered the window at cycles 13, 12 and 16 on transistors
-       and were held for 25 to 27 cycles. Whole ``.ci/run`` runs in a clean
-       clone took 38 and 40 minutes, and 40 minutes at commit 01d1128 with the
-       quadrature and power benches added, recorded in ``signoff/pending`` row
-       ``loop_time`` while the bench is over its budget.
+       and were held for 25 to 27 cycles with 5 spare, and for 22 to 24 with
+       2 spare in the whole ``.ci/run`` of commit 3389037, which took 35
+       minutes with the flow and three faults. CI's 30-minute aim is listed
+       in ``signoff/pending`` as ``ci_time``.
    * - F4
      - No row used the resampler, clkbuf or refbuf benches, so signoff never
        ran them.

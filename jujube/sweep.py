@@ -411,16 +411,24 @@ def signed(value, digits=5):
     return "" if value is None else f"{value:+.{digits}g}"
 
 
-def tree_state(root=ROOT):
-    """Short commit of a tree, and whether it has changes, in words."""
+def git_state(root=ROOT):
+    """Short commit of a tree and whether it has uncommitted changes, or None outside a git checkout."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
         changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
+        return None
+    return commit, bool(changes)
+
+
+def tree_state(root=ROOT):
+    """Short commit of a tree, and whether it has changes, in words."""
+    state = git_state(root)
+    if state is None:
         return "a tree that is not a git checkout"
-    return f"commit {commit}" + (" with uncommitted changes" if changes else "")
+    return f"commit {state[0]}" + (" with uncommitted changes" if state[1] else "")
 
 
 def signoff_version():

@@ -5,13 +5,12 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from jujube import config as configuration
-from jujube.sweep import table as markdown
+from jujube.sweep import git_state, table as markdown
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/jujube_strobe.toml")
@@ -208,14 +207,10 @@ def read_report(path):
 
 def tree_commit(folder):
     """Commit of the git tree a folder sits in, in words."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=folder,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise TableError(f"{folder} is in no git tree, so give the run a label") from None
-    return commit + (" with uncommitted changes" if changes else "")
+    state = git_state(folder)
+    if state is None:
+        raise TableError(f"{folder} is in no git tree, so give the run a label")
+    return state[0] + (" with uncommitted changes" if state[1] else "")
 
 
 def load_run(folder, label=None, config=CONFIG, root=ROOT):

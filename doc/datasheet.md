@@ -62,11 +62,11 @@ In preset mode (`control` bit 0) the search and the ratio count are skipped, and
 
 ## Electrical characteristics
 
-Every figure in these tables comes from the whole CI run at commit dab4982, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
+Every figure in these tables comes from the whole CI run at commit 3389037, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
 
 The random jitter is an estimate from the ring's simulated sensitivity and the devices' noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards set no noise parameters, so the default thermal and flicker noise of BSIM-CMG apply. The reference is taken as noiseless.
 
-The run left 7 rows without a value, and they read not run: `route_violations`, `derate`, `setup_slack_slow`, `hold_slack_slow`, `setup_slack_fast`, `hold_slack_fast`, `reference_period`. The run reports `drift_hold` missed, and `signoff/pending` gives the reason and the best figure.
+The run reports `setup_slack_slow`, `setup_slack_fast`, `drift_hold` missed, and `signoff/pending` gives the reason and the best figure.
 
 ### Oscillator bands, `dco` bench
 
@@ -85,17 +85,17 @@ The run left 7 rows without a value, and they read not run: `route_violations`, 
 | Closed-loop peaking with the TDC gain untrimmed (`peaking`) | at most 2 dB | 1.034 dB at ss | 1.105 dB | 1.329 dB at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
 | Lock from reset, band search included (`lock_time`) | at most 3 us | 1.686 us at ss | 1.721 us | 1.878 us at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
 | Delay of the TDC chain over the oscillator period at 3.2 GHz (`tdc_span`) | at least 1 periods | 1.182 periods at ss | row at ss only | 1.182 periods at ss | TDC bench, transistors, schematic | schematic | met on the schematic |
-| Integrated random jitter from 10 kHz to 200 MHz, an estimate from oscillator sensitivity and device noise (`jitter`) | at most 5 ps | 2.345 ps at ss | row at ss only | 2.345 ps at ss | model | schematic | met on the schematic |
+| Integrated random jitter from 10 kHz to 200 MHz, an estimate from oscillator sensitivity and device noise (`jitter`) | at most 5 ps | 2.683 ps at ss | row at ss only | 2.683 ps at ss | model | schematic | met on the schematic |
 | Largest \|code - TDCos\| from the first lock on while the model, locked at the code nearest 3.2 GHz, follows ramps of the ring's supply by -5% and +5% in 10 us and of its temperature by +20 C and -20 C in 100 us, each followed by a hold, with the ring's supply and temperature sensitivities measured at this corner (`drift_hold`) | at most 3 codes | 16 codes at every corner | 16 codes | 16 codes at every corner | model, fitted to block benches at this corner | schematic | missed on the schematic |
 
 ### Closed loop on transistors, `loop` bench
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock_typical`) | at least 20 cycles | 25 cycles at tt | 25 cycles | 25 cycles at tt | transistors, schematic | schematic | met on the schematic |
-| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock`) | at least 20 cycles | 25 cycles at tt | 25 cycles | 27 cycles at ff | transistors, schematic | schematic | met on the schematic |
-| Reference spur at the 0 degree output while locked (`spur`) | at most -32 dBc | -50.47 dBc at ff | -48.06 dBc | -44.9 dBc at ss | transistors, schematic | schematic | met on the schematic |
-| Model against transistors on the response to the same phase step at this corner (`model_agreement`) | at most 20 % | 4.4 % at tt | 4.4 % | 5.1 % at ss | model and transistors, schematic | schematic | met on the schematic |
+| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock_typical`) | at least 20 cycles | 22 cycles at tt | 22 cycles | 22 cycles at tt | transistors, schematic | schematic | met on the schematic |
+| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock`) | at least 20 cycles | 22 cycles at tt | 22 cycles | 24 cycles at ff | transistors, schematic | schematic | met on the schematic |
+| Reference spur at the 0 degree output while locked (`spur`) | at most -32 dBc | -50.05 dBc at ff | -47.03 dBc | -43.53 dBc at ss | transistors, schematic | schematic | met on the schematic |
+| Model against transistors on the response to the same phase step at this corner (`model_agreement`) | at most 20 % | 4.6 % at tt | 4.6 % | 5.3 % at ss | model and transistors, schematic | schematic | met on the schematic |
 
 ### Quadrature, `quadrature` bench
 
@@ -123,13 +123,13 @@ The run left 7 rows without a value, and they read not run: `route_violations`, 
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Detailed-route violations of the logic through the kit's stock OpenROAD flow (`route_violations`) | at most 0 violations | not run | not run | not run |  |  | not measured (there is no [[bench]] named flow yet) |
-| On-chip variation derate applied early and late in the flow's timing (`derate`) | at least 5 % | not run | not run | not run |  |  | not measured (there is no [[bench]] named flow yet) |
-| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | not run | not run | not run |  |  | not measured (there is no [[bench]] named flow yet) |
-| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | not run | not run | not run |  |  | not measured (there is no [[bench]] named flow yet) |
-| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | not run | not run | not run |  |  | not measured (there is no [[bench]] named flow yet) |
-| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | not run | not run | not run |  |  | not measured (there is no [[bench]] named flow yet) |
-| Period at which the flow times the reference clock domain (`reference_period`) | at most 2.5 ns | not run | not run | not run |  |  | not measured (there is no [[bench]] named flow yet) |
+| Detailed-route violations of the logic through the kit's stock OpenROAD flow (`route_violations`) | at most 0 violations | 0 violations at tt | 0 violations | 0 violations at tt |  | configured | met |
+| On-chip variation derate applied early and late in the flow's timing (`derate`) | at least 5 % | 5 % at tt | 5 % | 5 % at tt |  | configured | met |
+| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | -7.487 ns at tt | -7.487 ns | -7.487 ns at tt |  | configured | missed |
+| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | 0.0637 ns at tt | 0.0637 ns | 0.0637 ns at tt |  | configured | met |
+| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | -2.999 ns at tt | -2.999 ns | -2.999 ns at tt |  | configured | missed |
+| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | 0.0246 ns at tt | 0.0246 ns | 0.0246 ns at tt |  | configured | met |
+| Period at which the flow times the reference clock domain (`reference_period`) | at most 2.5 ns | 2.5 ns at tt | 2.5 ns | 2.5 ns at tt |  | configured | met |
 
 ### TDC, `tdc` bench
 
@@ -138,6 +138,14 @@ The run left 7 rows without a value, and they read not run: `route_violations`, 
 | TDC read at Early-to-Late delays of 5, 15 and 25 stages, each decoded within one code (`tdc_decode`) | at most 1 codes | 0 codes at every corner | 0 codes | 0 codes at every corner | TDC bench, transistors, schematic | schematic | met on the schematic |
 | Crossings of vdd/2 by any TDC output later than 100 ps after Late rises and before Late falls, over every run of the TDC bench, with Late falling 5 to 360 ps after Early (`tdc_hold`) | at most 0 moves | 0 moves at every corner | 0 moves | 0 moves at every corner | TDC bench, transistors, schematic | schematic | met on the schematic |
 | Largest distance of any sampled TDC output from its nearer rail at the read, with Late stepped by an eighth of a stage across codes 14 to 16 (`tdc_rail`) | at most 0.07 V | 4.22e-05 V at ff | 7.96e-05 V | 0.0001677 V at ss | TDC bench, transistors, schematic | schematic | met on the schematic |
+
+### Resampler, `resampler` bench
+
+| row | limit | min | typical | max | source | netlist | status |
+|---|---|---|---|---|---|---|---|
+| Clock to rising Late, loaded by the TDC, with the reference 33 to 48 ps ahead of the clock where the delay is flat (`resampler_clk_to_q_rise`) | at most 200 ps | 20.77 ps at ff | 29.02 ps | 40.82 ps at ss | resampler bench, transistors, schematic | schematic | met on the schematic |
+| Clock to falling Late, loaded by the TDC, with the reference 33 to 48 ps ahead of the clock where the delay is flat (`resampler_clk_to_q_fall`) | at most 200 ps | 20.51 ps at ff | 28.73 ps | 40.81 ps at ss | resampler bench, transistors, schematic | schematic | met on the schematic |
+| Exactly one rising Late edge in each of 34 reference periods while the reference walks 68 ps through the sampling edge, so the TDC is latched once a cycle even when the flop goes metastable (`resampler_late`) | exactly 1 pass | 1 pass at every corner | 1 pass | 1 pass at every corner | resampler bench, transistors, schematic | schematic | met on the schematic |
 
 ### Early replica, `early_replica` bench
 
@@ -162,14 +170,6 @@ The run left 7 rows without a value, and they read not run: `route_violations`, 
 | Duty cycle added by the buffer between the ring node and 20 fF (`clkbuf_duty`) | -0.5 to 0.5 % | -0.3002 % at ss | 0.1696 % | 0.2963 % at ff | clock buffer bench, transistors, schematic | schematic | met on the schematic |
 | Rising edge of clk0 or clk90 into 20 fF, 20 to 80% (`clkbuf_rise`) | at most 16.5 ps | 4.618 ps at ff | 7.531 ps | 12.35 ps at ss | clock buffer bench, transistors, schematic | schematic | met on the schematic |
 | Falling edge of clk0 or clk90 into 20 fF, 20 to 80%, held to the rising edge's limit because the quadrature row judges falling edges too (`clkbuf_fall`) | at most 16.5 ps | 5.259 ps at ff | 8.142 ps | 12.61 ps at ss | clock buffer bench, transistors, schematic | schematic | met on the schematic |
-
-### Resampler, `resampler` bench
-
-| row | limit | min | typical | max | source | netlist | status |
-|---|---|---|---|---|---|---|---|
-| Clock to rising Late, loaded by the TDC, with the reference 33 to 48 ps ahead of the clock where the delay is flat (`resampler_clk_to_q_rise`) | at most 200 ps | 20.77 ps at ff | 29.02 ps | 40.82 ps at ss | resampler bench, transistors, schematic | schematic | met on the schematic |
-| Clock to falling Late, loaded by the TDC, with the reference 33 to 48 ps ahead of the clock where the delay is flat (`resampler_clk_to_q_fall`) | at most 200 ps | 20.51 ps at ff | 28.73 ps | 40.81 ps at ss | resampler bench, transistors, schematic | schematic | met on the schematic |
-| Exactly one rising Late edge in each of 34 reference periods while the reference walks 68 ps through the sampling edge, so the TDC is latched once a cycle even when the flop goes metastable (`resampler_late`) | exactly 1 pass | 1 pass at every corner | 1 pass | 1 pass at every corner | resampler bench, transistors, schematic | schematic | met on the schematic |
 
 ### Reference buffer, `refbuf` bench
 
@@ -212,7 +212,7 @@ Each register is 16 bits wide and is written on the rising edge of `ref_clk` whi
 
 ## Plots
 
-These plots are made by `make plots` from the run folders of a whole sign-off run. The committed plots come from the whole CI run at commit 01d1128, as the project README records in its Results section, and not from the run behind the tables above.
+These plots are made by `make plots` from the run folders of a whole sign-off run. The committed plots come from the whole CI run at commit 3389037, the run behind the tables above.
 
 ![Frequency of every band at fine codes 0 and 32, at each corner (schematic)](dco_tuning.png)
 
