@@ -98,7 +98,7 @@ These figures from the same run are recorded but judged by no row:
 
 The power bench split its 1.20 mW at the typical corner as follows: ring 0.469 mW (39%), the eight clock buffers with the 20 fF loads on clk0 and clk90 0.446 mW (37%), logic 0.272 mW (23%, OpenSTA on the synthesised netlist), TDC 0.011 mW, both resamplers 0.004 mW, reference buffer and Early replica under 0.001 mW each, and the gated prescaler 4 nW. The figure of merit, 10 log10 of the slow corner's jitter squared times the typical corner's power in mW, is -230.6 dB (jitter an estimate from device noise).
 
-The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` took 35 minutes (2,100 s) on 8 cores with nothing else running: 29 minutes for the benches and 6 for the three faults that CI plants.
+The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` took 35 minutes (2,100 s) on 8 cores with nothing else running: 29 minutes for the benches and 6 for the three faults that CI plants. A `signoff run --release` of the same commit in the same clone ended in SIGNOFF FAIL, because the release bars admit no open row and the two setup rows of the flow are open. The row `drift_hold` is open too but may stand at a release, since its three attempts are named in `out_of_reach`.
 
 At the typical corner, a ring run at a 2 ps maximum step agreed with one at 1 ps within 0.019% (3.200861 against 3.201457 GHz at band 21, fine 14, `benches/dco/step_check.py`, schematic, with the ring before its devices were doubled), so the loop runs at 2 ps. The plots in `doc/` are made by `make plots` from the runs of a signoff run: `dco_tuning.png` (tuning curves, schematic), `lock_transient.png` (the typical corner's phase step on transistors beside the model), `lock_from_reset.png` (lock from reset at the slow corner, model), `closed_loop.png` (closed-loop transfer at every corner, model) and `phase_noise.png` (phase noise by source at the slow corner, estimate from device noise). The committed plots were made from the same run.
 
@@ -154,7 +154,7 @@ Four faults are planted by signoff, each as a patch under `tests/faults/` applie
 | `dsm_carry_bit` | the DSM's carry taken from the top fraction bit instead of the bit above it | `logic_bench` | 25 of 25 cases fail |
 | `hold_margin_sign` | the flow's hold margin typed -20 ps instead of 20 ps | `hold_slack_fast` | -0.0150 ns against at least 0 (0.0246 ns without it), planted only with `--release` |
 
-The figures with the fault come from `signoff sim` runs of each fault's bench in a patched copy on 2026-12-21 (schematic, and the routed layout for the flow). The layout fault is planted only by `signoff run --release`, because a fault reruns its bench after every other check and the flow's 10 minutes would take CI past 45 minutes.
+The figures with the fault come from `signoff sim` runs of each fault's bench in a patched copy on 2026-12-21 (schematic, and the routed layout for the flow). The layout fault is planted only by `signoff run --release`, because a fault reruns its bench after every other check and this one reruns the 10.6-minute flow. The release run of commit 3389037 in a clean clone planted all four faults, each caught by its row, in 7.6 minutes, and its whole sign-off took 39.5 minutes, so CI with the layout fault should take about 40 minutes. It stays out of CI until a whole `.ci/run` with it has been timed.
 
 ## Datasheet
 
