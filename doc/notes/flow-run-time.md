@@ -62,7 +62,7 @@ The worst misses are `cfg_wdata` into the configuration registers at both corner
 
 ## Remaining excess
 
-The bench still takes about 10.4 minutes, so the 7 minute target is not met. Detailed routing alone takes 343 s. Its first pass leaves about 1,200 violations, most of them end-of-line keep-outs and spacing on M2, and the next three passes clean them up. One-site cell padding in detailed placement (`CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1`, run clean2) left 1,160 violations after the first pass, which took 112 s against 107 s in run clean1, so that run was stopped and the padding was not kept.
+The bench still takes about 10.4 minutes, over the plan's 10 minutes, and a fault that reruns it adds that time to CI after every other check. Detailed routing alone takes 343 s. Its first pass leaves about 1,200 violations, most of them end-of-line keep-outs and spacing on M2, and the next three passes clean them up. One-site cell padding in detailed placement (`CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1`, run clean2) left 1,160 violations after the first pass, which took 112 s against 107 s in run clean1, so that run was stopped and the padding was not kept.
 
 ## Earlier runs
 
