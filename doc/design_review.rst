@@ -55,8 +55,10 @@ is not built yet.
      - Halving Kp at the gear shift moves the code 4 to 5 codes off for 25
        cycles, so hold_cycles reads 0.
      - high
-     - The integrator takes the difference of the old and new proportional
-       terms at each shift. The transistor run presets the interpolated
+     - The filter accumulates the proportional gain times the error's
+       change, so a shift changes only the gain of the next change (before
+       the velocity form, the integrator took the difference of the old and
+       new proportional terms). The transistor run presets the interpolated
        fraction.
      - ``tests/test_rtl.py::test_gear_shift_is_bumpless`` and
        ``test_filter_load_hold_move_and_second_term``, and the sequencer's gear

@@ -103,45 +103,56 @@ class LoopFilter:
     def reset(self):
         self.first = 0
         self.second = 0
+        self.change = 0
         self.previous_code = 0
         self.previous_valid = 0
         self.previous_held = 0
         self.difference = 0
         self.difference_valid = 0
         self.update = 0
-        self.integrator = signed(self.preset_fine << self.align, self.width)
-        self.fine_word = self.preset_fine
+        self.update_delayed = 0
+        self.accumulator = signed(self.preset_fine << self.align, self.width)
         self.gear = self.start_gear
         self.requested = self.start_gear
+        self.present = (None, None)
+
+    @property
+    def fine_word(self):
+        """The word is the accumulator's integer and top fraction."""
+        return unsigned(self.accumulator >> self.align, self.word_width)
 
     def clamp(self, value):
         return 0 if value < 0 else min(value, self.fine_max)
 
     def shifted_pair(self, value, shift, second_shift):
-        total = value >> shift
+        """Scale a change by one or two shifts, each rounded up: ((x - 1) >> s) + 1."""
+        total = ((value - 1) >> shift) + 1
         if second_shift != 0:
-            total = signed(total + (value >> second_shift), self.width)
+            total = signed(total + ((value - 1) >> second_shift) + 1, self.width)
         return total
 
-    def proportional(self, which, value, shifts):
+    def proportional_shifts(self, which, shifts):
+        """A gear's proportional shifts, with None for a term that is off."""
         if which == self.ACQUISITION:
-            return self.shifted_pair(value, shifts["acquisition_proportional"],
-                                     shifts["acquisition_second_proportional"])
-        if which == self.TRACKING:
-            return self.shifted_pair(value, shifts["tracking_proportional"],
-                                     shifts["tracking_second_proportional"])
-        return 0
+            pair = shifts["acquisition_proportional"], shifts["acquisition_second_proportional"]
+        elif which == self.TRACKING:
+            pair = shifts["tracking_proportional"], shifts["tracking_second_proportional"]
+        else:
+            return None, None
+        return pair[0], (pair[1] if pair[1] != 0 else None)
 
     def evaluate(self, code, code_held, shifts, gear_request, hold, load, load_word, load_gear,
                  integrator_move):
         width = self.width
         iir = self.iir_width
 
-        # Run both IIR stages on the registered code
+        # Run both IIR stages on the registered code. The error changes by the second stage's step,
+        # negated.
         input_scaled = signed(code << IIR_FRACTION, iir)
         self.first_next = signed(self.first + (signed(input_scaled - self.first, iir) >> shifts["iir_first"]), iir)
-        self.second_next = signed(
-            self.second + (signed(self.first_next - self.second, iir) >> shifts["iir_second"]), iir)
+        second_step = signed(self.first_next - self.second, iir) >> shifts["iir_second"]
+        self.second_next = signed(self.second + second_step, iir)
+        self.change_next = signed(-second_step, iir)
 
         # Difference consecutive codes, dropping wraps and held codes
         half_range = CODE_RANGE // 2
@@ -149,8 +160,9 @@ class LoopFilter:
         self.difference_valid_next = int(bool(self.previous_valid and not self.previous_held and not code_held
                                               and -half_range <= self.difference_next <= half_range))
 
-        # Turn the registered late-positive code into a capacitance error
+        # Turn the registered late-positive code and its change into a capacitance error
         error = signed(-(self.second << (ACCUMULATOR_FRACTION - IIR_FRACTION)), width)
+        change = signed(self.change << (ACCUMULATOR_FRACTION - IIR_FRACTION), width)
 
         # Find the present gear's integral step from the registered error or difference
         self.update_next = 0
@@ -166,15 +178,13 @@ class LoopFilter:
         move = signed(integrator_move << self.align, width)
         self.load_value = signed(load_word << self.align, width)
 
-        # Give the integrator the change of proportional term, so a gear shift does not step the output
-        proportional_present = self.proportional(self.gear, error, shifts)
-        proportional_requested = self.proportional(self.requested, error, shifts)
-        output_sum = signed(self.integrator + move + proportional_present, width)
-        integrator_sum = signed(self.integrator + self.update + move + proportional_present
-                                - proportional_requested, width)
-        self.integrator_next = self.clamp(integrator_sum)
-        output_next = self.clamp(output_sum)
-        filtered_word = unsigned(output_next >> self.align, self.word_width)
+        # Accumulate the integral step of two edges back, the present gear's proportional change and the
+        # band step, so a gear shift changes the next step and never steps the output
+        first, second = self.present
+        proportional = 0 if first is None else self.shifted_pair(change, first, second or 0)
+        output_sum = signed(self.accumulator + self.update_delayed + proportional + move, width)
+        self.accumulator_next = self.clamp(output_sum)
+        filtered_word = unsigned(self.accumulator_next >> self.align, self.word_width)
 
         # Pick the word that leaves this edge
         if load:
@@ -191,33 +201,40 @@ class LoopFilter:
         self.load = load
         self.load_word = load_word
         self.load_gear = load_gear
+
+        # The proportional shifts are registered for the gear that the next edge brings, held or not
+        gear_next = load_gear if load else self.gear if hold else self.requested
+        self.present_next = self.proportional_shifts(gear_next, shifts)
         return self.fine_word_next
 
     def clock(self):
+        self.present = self.present_next
         if self.load:
             self.first = 0
             self.second = 0
+            self.change = 0
             self.previous_code = 0
             self.previous_valid = 0
             self.previous_held = 0
             self.difference = 0
             self.difference_valid = 0
             self.update = 0
-            self.integrator = self.load_value
-            self.fine_word = self.load_word
+            self.update_delayed = 0
+            self.accumulator = self.load_value
             self.gear = self.load_gear
             self.requested = self.load_gear
         elif not self.hold:
             self.first = self.first_next
             self.second = self.second_next
+            self.change = self.change_next
             self.previous_code = self.code
             self.previous_valid = 1
             self.previous_held = self.code_held
             self.difference = self.difference_next
             self.difference_valid = self.difference_valid_next
+            self.update_delayed = self.update
             self.update = self.update_next
-            self.integrator = self.integrator_next
-            self.fine_word = self.fine_word_next
+            self.accumulator = self.accumulator_next
             self.gear = self.requested
             self.requested = self.gear_request
 

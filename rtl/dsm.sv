@@ -28,7 +28,7 @@ module dsm #(
     logic [UNITS-1:0]         thermometer_next;
 
     // Add the fraction and carry into the integer, or drop the fraction with dither off
-    prefix_adder #(.WIDTH(FINE_FRACTION + 1)) fraction_adder (
+    prefix_adder #(.WIDTH(FINE_FRACTION + 1), .KOGGE_STONE(1'b1)) fraction_adder (
         .a({1'b0, residue}), .b({1'b0, word[FINE_FRACTION-1:0]}), .carry_in(1'b0), .sum(fraction_sum));
     assign sum = dither ? fraction_sum : '0;
     assign carry = sum[FINE_FRACTION];

@@ -70,7 +70,7 @@ module jujube_strobe #(
     logic [1:0]         gear;
     /* verilator lint_on UNUSEDSIGNAL */
     logic signed [WORD:0] integrator_move;
-    logic [WORD:0]        band_step_negated;
+    logic                 integrator_move_carry;
 
     // Sequencer, search and lock
     logic [2:0]             state;
@@ -156,22 +156,18 @@ module jujube_strobe #(
         .garbled      (tdc_garbled)
     );
 
-    // Negate the band step ahead of the band step decision
-    prefix_adder #(.WIDTH(WORD + 1)) negation (
-        .a        (~(WORD + 1)'({band_step, 1'b0})),
-        .b        ('0),
-        .carry_in (1'b1),
-        .sum      (band_step_negated)
-    );
-
-    // Move the integrator against each band step by the fine units that a band is worth
+    // Move the integrator against each band step by the fine units that a band is worth. A step up moves
+    // it down: the filter takes the inverted step and carries in the one that completes the negation.
     always_comb begin
-        if (band_up)
-            integrator_move = band_step_negated;
-        else if (band_down)
+        integrator_move_carry = 1'b0;
+        if (band_up) begin
+            integrator_move = ~(WORD + 1)'({band_step, 1'b0});
+            integrator_move_carry = 1'b1;
+        end else if (band_down) begin
             integrator_move = (WORD + 1)'({band_step, 1'b0});
-        else
+        end else begin
             integrator_move = '0;
+        end
     end
 
     // Give the filter a garbled code as a held one, so the frequency gear drops both differences that
@@ -202,6 +198,7 @@ module jujube_strobe #(
         .load_word                             (filter_load_word),
         .load_gear                             (filter_load_gear),
         .integrator_move                       (integrator_move),
+        .integrator_move_carry                 (integrator_move_carry),
         .fine_word                             (fine_word),
         .fine_word_next                        (fine_word_next),
         .gear                                  (gear)

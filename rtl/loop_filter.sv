@@ -30,6 +30,7 @@ module loop_filter #(
     input  logic [FINE_INTEGER+FINE_FRACTION-1:0]  load_word,
     input  logic [1:0]                             load_gear,
     input  logic signed [FINE_INTEGER+FINE_FRACTION:0] integrator_move,
+    input  logic                                   integrator_move_carry,
     output logic [FINE_INTEGER+FINE_FRACTION-1:0]  fine_word,
     output logic [FINE_INTEGER+FINE_FRACTION-1:0]  fine_word_next,
     output logic [1:0]                             gear
@@ -50,13 +51,13 @@ module loop_filter #(
     localparam logic signed [CODE_WIDTH:0] HALF_RANGE = (CODE_WIDTH + 1)'(CODE_RANGE / 2);
 
     // Filter stage
-    logic [7:0]                   first_select, second_select;
     logic signed [IIR_WIDTH-1:0]  input_scaled;
     logic signed [IIR_WIDTH-1:0]  first_error, first_step;
     logic signed [IIR_WIDTH-1:0]  first_ahead, lead;
     logic signed [IIR_WIDTH-1:0]  second_step;
     logic signed [IIR_WIDTH-1:0]  first, first_next;
     logic signed [IIR_WIDTH-1:0]  second_negated, second_negated_next;
+    logic signed [IIR_WIDTH-1:0]  step;
     logic signed [CODE_WIDTH-1:0] previous_code;
     logic                         previous_valid;
     logic                         previous_held;
@@ -64,24 +65,21 @@ module loop_filter #(
     logic                         difference_valid, difference_valid_next;
 
     // Update and output stages
-    logic [15:0]                  frequency_select, integral_select;
-    logic [15:0]                  present_first_select, present_second_select;
-    logic [15:0]                  requested_first_select, requested_second_select;
     logic [1:0]                   requested_gear;
+    logic [1:0]                   gear_next;
+    logic [3:0]                   integral_shift, first_shift, second_shift;
+    logic [3:0]                   first_shift_next, second_shift_next;
+    logic                         proportional_on, second_on, proportional_on_next, second_on_next;
     logic signed [CODE_WIDTH:0]   difference_negated;
-    logic signed [WIDTH-1:0]      error;
-    logic signed [WIDTH-1:0]      update, update_next;
+    logic signed [WIDTH-1:0]      error, change_less_one;
+    logic signed [WIDTH-1:0]      update, update_next, update_delayed;
+    logic signed [WIDTH-1:0]      proportional_first, proportional_second;
     logic signed [WIDTH-1:0]      move;
-    logic signed [WIDTH-1:0]      present_first, present_second;
-    logic signed [WIDTH-1:0]      requested_first, requested_second;
-    logic [WIDTH-1:0]             output_sums [2], output_carries [2];
-    logic [WIDTH-1:0]             integrator_sums [4], integrator_carries [4];
-    logic [WIDTH-1:0]             integrator_sum, integrator_carry;
-    logic signed [WIDTH-1:0]      integrator, integrator_total, integrator_next;
+    logic [WIDTH-1:0]             output_sums [3], output_carries [3];
     logic signed [WIDTH-1:0]      output_sum;
     // The clamp leaves the top bits clear and the word drops the low fraction
     /* verilator lint_off UNUSEDSIGNAL */
-    logic signed [WIDTH-1:0]      output_next;
+    logic signed [WIDTH-1:0]      accumulator, accumulator_next;
     /* verilator lint_on UNUSEDSIGNAL */
     logic [WORD-1:0]              filtered_word;
     logic signed [WIDTH-1:0]      load_value;
@@ -95,67 +93,77 @@ module loop_filter #(
             return value;
     endfunction
 
+    // Shift right arithmetically in stages of 1, 2 and 4
     function automatic logic signed [IIR_WIDTH-1:0] shift_iir(
-        input logic signed [IIR_WIDTH-1:0] value, input logic [7:0] select);
-        logic signed [IIR_WIDTH-1:0] result, shifted;
-        result = '0;
-        for (int shift = 0; shift < 8; shift++) begin
-            shifted = value >>> shift;
-            result = result | (shifted & {IIR_WIDTH{select[shift]}});
-        end
+        input logic signed [IIR_WIDTH-1:0] value, input logic [2:0] amount);
+        logic signed [IIR_WIDTH-1:0] result;
+        result = value;
+        for (int stage = 0; stage < 3; stage++)
+            if (amount[stage])
+                result = result >>> (1 << stage);
         return result;
     endfunction
 
+    // Shift right arithmetically in stages of 1, 2, 4 and 8, or give zero when the term is off
     function automatic logic signed [WIDTH-1:0] shift_wide(
-        input logic signed [WIDTH-1:0] value, input logic [15:0] select);
-        logic signed [WIDTH-1:0] result, shifted;
-        result = '0;
-        for (int shift = 0; shift < 16; shift++) begin
-            shifted = value >>> shift;
-            result = result | (shifted & {WIDTH{select[shift]}});
+        input logic signed [WIDTH-1:0] value, input logic [3:0] amount, input logic on);
+        logic signed [WIDTH-1:0] result;
+        result = value;
+        for (int stage = 0; stage < 4; stage++)
+            if (amount[stage])
+                result = result >>> (1 << stage);
+        return result & {WIDTH{on}};
+    endfunction
+
+    // Pick the integral shift of the present gear
+    assign integral_shift = (gear == ACQUISITION) ? acquisition_integral_shift : tracking_integral_shift;
+
+    // Register the proportional shifts of the gear that the next edge brings, so that no decode of the
+    // gear lies on the output's path. The frequency gear has no proportional term, and the second term is
+    // off when its shift is zero. They follow every edge, held or not, and start off from reset, when the
+    // change is zero and no shift would add anything.
+    always_comb begin
+        if (load)
+            gear_next = load_gear;
+        else if (hold)
+            gear_next = gear;
+        else
+            gear_next = requested_gear;
+    end
+    assign first_shift_next = (gear_next == ACQUISITION) ? acquisition_proportional_shift
+                                                         : tracking_proportional_shift;
+    assign second_shift_next = (gear_next == ACQUISITION) ? acquisition_second_proportional_shift
+                                                          : tracking_second_proportional_shift;
+    assign proportional_on_next = (gear_next == ACQUISITION) || (gear_next == TRACKING);
+    assign second_on_next = proportional_on_next && (second_shift_next != 4'd0);
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            first_shift <= '0;
+            second_shift <= '0;
+            proportional_on <= 1'b0;
+            second_on <= 1'b0;
+        end else begin
+            first_shift <= first_shift_next;
+            second_shift <= second_shift_next;
+            proportional_on <= proportional_on_next;
+            second_on <= second_on_next;
         end
-        return result;
-    endfunction
-
-    // Select a proportional shift for a gear, with no term in the frequency gear
-    function automatic logic [15:0] proportional_select(
-        input logic [1:0] which, input logic [3:0] acquisition, input logic [3:0] tracking);
-        case (which)
-            ACQUISITION: return 16'd1 << acquisition;
-            TRACKING: return 16'd1 << tracking;
-            default: return '0;
-        endcase
-    endfunction
-
-    // Decode every shift once into a one-hot select
-    assign first_select = 8'd1 << iir_shift_first;
-    assign second_select = 8'd1 << iir_shift_second;
-    assign frequency_select = 16'd1 << frequency_shift;
-    assign integral_select = 16'd1 << ((gear == ACQUISITION) ? acquisition_integral_shift : tracking_integral_shift);
-    assign present_first_select = proportional_select(gear, acquisition_proportional_shift,
-                                                      tracking_proportional_shift);
-    assign requested_first_select = proportional_select(requested_gear, acquisition_proportional_shift,
-                                                        tracking_proportional_shift);
-
-    // Add the second term only when its shift is not zero
-    assign present_second_select = proportional_select(gear, acquisition_second_proportional_shift,
-                                                       tracking_second_proportional_shift) & ~16'd1;
-    assign requested_second_select = proportional_select(requested_gear, acquisition_second_proportional_shift,
-                                                         tracking_second_proportional_shift) & ~16'd1;
+    end
 
     // Run both IIR stages. The second is kept negated, since the error is its negative, and
     // -(a >>> s) = (~a >>> s) + 1 negates its step without another adder.
     assign input_scaled = IIR_WIDTH'(code) <<< IIR_FRACTION;
     prefix_adder #(.WIDTH(IIR_WIDTH)) first_error_adder (
         .a(input_scaled), .b(~first), .carry_in(1'b1), .sum(first_error));
-    assign first_step = shift_iir(first_error, first_select);
+    assign first_step = shift_iir(first_error, iir_shift_first);
     prefix_adder #(.WIDTH(IIR_WIDTH)) first_adder (
         .a(first), .b(first_step), .carry_in(1'b0), .sum(first_next));
     prefix_adder #(.WIDTH(IIR_WIDTH)) ahead_adder (
         .a(first), .b(second_negated), .carry_in(1'b0), .sum(first_ahead));
     prefix_adder #(.WIDTH(IIR_WIDTH)) lead_adder (
         .a(first_ahead), .b(first_step), .carry_in(1'b0), .sum(lead));
-    assign second_step = shift_iir(~lead, second_select);
+    assign second_step = shift_iir(~lead, iir_shift_second);
     prefix_adder #(.WIDTH(IIR_WIDTH)) second_adder (
         .a(second_negated), .b(second_step), .carry_in(1'b1), .sum(second_negated_next));
 
@@ -164,8 +172,11 @@ module loop_filter #(
     assign difference_valid_next = previous_valid && !previous_held && !code_held
         && (difference_next <= HALF_RANGE) && (difference_next >= -HALF_RANGE);
 
-    // Turn the late-positive code into a capacitance error
+    // Turn the late-positive code into a capacitance error. The error changes by the second stage's
+    // registered step plus one, so the change less one ulp of the error is that step over a fraction of ones.
+    // The step starts at -1, a change of zero.
     assign error = WIDTH'(second_negated) <<< ERROR_SHIFT;
+    assign change_less_one = {step, {ERROR_SHIFT{1'b1}}};
 
     // Find the integral step of the present gear
     assign difference_negated = -difference;
@@ -175,56 +186,37 @@ module loop_filter #(
             FREQUENCY:
                 if (difference_valid)
                     update_next = shift_wide(WIDTH'(difference_negated) <<< ACCUMULATOR_FRACTION,
-                                             frequency_select);
-            default: update_next = shift_wide(error, integral_select);
+                                             frequency_shift, 1'b1);
+            default: update_next = shift_wide(error, integral_shift, 1'b1);
         endcase
     end
 
-    assign move = WIDTH'(integrator_move) <<< ALIGN;
+    // The move plus its carry in. Ones below the word's fraction carry it in at the word's last bit.
+    assign move = {(WIDTH - ALIGN)'(integrator_move), {ALIGN{integrator_move_carry}}};
     assign load_value = WIDTH'({1'b0, load_word}) <<< ALIGN;
 
-    // Pick each proportional term for the present and the requested gear
-    always_comb begin
-        present_first = shift_wide(error, present_first_select);
-        present_second = shift_wide(error, present_second_select);
-        requested_first = shift_wide(error, requested_first_select);
-        requested_second = shift_wide(error, requested_second_select);
-    end
+    // Scale the error's change by the present gear, rounded up: ((x - 1) >>> s) + 1, with each one carried
+    // into the sum. The output accumulates it, so a gear shift changes the next step and never steps the
+    // output.
+    assign proportional_first = shift_wide(change_less_one, first_shift, proportional_on);
+    assign proportional_second = shift_wide(change_less_one, second_shift, second_on);
 
-    // Sum the output in carry-save form, the band step last since it comes latest
+    // Accumulate the output in carry-save form: the integral step of two edges back, so the integral path
+    // keeps its latency, the proportional change, and the band step last since it comes latest
     carry_save #(.WIDTH(WIDTH)) output_first (
-        .a(integrator), .b(present_first), .c(present_second), .carry_in(1'b0),
+        .a(accumulator), .b(update_delayed), .c(proportional_first), .carry_in(proportional_on),
         .sum(output_sums[0]), .carry(output_carries[0]));
     carry_save #(.WIDTH(WIDTH)) output_second (
-        .a(output_sums[0]), .b(output_carries[0]), .c(move), .carry_in(1'b0),
+        .a(output_sums[0]), .b(output_carries[0]), .c(proportional_second), .carry_in(second_on),
         .sum(output_sums[1]), .carry(output_carries[1]));
-    prefix_adder #(.WIDTH(WIDTH)) output_adder (
-        .a(output_sums[1]), .b(output_carries[1]), .carry_in(1'b0), .sum(output_sum));
+    carry_save #(.WIDTH(WIDTH)) output_third (
+        .a(output_sums[1]), .b(output_carries[1]), .c(move), .carry_in(integrator_move_carry),
+        .sum(output_sums[2]), .carry(output_carries[2]));
+    prefix_adder #(.WIDTH(WIDTH), .KOGGE_STONE(1'b1)) output_adder (
+        .a(output_sums[2]), .b(output_carries[2]), .carry_in(1'b0), .sum(output_sum));
 
-    // Hand the change of proportional term to the integrator so a gear shift does not step the
-    // output. The requested terms go in inverted, with their two ones carried in.
-    carry_save #(.WIDTH(WIDTH)) integrator_first (
-        .a(integrator), .b(update), .c(present_first), .carry_in(1'b1),
-        .sum(integrator_sums[0]), .carry(integrator_carries[0]));
-    carry_save #(.WIDTH(WIDTH)) integrator_second (
-        .a(present_second), .b(~requested_first), .c(~requested_second), .carry_in(1'b0),
-        .sum(integrator_sums[1]), .carry(integrator_carries[1]));
-    carry_save #(.WIDTH(WIDTH)) integrator_third (
-        .a(integrator_sums[0]), .b(integrator_carries[0]), .c(integrator_sums[1]), .carry_in(1'b0),
-        .sum(integrator_sums[2]), .carry(integrator_carries[2]));
-    carry_save #(.WIDTH(WIDTH)) integrator_fourth (
-        .a(integrator_sums[2]), .b(integrator_carries[2]), .c(integrator_carries[1]), .carry_in(1'b0),
-        .sum(integrator_sums[3]), .carry(integrator_carries[3]));
-    carry_save #(.WIDTH(WIDTH)) integrator_fifth (
-        .a(integrator_sums[3]), .b(integrator_carries[3]), .c(move), .carry_in(1'b0),
-        .sum(integrator_sum), .carry(integrator_carry));
-    prefix_adder #(.WIDTH(WIDTH)) integrator_adder (
-        .a(integrator_sum), .b(integrator_carry), .carry_in(1'b1), .sum(integrator_total));
-
-    assign integrator_next = clamp(integrator_total);
-    assign output_next = clamp(output_sum);
-
-    assign filtered_word = output_next[ALIGN +: WORD];
+    assign accumulator_next = clamp(output_sum);
+    assign filtered_word = accumulator_next[ALIGN +: WORD];
 
     // Pick the word that leaves this edge
     always_comb begin
@@ -236,44 +228,50 @@ module loop_filter #(
             fine_word_next = filtered_word;
     end
 
+    // The word is the accumulator's integer and top fraction
+    assign fine_word = accumulator[ALIGN +: WORD];
+
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             first <= '0;
             second_negated <= '0;
+            step <= '1;
             previous_code <= '0;
             previous_valid <= 1'b0;
             previous_held <= 1'b0;
             difference <= '0;
             difference_valid <= 1'b0;
             update <= '0;
-            integrator <= FINE_PRESET;
-            fine_word <= PRESET_FINE;
+            update_delayed <= '0;
+            accumulator <= FINE_PRESET;
             gear <= START_GEAR;
             requested_gear <= START_GEAR;
         end else if (load) begin
             first <= '0;
             second_negated <= '0;
+            step <= '1;
             previous_code <= '0;
             previous_valid <= 1'b0;
             previous_held <= 1'b0;
             difference <= '0;
             difference_valid <= 1'b0;
             update <= '0;
-            integrator <= load_value;
-            fine_word <= load_word;
+            update_delayed <= '0;
+            accumulator <= load_value;
             gear <= load_gear;
             requested_gear <= load_gear;
         end else if (!hold) begin
             first <= first_next;
             second_negated <= second_negated_next;
+            step <= second_step;
             previous_code <= code;
             previous_valid <= 1'b1;
             previous_held <= code_held;
             difference <= difference_next;
             difference_valid <= difference_valid_next;
             update <= update_next;
-            integrator <= integrator_next;
-            fine_word <= fine_word_next;
+            update_delayed <= update;
+            accumulator <= accumulator_next;
             gear <= requested_gear;
             requested_gear <= gear_request;
         end

@@ -272,6 +272,52 @@ def test_filter_lags_of_the_proportional_and_integral_paths():
                                                                           32768]
 
 
+def test_proportional_change_rounds_up():
+    """Each proportional term of a change is rounded up, in both signs."""
+    loop_filter = logic.LoopFilter()
+    assert loop_filter.shifted_pair(-3, 1, 0) == -1
+    assert loop_filter.shifted_pair(3, 1, 0) == 2
+    assert loop_filter.shifted_pair(-4096, 3, 5) == -512 - 128
+    assert loop_filter.shifted_pair(4096, 3, 5) == 512 + 128
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_accumulator_is_integrator_plus_proportional_term(seed):
+    """Away from the rails the accumulator's word is an integrator plus the present gear's proportional
+    term, with the integrator taking the old term less the new at each gear shift."""
+    generator = random.Random(seed)
+    shifts = dict(iir_first=1, iir_second=1, frequency=1, acquisition_proportional=2,
+                  acquisition_second_proportional=4, acquisition_integral=8, tracking_proportional=3,
+                  tracking_second_proportional=5, tracking_integral=9)
+    loop_filter = logic.LoopFilter(16 << logic.FINE_FRACTION, logic.LoopFilter.ACQUISITION)
+    width = loop_filter.width
+    scale = logic.ACCUMULATOR_FRACTION - logic.IIR_FRACTION
+
+    def term(which, error):
+        if which == logic.LoopFilter.ACQUISITION:
+            pair = (shifts["acquisition_proportional"], shifts["acquisition_second_proportional"])
+        else:
+            pair = (shifts["tracking_proportional"], shifts["tracking_second_proportional"])
+        return sum(error >> shift for shift in pair if shift)
+
+    integrator = loop_filter.accumulator
+    request = logic.LoopFilter.ACQUISITION
+    shifted = 0
+    for edge in range(400):
+        if edge % 50 == 49:
+            request = logic.LoopFilter.TRACKING if request == logic.LoopFilter.ACQUISITION else \
+                logic.LoopFilter.ACQUISITION
+        error = logic.signed(-(loop_filter.second << scale), width)
+        word = loop_filter.evaluate(generator.randrange(-5, 6), 0, shifts, request, 0, 0, 0, 0, 0)
+        expected = integrator + term(loop_filter.gear, error)
+        assert 0 < expected < loop_filter.fine_max
+        assert word == expected >> loop_filter.align, f"edge {edge}"
+        integrator += loop_filter.update + term(loop_filter.gear, error) - term(loop_filter.requested, error)
+        shifted += loop_filter.gear != loop_filter.requested
+        loop_filter.clock()
+    assert shifted == 7
+
+
 def test_top_adds_the_decode_register():
     """A one-edge count of 24 from a centred preset moves the word three edges after its TDC read, by the
     proportional term alone, and the integral step follows two edges later."""

@@ -42,6 +42,7 @@ module filter_controls_tb;
         .load_word                             (load_word),
         .load_gear                             (load_gear),
         .integrator_move                       (integrator_move),
+        .integrator_move_carry                 (1'b0),
         .fine_word                             (fine_word),
         .fine_word_next                        (fine_word_next),
         .gear                                  (gear)

@@ -44,6 +44,7 @@ module gear_shift_tb;
         .load_word                             (17'h00000),
         .load_gear                             (2'd0),
         .integrator_move                       (18'sd0),
+        .integrator_move_carry                 (1'b0),
         .fine_word                             (fine_word),
         .fine_word_next                        (fine_word_next),
         .gear                                  (gear)

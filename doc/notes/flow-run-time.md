@@ -48,6 +48,7 @@ Runs trial1 to trial9 were made with `python3 benches/flow/bench.py` in a copy o
 | trial13 | propagates kept | trial12 with `MAX_ROUTING_LAYER` M5 | 1369 | stopped | 204, 664 for the first pass | stopped | 8.7, one reading |
 | trial14 | propagates kept | trial12 with `OA222x*`, `AO32x*` and `AO221x*` in `DONT_USE_CELLS` | 998 | 4 | 567, 1918 | 1006, 2507 | 3.8 to 6.6 |
 | trial15 | propagates kept | trial12 with no IR drop analysis | 1393 | 5 | 703, 2175 | 1052, 2647 | 2.4 to 9.9 |
+| trial17 | velocity-form filter | trial15's settings on the smaller logic of logic-filter-size.md | 853 | 4 | 426, 1416 | 745, 1866 | 5 to 8 |
 
 Run trial15 gives the settings that are kept. Its steps took these times, against run base:
 
@@ -64,6 +65,12 @@ Run trial15 gives the settings that are kept. Its steps took these times, agains
 | whole bench | 1052 s | 2647 s | 1133 s | 2757 s |
 
 Runs trial12 and trial15 route the same synthesised netlist (7,000 cells, 7,529 and 7,522 at detailed routing), yet their first passes left 1,191 and 1,393 violations, and the router took 4 and 5 passes and 1863 s and 2175 s of CPU. Differences of that size between runs are noise of the multi-threaded steps, so the first-pass count of trial14 is no proof that its cell choice helps. Wall times also follow the machine's load, so compare runs by their CPU.
+
+## Smaller logic
+
+Run trial17 used `signoff sim signoff/jujube_strobe.toml flow` in a copy of the project with the velocity-form filter of logic-filter-size.md and trial15's settings. Synthesis made 4,840 cells against 7,000, and 5,839 were routed against 7,126 to 7,137. The router's first two passes took 8.4 and 9.8 CPU minutes (2.4 and 2.6 minutes of wall time), and the routing step 426 s of wall time and 23.6 CPU minutes in all. Every row was met: setup slack +0.0186 ns slow and +0.2572 ns fast, hold slack +0.0504 ns slow and +0.0234 ns fast, no violation. The whole bench took 745 s of wall time and 31.1 CPU minutes, while the machine ran at a load of 5 to 8. Of the routed cells, 409 are tie cells, 650 timing repair buffers (mostly for hold on the input ports) and 844 inverters, many of them on the flops' inverted outputs.
+
+The steps outside detailed routing still took 319 s, so the bench stays above 8 minutes.
 
 ## What sets the time
 
