@@ -14,6 +14,10 @@ WRAP_ROUNDS = 2
 MARGIN_CODES = 2
 FIT_READ_AFTER = 0.2e-9
 
+# Stop each run 10 ps after its read. The fixed 1 ps step makes every point up to the read the same
+# whatever the stop, so a longer tail only costs time.
+TAIL = 0.01e-9
+
 
 class PhaseDetectorError(ValueError):
     pass
@@ -49,10 +53,8 @@ def phase_detector_deck(env, delta_s, read_after_s=None):
     delay = (clock_edge - rise / 2 - 3e-12) % period
     q = " ".join(f"q{k}" for k in range(TAPS))
     sample = first_edge + REFERENCE_PERIOD / 2
-    tail_ns = 0.1
     if read_after_s is not None:
         sample = clock_edge + read_after_s
-        tail_ns = 0.01
     lines = [
         "phase detector fit",
         spice.prelude(env).rstrip(),
@@ -73,7 +75,7 @@ def phase_detector_deck(env, delta_s, read_after_s=None):
         ".control",
         "set num_threads=1",
         "option method=trap",
-        f"tran 1p {sample * 1e9 + tail_ns:.4f}n 0 1p uic",
+        f"tran 1p {(sample + TAIL) * 1e9:.4f}n 0 1p uic",
         "meas tran tphase when v(ph0)={vdd}/2 rise=1 td=%.6e" % first_edge,
     ]
     for k in range(TAPS):
@@ -169,6 +171,8 @@ def wrap_bracket(points):
 
 def unwrap(measured_s, requested_s, period_s):
     """Measured offset moved by whole periods to the one nearest the requested offset."""
+    if not np.all(np.isfinite([measured_s, requested_s, period_s])) or period_s <= 0:
+        raise PhaseDetectorError(f"cannot unwrap {measured_s!r} against {requested_s!r} by {period_s!r}")
     return measured_s + period_s * round((requested_s - measured_s) / period_s)
 
 
@@ -179,6 +183,9 @@ def find_wrap(probe, zero_s, stage_s, period_s, known, openings=WRAP_OPENINGS, r
     (measured offset, code) pairs. known holds (offset, code) pairs already run.
     The openings, in periods, are tried a pair at a time until a probe takes the
     next edge, then each round places two probes at the thirds of the bracket.
+    The probes of a pair run one at a time from the highest, and those below a
+    probe that took the next edge are not run, since the wrap is a single step
+    and they could only take the next edge too.
     """
     points = []
     shifts = []
@@ -195,6 +202,12 @@ def find_wrap(probe, zero_s, stage_s, period_s, known, openings=WRAP_OPENINGS, r
             print(f"wrap: {delta * 1e12:+.1f} ps reads code {code}, "
                   f"{'the next' if next_edge else 'its own'} edge", flush=True)
 
+    def run_from_top(requested):
+        for wanted in sorted(requested, reverse=True):
+            run([wanted])
+            if points[-1][1]:
+                break
+
     for measured, code in known:
         if decisive(measured, zero_s, stage_s, period_s):
             points.append((measured, captured_next_edge(measured, code, zero_s, stage_s, period_s)))
@@ -203,13 +216,13 @@ def find_wrap(probe, zero_s, stage_s, period_s, known, openings=WRAP_OPENINGS, r
     for opening in openings:
         if any(next_edge for _, next_edge in points):
             break
-        run([fraction * period_s for fraction in opening])
+        run_from_top([fraction * period_s for fraction in opening])
 
     # Narrow the bracket by thirds
     low, high = wrap_bracket(points)
     for _ in range(rounds):
         shift = float(np.mean(shifts)) if shifts else 0.0
         width = high - low
-        run([low + width / 3 - shift, low + 2 * width / 3 - shift])
+        run_from_top([low + width / 3 - shift, low + 2 * width / 3 - shift])
         low, high = wrap_bracket(points)
     return low, high

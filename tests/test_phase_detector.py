@@ -19,11 +19,11 @@ def timing(deck):
 
 
 def test_default_deck_reads_where_the_logic_reads():
-    print("taps read half a reference period after a source edge at 0.6 ns")
+    print("taps read half a reference period after a source edge at 0.6 ns, and the run stops 10 ps later")
     edge, read, stop = timing(phase_detector.phase_detector_deck(ENV, 110e-12))
     assert edge == pytest.approx(0.6e-9)
     assert read == pytest.approx(0.6e-9 + 1.25e-9)
-    assert stop == pytest.approx(read + 0.1e-9)
+    assert stop == pytest.approx(read + 0.01e-9, abs=0.1e-12)
 
 
 @pytest.mark.parametrize("delta", [50e-12, 170e-12])
@@ -61,3 +61,70 @@ def test_fit_uses_the_short_decks(monkeypatch):
     assert asked == {"deltas": list(phase_detector.FIT_DELTAS), "read_after": 0.2e-9}
     assert stage == pytest.approx(5.45e-12, rel=0.03)
     assert zero == pytest.approx(8.4e-12, abs=2e-12)
+
+
+# Wrap search
+
+ZERO = 13.1e-12
+STAGE = 7.5e-12
+PERIOD = 312.5e-12
+SHIFT = 4.4e-12
+
+
+def ideal_probe(wrap):
+    """Phase detector whose resampler takes the first ring edge at or after the wrap, with the calls it got."""
+    calls = []
+
+    def probe(deltas):
+        deltas = list(deltas)
+        calls.append(deltas)
+        results = []
+        for requested in deltas:
+            edge = requested + SHIFT
+            edge += PERIOD * np.ceil((wrap - edge) / PERIOD)
+            results.append(((requested + SHIFT) % PERIOD, phase_detector.model_code(edge, ZERO, STAGE)))
+        return results
+
+    return probe, calls
+
+
+def fit_points():
+    return [(delta + SHIFT, phase_detector.model_code(delta + SHIFT, ZERO, STAGE)) for delta in phase_detector.FIT_DELTAS]
+
+
+def all_pairs_bracket(wrap):
+    """Bracket of the thirds search with both probes of every pair run, from its own arithmetic."""
+    low, high = -PERIOD / 8 + SHIFT, SHIFT
+    for _ in range(phase_detector.WRAP_ROUNDS):
+        width = high - low
+        for probe in (low + width / 3, low + 2 * width / 3):
+            if probe < wrap:
+                low = max(low, probe)
+            else:
+                high = min(high, probe)
+    return low, high
+
+
+@pytest.mark.parametrize("wrap, runs", [(-2e-12, 5), (-6e-12, 5), (1.5e-12, 4), (-30e-12, 6)])
+def test_wrap_probes_run_one_at_a_time_from_the_top(wrap, runs):
+    print(f"wrap at {wrap * 1e12:+.1f} ps: one probe a call, the lower probe only when the upper took its own edge")
+    probe, calls = ideal_probe(wrap)
+    low, high = phase_detector.find_wrap(probe, ZERO, STAGE, PERIOD, fit_points())
+    assert all(len(call) == 1 for call in calls)
+    assert len(calls) == runs
+    assert low < wrap <= high
+    assert (low, high) == pytest.approx(all_pairs_bracket(wrap), abs=1e-15)
+
+
+@pytest.mark.parametrize("answer", [lambda delta: [], lambda delta: [(float("nan"), 0)], lambda delta: [(delta, 40)]])
+def test_wrap_search_refuses_a_garbled_probe(answer):
+    print("a probe that answers nothing, a garbled offset or a code beyond the chain is refused")
+    probe, calls = ideal_probe(-2e-12)
+
+    def garbled(deltas):
+        if len(calls) == 2:
+            return answer(deltas[0])
+        return probe(deltas)
+
+    with pytest.raises(phase_detector.PhaseDetectorError):
+        phase_detector.find_wrap(garbled, ZERO, STAGE, PERIOD, fit_points())

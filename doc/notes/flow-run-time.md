@@ -106,12 +106,14 @@ The net is an adder's carry, kept from repair by `adder_carry.tcl`, and setup re
 
 Run trial10 used a copy of the project with `tests/faults/hold_margin_sign.patch` applied to the settings above (hold margin of -20 ps) on the pipelined logic, with the same command as the trials. Run trial16 repeated it on trial15's settings with `signoff sim signoff/jujube_strobe.toml flow` in a copy of the project. The patch still applies, and the fault still fails a hold row. In run trial16 routing stayed clean and setup was met, but the routed, extracted layout missed hold at both corners.
 
-| figure | trial8 | trial10 | trial15 | trial16 |
-|---|---|---|---|---|
-| hold_slack_slow_ns | 0.0645 | 0.0010 | 0.0710 | -0.0028 |
-| hold_slack_fast_ns | 0.0295 | -0.0098 | 0.0199 | -0.0137 |
+| figure | trial8 | trial10 | trial15 | trial16 | trial17 | trial18 |
+|---|---|---|---|---|---|---|
+| hold_slack_slow_ns | 0.0645 | 0.0010 | 0.0710 | -0.0028 | 0.0504 | -0.0039 |
+| hold_slack_fast_ns | 0.0295 | -0.0098 | 0.0199 | -0.0137 | 0.0234 | -0.0111 |
 
 In run trial10 the worst misses at the fast corner were the configuration bus's `cfg_addr` into the configuration registers (-9.8 ps into `tdc_offset[0]`) and the release of `rst_n` at the DSM's thermometer registers (-2.3 ps), and at the slow corner the TDC capture kept 1.0 ps (`tdc_q[7]`). That run took 1223 s of wall time and 3184 s of CPU for the bench, 787 s of it in detailed routing (1,220 violations after the first pass, six passes). In run trial16 the worst miss at either corner is `cfg_wdata[6]` into `fine_preset[6]` of the configuration registers (-13.7 ps fast, -2.8 ps slow), and the release of `rst_n` at `filter.integrator[18]` misses by 5.4 ps at the fast corner. That run took 922 s of wall time and 2344 s of CPU for the bench, 547 s of it in detailed routing (1,351 violations after the first pass, four passes), with 6,900 cells against 7,126 in trial15, since the repair put in fewer hold buffers.
+
+Run trial18 applied the patch to a copy of run trial17's project, the velocity-form filter, with `signoff sim signoff/jujube_strobe.toml flow`. Routing stayed clean and setup was met (+0.0320 ns slow, +0.2632 ns fast), and hold was missed at both corners. The bench took 669 s of wall time and 28.5 CPU minutes, with 5,631 cells routed.
 
 ## Earlier runs
 
