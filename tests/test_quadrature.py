@@ -1,5 +1,6 @@
 """Quadrature measurement tests"""
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -15,6 +16,11 @@ FREQUENCY = 3.2e9
 PERIOD = 1 / FREQUENCY
 VDD = 0.7
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+SPEC = importlib.util.spec_from_file_location(
+    "quadrature_bench", Path(__file__).resolve().parents[1] / "benches/quadrature/bench.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 
 EDGE = 12e-12
@@ -295,3 +301,38 @@ def test_period_refuses_a_short_run():
     time, clk0, clk90 = clocks(stop=1.5)
     with pytest.raises(MeasurementError):
         quadrature.period_of(time, clk0, clk90, VDD / 2, skip=1)
+
+
+# Length of a seed run
+
+# The slow corner's clk0 first crosses rising 0.44 periods into a run
+SLOW_RISE = 0.44
+
+
+def bench_clocks(fall_deg, stop=None):
+    """clk0 and clk90 placed as at the slow corner, with clk90's fall late by fall_deg, over a bench run."""
+    stop = bench.STOP_PERIODS if stop is None else stop
+    time = np.arange(0, stop * PERIOD, 0.25e-12)
+    skew = fall_deg / 360 * PERIOD
+    clk0 = clock(time, PERIOD, SLOW_RISE * PERIOD, PERIOD / 2)
+    clk90 = clock(time, PERIOD, (SLOW_RISE + 0.25) * PERIOD, PERIOD / 2 + skew)
+    return time, clk0, clk90
+
+
+@pytest.mark.parametrize("fall_deg", [30.0, -30.0])
+def test_bench_stop_holds_a_late_last_fall(fall_deg):
+    print(f"a bench run of {bench.STOP_PERIODS} periods measures a fall {fall_deg:+.0f} deg off")
+    time, clk0, clk90 = bench_clocks(fall_deg)
+    result = quadrature.seed_errors(time, clk0, clk90, VDD / 2, bench.SKIP_CYCLES, bench.CYCLES)
+    assert result["fall_deg"] == pytest.approx(fall_deg, abs=2e-3)
+    assert abs(result["rise_deg"]) < 2e-3
+
+
+def test_bench_stop_refuses_a_fall_past_the_run():
+    print("a clk90 fall 42 deg late lands after the stop and is refused, not paired with an earlier edge")
+    time, clk0, clk90 = bench_clocks(42.0)
+    with pytest.raises(MeasurementError):
+        quadrature.seed_errors(time, clk0, clk90, VDD / 2, bench.SKIP_CYCLES, bench.CYCLES)
+    time, clk0, clk90 = bench_clocks(42.0, stop=bench.STOP_PERIODS + 0.1)
+    result = quadrature.seed_errors(time, clk0, clk90, VDD / 2, bench.SKIP_CYCLES, bench.CYCLES)
+    assert result["fall_deg"] == pytest.approx(42.0, abs=2e-3)

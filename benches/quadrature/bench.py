@@ -24,13 +24,17 @@ LOAD = "20f"
 
 TARGET_HZ = 3.2e9
 SEEDS = range(1, 41)
+
+# Keep 2 ps. At 3 and 4 ps, or under a charge tolerance, seeds moved by more than 0.05 degree or
+# failed the settle check, and every charge tolerance that held them cost more (doc/notes/quadrature-bench-time.md).
 STEP_PS = 2.0
 
 # The ring settles within its first cycle from the snapshot, so one cycle of each edge is
-# dropped and two are measured. The last falling pair ends near 3.15 periods.
+# dropped and two are measured. The last falling pair ends by 3.2 periods at every corner, so a
+# stop at 3.3 periods leaves some 35 degrees for a late clk90. A fall past the stop fails the seed.
 SKIP_CYCLES = 1
 CYCLES = 2
-STOP_PERIODS = 3.4
+STOP_PERIODS = 3.3
 
 # Bank units: a fine unit is about 1.9/32 of a band step, and the node's fixed capacitance
 # is 25 to 27 band steps at every corner (first loop's band searches), which only sets the first guess.
