@@ -35,6 +35,11 @@ export SKIP_LAST_GASP = 1
 # Keep the adders' carry nets out of repair, which otherwise stops in hold repair with ODB-1200
 export PRE_CTS_TCL = $(JUJUBE_ROOT)/benches/flow/adder_carry.tcl
 
+# Ties
+# Share one tie cell of each kind, since a tie cell at every reset flop's unused set pin added about
+# 400 cells for the router
+export SKIP_REPAIR_TIE_FANOUT = 1
+
 # Placement
 # The repair after the tree and after global routing closes setup without timing-driven placement,
 # which took a minute longer.

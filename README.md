@@ -287,7 +287,7 @@ The TDC outputs are captured on the falling edge of the reference clock, while L
 
 The bank code therefore follows a TDC sample by 3.5 reference cycles on the proportional path and by 5.5 on the integral path, against 1.5 before the pipeline. The model's z-domain transfer and its twin of the logic carry the same latency, and the twin runs bit-exact with the RTL in the lockstep tests. The filter is written in velocity form: one accumulator holds the output and takes, on each edge, the integral update of two edges back, the proportional gain times the error's change (each shift rounded up, so the change's last one is carried in) and the band step. Away from the rails this is the same sum as an integrator plus a proportional term, so the transfer is unchanged, and a gear shift only changes the gain of the next change, so the word does not step. It needs one adder and three wide shifters, where an integrator with a separate output needed two adders and five shifters (two for the hand-off of the proportional term at a gear shift). The filter takes the sequencer's gear one cycle late.
 
-After reset the sequencer searches for the band with the fine word held at 16 units, runs the frequency gear for 40 cycles, the acquisition gear for 64 and then tracks. Each count window opens three cycles after the band changes, holds `presc_en` high for exactly 32 (or 128) reference cycles and is read one cycle after it closes, so a window takes 36 (or 132) cycles and the whole search 480. The counter is cleared and read from `ref_clk` only while the prescaler is stopped. In tracking and while locked, a fine word above 28 units steps the band up and one below 4 units steps it down, and the integrator moves by the `band_step` register in the same cycle. Lock is declared after 16 cycles in the window with no such step pending, and a ratio count of 31 to 33, which rejects a lock on the seventh or ninth multiple of the reference (28 or 36). The count takes 36 cycles, so lock follows it only if the code is still inside the window and no band step is pending, and otherwise the count is taken again after the next 16 in-window cycles. Without lock 1,024 cycles after the search, `band_fail` is raised. In preset mode the search and the ratio count are skipped, and the loop starts from the band and fine registers in the gear that `control` names. This is how the transistor loop starts.
+After reset the sequencer searches for the band with the fine word held at 16 units, runs the frequency gear for 40 cycles, the acquisition gear for 64 and then tracks. Each count window opens three cycles after the band changes, holds `presc_en` high for exactly 32 (or 128) reference cycles and is read one cycle after it closes, so a window takes 36 (or 132) cycles and the whole search 480. The counter is cleared and read from `ref_clk` only while the prescaler is stopped. In tracking and while locked, a fine word above 28 units steps the band up and one below 4 units steps it down, and the accumulator moves by the `band_step` register in the same cycle. Lock is declared after 16 cycles in the window with no such step pending, and a ratio count of 31 to 33, which rejects a lock on the seventh or ninth multiple of the reference (28 or 36). The count takes 36 cycles, so lock follows it only if the code is still inside the window and no band step is pending, and otherwise the count is taken again after the next 16 in-window cycles. Without lock 1,024 cycles after the search, `band_fail` is raised. In preset mode the search and the ratio count are skipped, and the loop starts from the band and fine registers in the gear that `control` names. This is how the transistor loop starts.
 
 ### Registers
 

@@ -18,6 +18,7 @@ The flow repairs setup and hold itself again, in the clock tree step and after g
 | `GPL_TIMING_DRIVEN` | 0 | placement by wire length and routability, because the repair after the tree and after global routing closes setup alone and timing-driven placement took 62 s more (runs trial7 and trial8) |
 | `PRE_CTS_TCL` | `adder_carry.tcl` | keeps the adders' carry nets out of repair (see the note on hold repair through the adder cells) |
 | `DONT_USE_CELLS` | the platform's | the three AO and OA cells with the worst pin access left out gave fewer violations but no less routing CPU (run trial14). The platform sets this list after the design's file, so a change needs `override`. |
+| `SKIP_REPAIR_TIE_FANOUT` | 1 | one tie cell of each kind for the whole logic, where the stock flow puts one at every tied pin (409 in run trial17, nearly all on the unused set pins of the reset flops), which took the routed logic from 5,839 to 5,415 cells and routing from 426 s to 391 s (run trial19) |
 | `SKIP_REPORT_METRICS` | 1 | no flow metrics at any step, because the bench times each corner itself |
 | `POST_FINAL_REPORT_TCL` | `design_area.tcl` | prints the final design area that the bench reads |
 | `PWR_NETS_VOLTAGES`, `GND_NETS_VOLTAGES` | empty | no IR drop analysis in the final report, which the bench does not read and which took 19 s on the routed layout of run trial12 |
@@ -49,6 +50,7 @@ Runs trial1 to trial9 were made with `python3 benches/flow/bench.py` in a copy o
 | trial14 | propagates kept | trial12 with `OA222x*`, `AO32x*` and `AO221x*` in `DONT_USE_CELLS` | 998 | 4 | 567, 1918 | 1006, 2507 | 3.8 to 6.6 |
 | trial15 | propagates kept | trial12 with no IR drop analysis | 1393 | 5 | 703, 2175 | 1052, 2647 | 2.4 to 9.9 |
 | trial17 | velocity-form filter | trial15's settings on the smaller logic of logic-filter-size.md | 853 | 4 | 426, 1416 | 745, 1866 | 5 to 8 |
+| trial19 | velocity-form filter | trial17 with `SKIP_REPAIR_TIE_FANOUT` 1 | 968 | 4 | 391, 1324 | 700, 1798 | 6 to 8 |
 
 Run trial15 gives the settings that are kept. Its steps took these times, against run base:
 
@@ -72,6 +74,8 @@ Run trial17 used `signoff sim signoff/jujube_strobe.toml flow` in a copy of the 
 
 The steps outside detailed routing still took 319 s, so the bench stays above 8 minutes.
 
+Run trial19 shared one tie cell of each kind (`SKIP_REPAIR_TIE_FANOUT` 1) and met every row (setup +0.0191 ns slow and +0.2578 ns fast, hold +0.0512 ns slow and +0.0271 ns fast). It routed 5,415 cells, and the bench took 700 s of wall time and 30.0 CPU minutes. This setting is kept.
+
 ## What sets the time
 
 Detailed routing takes three quarters of the bench's CPU. Its first two passes reroute every net, and the second, which prices every marker of the first, is the longest (13.4 and 13.9 CPU minutes in runs trial12 and trial14). Its first pass leaves 1,000 to 1,400 violations, most of them end-of-line keep-outs on M2 at the pin access of the AO and OA cells, spacing on M1 inside `FAx1`, and areas marked for a recheck. These come from the cells' own pins rather than from congestion, since global routing has no overflow and fills about half of the capacity it is given on M2 and a third on M3. After the second pass on trial12's layout, 115 violations were left (in a rerun of the router on its global routes), and they sat at 28 of the 202 `FAx1`, 17 of the 121 `OA222x2`, 13 of the 104 `AO32x1` and 5 of the 55 `AO221x1`, against 1 of the 407 `AO21x1` and 2 of the 1,149 `BUFx2`. The following were tried on the first pass alone, on the global-routed layouts of runs trial2 to trial8, and did not help:
@@ -88,7 +92,7 @@ The netlist has these parts that add cells without adding function:
 
 - The `BUFx2` of the synthesis report (1,793 with both arrays kept) are mostly `insbuf` buffers between kept wires. Synthesis with `SYNTH_INSBUF` 0 has 784 of them and 7,204 cells, but the floorplan step removes the unused kept bits with their buffers, so 6,778 cells reach placement against 6,784. The rest are buffers of ABC's mapping, and `REMOVE_ABC_BUFFERS` 1 removed 577 of them only to have about 220 `BUFx6f` put back for slew, with setup at -47 ps after placement against -17 ps (trial12's placement, slow corner, placement parasitics).
 - Hold repair puts in about 500 `BUFx2` (496 instances in trial12's layout, although its log counts 104 insertions), 382 of them on paths from input ports (160 straight from `tdc_q`, 69 from `cfg_wdata`, 11 from other ports and 142 behind port buffers), because the clock tree has 84 ps of latency at the fast corner and the inputs arrive at 0 ps (36 ps for `tdc_q`) with a 20 ps margin. Larger sink clusters (`CTS_CLUSTER_SIZE` 30, `CTS_CLUSTER_DIAMETER` 100) saved 43 of them and 12 clock buffers, and unbuffered ports (`DONT_BUFFER_PORTS` 1) saved 109 port buffers but needed 94 more hold buffers (both from trial12's placement, not routed).
-- Every flop with a reset gets its own `TIEHIx1` on `SETN` (370). `SKIP_REPAIR_TIE_FANOUT` 1 leaves one tie cell on a 371-pin net instead, which was not tried.
+- Every flop with a reset got its own `TIEHIx1` on `SETN` (370 in run trial12). `SKIP_REPAIR_TIE_FANOUT` 1 leaves one tie cell on one net instead, and is kept since run trial19.
 
 The logic itself is large for what it does. With each module mapped on its own (synthesis with hierarchy kept, propagates kept), the design has 8,496 cells and the loop filter has 5,269 of them. The filter's own logic has 2,617, mostly in its five 29-bit, 16-position shifters (the integral step and the present and requested proportional terms) and the two 17-bit, 8-position shifters of the IIR. Its seven prefix adders have 2,043 and its seven carry-save rows 609. A kept 29-bit prefix adder has 464 cells, against 562 with both arrays kept and 263 with neither.
 
@@ -106,14 +110,14 @@ The net is an adder's carry, kept from repair by `adder_carry.tcl`, and setup re
 
 Run trial10 used a copy of the project with `tests/faults/hold_margin_sign.patch` applied to the settings above (hold margin of -20 ps) on the pipelined logic, with the same command as the trials. Run trial16 repeated it on trial15's settings with `signoff sim signoff/jujube_strobe.toml flow` in a copy of the project. The patch still applies, and the fault still fails a hold row. In run trial16 routing stayed clean and setup was met, but the routed, extracted layout missed hold at both corners.
 
-| figure | trial8 | trial10 | trial15 | trial16 | trial17 | trial18 |
-|---|---|---|---|---|---|---|
-| hold_slack_slow_ns | 0.0645 | 0.0010 | 0.0710 | -0.0028 | 0.0504 | -0.0039 |
-| hold_slack_fast_ns | 0.0295 | -0.0098 | 0.0199 | -0.0137 | 0.0234 | -0.0111 |
+| figure | trial8 | trial10 | trial15 | trial16 | trial17 | trial18 | trial19 | trial20 |
+|---|---|---|---|---|---|---|---|---|
+| hold_slack_slow_ns | 0.0645 | 0.0010 | 0.0710 | -0.0028 | 0.0504 | -0.0039 | 0.0512 | -0.0154 |
+| hold_slack_fast_ns | 0.0295 | -0.0098 | 0.0199 | -0.0137 | 0.0234 | -0.0111 | 0.0271 | -0.0127 |
 
 In run trial10 the worst misses at the fast corner were the configuration bus's `cfg_addr` into the configuration registers (-9.8 ps into `tdc_offset[0]`) and the release of `rst_n` at the DSM's thermometer registers (-2.3 ps), and at the slow corner the TDC capture kept 1.0 ps (`tdc_q[7]`). That run took 1223 s of wall time and 3184 s of CPU for the bench, 787 s of it in detailed routing (1,220 violations after the first pass, six passes). In run trial16 the worst miss at either corner is `cfg_wdata[6]` into `fine_preset[6]` of the configuration registers (-13.7 ps fast, -2.8 ps slow), and the release of `rst_n` at `filter.integrator[18]` misses by 5.4 ps at the fast corner. That run took 922 s of wall time and 2344 s of CPU for the bench, 547 s of it in detailed routing (1,351 violations after the first pass, four passes), with 6,900 cells against 7,126 in trial15, since the repair put in fewer hold buffers.
 
-Run trial18 applied the patch to a copy of run trial17's project, the velocity-form filter, with `signoff sim signoff/jujube_strobe.toml flow`. Routing stayed clean and setup was met (+0.0320 ns slow, +0.2632 ns fast), and hold was missed at both corners. The bench took 669 s of wall time and 28.5 CPU minutes, with 5,631 cells routed.
+Run trial18 applied the patch to a copy of run trial17's project, the velocity-form filter, with `signoff sim signoff/jujube_strobe.toml flow`. Routing stayed clean and setup was met (+0.0320 ns slow, +0.2632 ns fast), and hold was missed at both corners. The bench took 669 s of wall time and 28.5 CPU minutes, with 5,631 cells routed. Run trial20 repeated it on trial19's settings, with one shared tie cell of each kind, and hold was missed at both corners again. It took 743 s of wall time and 32.5 CPU minutes, with 5,211 cells routed.
 
 ## Earlier runs
 
