@@ -232,8 +232,10 @@ is not built yet.
      - The filter is pipelined (F8). The ones count is split over the
        falling-edge capture and the half period after it, the decode's
        outputs are registered, and every stage after it has a full period.
-       Adders are prefix trees with carry-save inputs, and each variable
-       shift is decoded once from its register.
+       Adders are prefix trees with carry-save inputs (Kogge-Stone on the
+       accumulator's and modulator's path, Brent-Kung elsewhere), shifts
+       run in stages, and the proportional shifts of the gear that the next
+       edge brings are registered.
      - Flow bench rows ``setup_slack_slow`` and ``setup_slack_fast``, met
        with 28.8 and 259.8 ps in the whole CI run of commit 006596d.
        ``doc/notes/flow-half-period-filter.md``.

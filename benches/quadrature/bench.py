@@ -36,6 +36,10 @@ SKIP_CYCLES = 1
 CYCLES = 2
 STOP_PERIODS = 3.3
 
+# Run the search's matched codes over 3.4 periods, since its frequencies over 3.3 moved enough at ff
+# to leave no code within half a fine step after its four runs
+SEARCH_STOP_PERIODS = 3.4
+
 # Bank units: a fine unit is about 1.9/32 of a band step, and the node's fixed capacitance
 # is 25 to 27 band steps at every corner (first loop's band searches), which only sets the first guess.
 FINE_UNIT = 1.9 / 32
@@ -155,7 +159,7 @@ def run_matched(env, folder, cells, enable, band, fine, period_s):
     """A run without mismatch; returns its frequency and waveform, lengthened if it holds too few periods."""
     name = f"b{band:02d}f{fine:02d}"
     for attempt in range(3):
-        stop_ns = STOP_PERIODS * period_s * 1e9 * 2**attempt
+        stop_ns = SEARCH_STOP_PERIODS * period_s * 1e9 * 2**attempt
         spice.run_deck(clock_deck(env, cells, band, fine, stop_ns, None, enable), folder / name, name)
         wave = folder / name / "wave.txt"
         try:

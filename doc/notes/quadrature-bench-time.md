@@ -72,3 +72,7 @@ The CPU figure rose although the work fell by 2.9%, because the machine carried 
 ## Conclusion
 
 The bench's cost is set by 40 seeds of about 1,900 Newton iterations each at a 2 ps step, and no step setting that was tried reproduces the 2 ps figures more cheaply. The 2 ps step itself lets a seed's two measured cycles differ by up to 0.45 degree at ff, and the larger steps push seeds past the bench's 0.5 degree limit on that difference. Cutting the bench's CPU by more than a few percent would take fewer device evaluations a seed, for example fewer seeds (the `quadrature_samples` row asks for at least 40) or a smaller deck, and neither gives the same figures.
+
+## Failure at the fast corner
+
+The first cut also stopped the search's matched runs at 3.3 periods. In the whole CI run of commit 8cf0541 the search at ff_0p735v_m40c then measured band 49 at fine 13 and 12 as 3.19863 and 3.20172 GHz, neither within half of the fine step that its last two runs gave, and it stopped after its four runs with "no code within half a fine step", so both quadrature rows had no value at ff. The frequency of a matched run is taken over its whole periods, and the shorter run moved it enough to change the search's path. The search's runs keep 3.4 periods (`SEARCH_STOP_PERIODS`), and only the seed runs stop at 3.3. Rerun with `JUJUBE_JOBS=4 signoff sim signoff/jujube_strobe.toml quadrature --corner ff_0p735v_m40c` (schematic), the search found band 49, fine 13 at -1.21 MHz in 3 runs, as before, and the bench gave error_3sigma_deg 3.6878 over 40 samples in 8.02 CPU minutes.
