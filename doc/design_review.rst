@@ -237,7 +237,7 @@ is not built yet.
        run in stages, and the proportional shifts of the gear that the next
        edge brings are registered.
      - Flow bench rows ``setup_slack_slow`` and ``setup_slack_fast``, met
-       with 28.8 and 259.8 ps in the whole CI run of commit 006596d.
+       with 19.1 and 257.8 ps in the whole CI run of commit 200a6a9.
        ``doc/notes/flow-half-period-filter.md``.
    * - F6
      - Each fine unit's step hangs on the wire load of its floating net, so
@@ -289,13 +289,15 @@ is not built yet.
        minutes.
      - medium
      - Not fixed. Cell padding, layer adjustments and reused pin access
-       took a quarter off the flow of the unpipelined logic, and keeping
-       only the adders' propagates took the pipelined logic from 7,840 to
-       7,126 routed cells, but its flow still takes about 17 minutes and
-       44 CPU minutes, 12 of them in detailed routing, so the fault stays
-       planted at a release. The loop filter holds most of the cells.
+       took a quarter off the flow of the unpipelined logic. The filter in
+       velocity form, with staged shifters and Brent-Kung adders, took the
+       logic from 7,000 to 4,840 cells in synthesis, and one shared tie
+       cell of each kind took the routed logic to 5,415 cells. The flow
+       still takes about 12 minutes and 30 CPU minutes, 6.5 of them in
+       detailed routing, so the fault stays planted at a release. It still
+       fails both hold rows on this logic (run trial20).
      - Pending, ``flow_run_time`` and ``layout_fault_in_ci``.
-       ``doc/notes/flow-run-time.md``.
+       ``doc/notes/flow-run-time.md``, ``doc/notes/logic-filter-size.md``.
    * - F11
      - ``tdc_offset`` accepts offsets with which the loop cannot lock (28 at
        ss).
@@ -324,6 +326,10 @@ is not built yet.
      - ``doc/notes/resampler-tdc-load.md``, ``doc/notes/dco-bench-time.md``,
        ``doc/notes/loop-step-check.md``, ``doc/notes/tdc-bench-time.md``,
        ``doc/notes/early-replica-bench-time.md`` and the CI time in the
-       README. The whole CI of commit 006596d took 41.6 minutes and 260 CPU
+       README. The whole CI of commit 200a6a9 took 43.2 minutes and 265 CPU
        minutes in a clean clone, so the CPU limit of 250 is still missed.
+       The smaller logic cut the flow bench from 38.4 to 29.7 CPU minutes,
+       while the other benches took from 8% less to 15% more CPU than in
+       the run of commit 006596d (260 CPU minutes), the loop 74.5 against
+       69.6 and the model 32.3 against 30.2 with the same decks.
        Pending, ``ci_time``.

@@ -62,7 +62,7 @@ In preset mode (`control` bit 0) the search and the ratio count are skipped, and
 
 ## Electrical characteristics
 
-Every figure in these tables comes from the whole CI run at commit 006596d, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
+Every figure in these tables comes from the whole CI run at commit 200a6a9, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
 
 The random jitter is an estimate from the ring's simulated sensitivity and the devices' noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards set no noise parameters, so the default thermal and flicker noise of BSIM-CMG apply. The reference is taken as noiseless.
 
@@ -108,8 +108,8 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Whole IP while locked: analog blocks as transistors plus the logic's gate-level estimate (`power`) | at most 32 mW | 1.243 mW at tt | 1.243 mW | 1.243 mW at tt | schematic | schematic | met on the schematic |
-| Stretch: the whole IP under 16 mW with the jitter row met (`power_stretch`) | at most 16 mW (stretch) | 1.243 mW at tt | 1.243 mW | 1.243 mW at tt |  | schematic | met on the schematic (stretch) |
+| Whole IP while locked: analog blocks as transistors plus the logic's gate-level estimate (`power`) | at most 32 mW | 1.257 mW at tt | 1.257 mW | 1.257 mW at tt | schematic | schematic | met on the schematic |
+| Stretch: the whole IP under 16 mW with the jitter row met (`power_stretch`) | at most 16 mW (stretch) | 1.257 mW at tt | 1.257 mW | 1.257 mW at tt |  | schematic | met on the schematic (stretch) |
 
 ### Logic, `logic` bench
 
@@ -125,10 +125,10 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 |---|---|---|---|---|---|---|---|
 | Detailed-route violations of the logic through the kit's stock OpenROAD flow (`route_violations`) | at most 0 violations | 0 violations at tt | 0 violations | 0 violations at tt |  | configured | met |
 | On-chip variation derate applied early and late in the flow's timing (`derate`) | at least 5 % | 5 % at tt | 5 % | 5 % at tt |  | configured | met |
-| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | 0.0288 ns at tt | 0.0288 ns | 0.0288 ns at tt |  | configured | met |
-| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | 0.0754 ns at tt | 0.0754 ns | 0.0754 ns at tt |  | configured | met |
-| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | 0.2598 ns at tt | 0.2598 ns | 0.2598 ns at tt |  | configured | met |
-| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | 0.0278 ns at tt | 0.0278 ns | 0.0278 ns at tt |  | configured | met |
+| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | 0.0191 ns at tt | 0.0191 ns | 0.0191 ns at tt |  | configured | met |
+| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | 0.0512 ns at tt | 0.0512 ns | 0.0512 ns at tt |  | configured | met |
+| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | 0.2578 ns at tt | 0.2578 ns | 0.2578 ns at tt |  | configured | met |
+| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | 0.0271 ns at tt | 0.0271 ns | 0.0271 ns at tt |  | configured | met |
 | Period at which the flow times the reference clock domain (`reference_period`) | at most 2.5 ns | 2.5 ns at tt | 2.5 ns | 2.5 ns at tt |  | configured | met |
 
 ### TDC, `tdc` bench
@@ -212,7 +212,7 @@ Each register is 16 bits wide and is written on the rising edge of `ref_clk` whi
 
 ## Plots
 
-These plots are made by `make plots` from the run folders of a whole sign-off run. The committed plots come from the whole CI run at commit 006596d, the run behind the tables above.
+These plots are made by `make plots` from the run folders of a whole sign-off run. The committed plots come from the whole CI run at commit 200a6a9, the run behind the tables above.
 
 ![Frequency at fine codes 0 and 32 of the bands that the dco bench runs, at each corner (schematic)](dco_tuning.png)
 

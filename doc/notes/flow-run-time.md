@@ -74,7 +74,7 @@ Run trial17 used `signoff sim signoff/jujube_strobe.toml flow` in a copy of the 
 
 The steps outside detailed routing still took 319 s, so the bench stays above 8 minutes.
 
-Run trial19 shared one tie cell of each kind (`SKIP_REPAIR_TIE_FANOUT` 1) and met every row (setup +0.0191 ns slow and +0.2578 ns fast, hold +0.0512 ns slow and +0.0271 ns fast). It routed 5,415 cells, and the bench took 700 s of wall time and 30.0 CPU minutes. This setting is kept.
+Run trial19 shared one tie cell of each kind (`SKIP_REPAIR_TIE_FANOUT` 1) and met every row (setup +0.0191 ns slow and +0.2578 ns fast, hold +0.0512 ns slow and +0.0271 ns fast). It routed 5,415 cells, and the bench took 700 s of wall time and 30.0 CPU minutes. This setting is kept. In the whole CI run at commit 200a6a9 the same logic and settings took 867 s of wall time and 29.7 CPU minutes beside the other benches, with the same slacks.
 
 ## What sets the time
 
