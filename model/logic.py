@@ -114,7 +114,7 @@ class LoopFilter:
         self.accumulator = signed(self.preset_fine << self.align, self.width)
         self.gear = self.start_gear
         self.requested = self.start_gear
-        self.present = (None, None)
+        self.present = None
 
     @property
     def fine_word(self):
@@ -132,14 +132,12 @@ class LoopFilter:
         return total
 
     def proportional_shifts(self, which, shifts):
-        """A gear's proportional shifts, with None for a term that is off."""
+        """A gear's two proportional shifts, or None in the frequency gear, which has no term."""
         if which == self.ACQUISITION:
-            pair = shifts["acquisition_proportional"], shifts["acquisition_second_proportional"]
-        elif which == self.TRACKING:
-            pair = shifts["tracking_proportional"], shifts["tracking_second_proportional"]
-        else:
-            return None, None
-        return pair[0], (pair[1] if pair[1] != 0 else None)
+            return shifts["acquisition_proportional"], shifts["acquisition_second_proportional"]
+        if which == self.TRACKING:
+            return shifts["tracking_proportional"], shifts["tracking_second_proportional"]
+        return None
 
     def evaluate(self, code, code_held, shifts, gear_request, hold, load, load_word, load_gear,
                  integrator_move):
@@ -180,8 +178,7 @@ class LoopFilter:
 
         # Accumulate the integral step of two edges back, the present gear's proportional change and the
         # band step, so a gear shift changes the next step and never steps the output
-        first, second = self.present
-        proportional = 0 if first is None else self.shifted_pair(change, first, second or 0)
+        proportional = 0 if self.present is None else self.shifted_pair(change, *self.present)
         output_sum = signed(self.accumulator + self.update_delayed + proportional + move, width)
         self.accumulator_next = self.clamp(output_sum)
         filtered_word = unsigned(self.accumulator_next >> self.align, self.word_width)
