@@ -25,7 +25,7 @@ The filter was written as an integrator plus a proportional term. A bumpless gea
 - `prefix_adder` builds a Brent-Kung tree, with a kept propagate only at its combining nodes. The accumulator's adder and the modulator's fraction adder, which lie in series on the longest path, keep a Kogge-Stone tree.
 - The band step up enters the filter inverted, with the completing one carried in, so the negating adder is gone.
 
-The logic now has 5,785 cells with hierarchy kept and 4,840 in the flow's synthesis (7,000 before). The flow bench routed 5,839 cells with no violation and met every slack row, in 745 s of wall time and 31.1 CPU minutes (run trial17 of flow-run-time.md). The transistor loop at the typical corner gave the same figures as the whole CI run at commit 006596d: hold_cycles 23, spur -46.37 dBc and model_error_pct 4.1 (`signoff sim signoff/jujube_strobe.toml loop --corner tt_0p70v_25c`, schematic). The logic bench passed all 25 cases.
+The logic now has 5,785 cells with hierarchy kept (synthesis only, slow corner) and 4,840 in the synthesis of run trial17 of flow-run-time.md (7,000 in run trial15). In that run the flow bench routed 5,839 cells with no violation and met every slack row on the routed, extracted layout, in 745 s of wall time and 31.1 CPU minutes. The transistor loop at the typical corner gave the same figures as the whole CI run at commit 006596d: hold_cycles 23, spur -46.37 dBc and model_error_pct 4.1 (`signoff sim signoff/jujube_strobe.toml loop --corner tt_0p70v_25c`, schematic). The logic bench passed all 25 cases.
 
 ## Failure on the way
 
