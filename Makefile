@@ -15,8 +15,10 @@ check:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Share the runs that several benches make alike (the phase detector and ring fits) within one sign-off run
 signoff:
-	signoff run $(CONFIG)
+	rm -rf build/deck_cache
+	JUJUBE_DECK_CACHE=$(CURDIR)/build/deck_cache signoff run $(CONFIG)
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)

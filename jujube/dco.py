@@ -42,14 +42,15 @@ def ports(band, fine_count):
     return " ".join(bits + fine + phases + ["vdda", "0"])
 
 
-def ring_deck(env, band, fine_count, stop_ns, extra="", step_ps=1.0, wave="ring.txt"):
+def ring_deck(env, band, fine_count, stop_ns, extra="", step_ps=1.0, wave="ring.txt", vntol=None):
     """Deck of the dco with its clkbuf loads, banks set by static logic levels.
 
     The ring starts from a running snapshot of its eight nodes with uic, so it
     leaves neither the common-mode state nor a latched pair behind. An operating
     point is not solved first because the bank's off-state local nets float and
     gmin stepping on them costs more than the run. Lines in `extra` run after the
-    transient and the waveform write, before the deck quits.
+    transient and the waveform write, before the deck quits. A vntol in V replaces
+    ngspice's 1 uV Newton tolerance.
     """
     lines = [
         f"dco band {band} fine {fine_count}",
@@ -78,6 +79,7 @@ def ring_deck(env, band, fine_count, stop_ns, extra="", step_ps=1.0, wave="ring.
         ".control",
         "set num_threads=1",
         "option method=trap",
+        *([] if vntol is None else [f"option vntol={vntol:g}"]),
         f"tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p uic",
         f"wrdata {wave} v(ph0) v(ph2)",
     ]
@@ -191,7 +193,8 @@ def steady_frequency(env, folder, band, fine_count, period_s, step_ps=1.0):
     for attempt in range(LENGTHENINGS):
         stop = stop_for(period_s * PERIOD_MARGIN * 2**attempt, periods=1)
         name = f"b{band:02d}f{fine_count:02d}"
-        spice.run_deck(ring_deck(env, band, fine_count, stop, step_ps=step_ps), Path(folder) / name, name)
+        spice.run_deck(ring_deck(env, band, fine_count, stop, step_ps=step_ps), Path(folder) / name, name,
+                       cache=True)
         data = spice.read_columns(Path(folder) / name / "ring.txt")
         try:
             return frequency_of(data[:, 0], data[:, 1], env["vdd"] / 2, periods=1)

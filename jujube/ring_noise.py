@@ -16,13 +16,22 @@ POINTS = 24
 CHARGE_C = 0.2e-15
 KICK_WIDTH_S = 4e-12
 KICK_GRID_S = 0.5e-12
-SPACING_PERIODS = 1.25
-RECOVERY_PERIODS = 0.5
 SETTLE_PERIODS = 2.5
-ORDER_STEP = 7
-DOUBLED = (0, 6, 12, 18)
+
+# Stride the phase points by 13 of 24, so that each kick lands 0.54 periods after the one before, and leave
+# out the crossings within 0.35 periods after a kick, which keeps about three crossings between kicks. The
+# kick run lasts 23 periods, where a stride of 7 at 1.25 periods took 45. A 0.5 period recovery at this
+# stride leaves no crossing between some kicks, and the fit refuses it.
+RECOVERY_PERIODS = 0.35
+SPACING_PERIODS = 0.54
+ORDER_STEP = 13
+DOUBLED = (0, 18, 12, 6)
 SECOND_NODE = 1
-SECOND_POINTS = (3, 9, 15, 21)
+SECOND_POINTS = (3, 21, 15, 9)
+
+# The period probe ends past the fourth rising crossing of ph0, at 1.03 ns for a ring at 3.2 GHz, since the
+# period is read from the second to the fourth
+PROBE_NS = 1.1
 
 # Noise runs
 NOISE_DECADES = (3, 10)
@@ -58,8 +67,9 @@ NOTE = (
 def schedule(period_s, first_rise_s, points=POINTS):
     """Kicks as (node, nominal phase index, charge in C, centre time in s).
 
-    The phases follow a stride of ORDER_STEP points so that consecutive kicks
-    are about 1.3 periods apart; each kick waits for the first slot at least
+    The phases follow a stride of ORDER_STEP points, and the checks go round
+    the cycle backwards by a quarter, so that consecutive kicks are 0.54 to
+    0.88 periods apart. Each kick waits for the first slot at least
     SPACING_PERIODS after the one before.
     """
     plan = [(0, (ORDER_STEP * k) % points, CHARGE_C) for k in range(points)]
@@ -529,11 +539,11 @@ def run_isf(env, folder, band, units):
 
     # Time the free-running ring from the same start
     probe = folder / "period"
-    spice.run_deck(dco.ring_deck(env, band, units, 1.3, step_ps=STEP_PS), probe, "period")
+    spice.run_deck(dco.ring_deck(env, band, units, PROBE_NS, step_ps=STEP_PS), probe, "period")
     wave = spice.read_columns(probe / "ring.txt")
     rises = rising_edges(wave[:, 0], wave[:, 1], env["vdd"] / 2)
     if rises.size < 3:
-        raise MeasurementError(f"{rises.size} rising crossings in the 1.3 ns probe")
+        raise MeasurementError(f"{rises.size} rising crossings in the {PROBE_NS:g} ns probe")
     period = float(np.mean(np.diff(rises[1:])))
 
     # Kick the ring

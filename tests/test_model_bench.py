@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches/model"))
 
 import band_table  # noqa: E402
+import drift_runs  # noqa: E402
 from jujube import phase_detector  # noqa: E402
 from model import figures, parameters, transfer  # noqa: E402
 
@@ -102,6 +103,66 @@ def test_fine_step_known_answer():
 def test_fine_step_refuses_swapped_ends():
     with pytest.raises(band_table.BandTableError):
         band_table.fine_step(1 / 314e-12, 1 / 300e-12, TARGET)
+
+
+def fake_ring_runs(actual_hz, decks_seen):
+    """run_decks stand-in: a sine at the actual frequency, first rising at 0.31 of a period, to the deck's stop."""
+    def run_decks(decks, folder):
+        for name, deck in decks.items():
+            words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+            step, stop = float(words[1].rstrip("p")) * 1e-12, float(words[2].rstrip("n")) * 1e-9
+            decks_seen.append((name, step, stop))
+            band, units = int(name[1:3]), int(name[4:6])
+            time = np.arange(0, stop, 0.5e-12)
+            wave = 0.35 * (1 - np.cos(2 * np.pi * actual_hz[(band, units)] * time - 0.12 * np.pi))
+            (Path(folder) / name).mkdir(parents=True, exist_ok=True)
+            np.savetxt(Path(folder) / name / "ring.txt", np.column_stack([time, wave, time, wave]))
+    return run_decks
+
+
+def test_ring_runs_stop_at_their_margin_and_lengthen(monkeypatch, tmp_path):
+    print("a fitted period runs 2.4 periods, a guess 2.99, and a ring slower than its guess runs again")
+    actual = {(21, 0): 1 / 320e-12, (63, 32): 1 / 900e-12}
+    seen = []
+    monkeypatch.setattr(bench.spice, "run_decks", fake_ring_runs(actual, seen))
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
+    found = bench.ring_frequencies(env, tmp_path, {(21, 0): 320e-12})
+    assert seen == [("b21f00", pytest.approx(2e-12), pytest.approx(2.4 * 320e-12))]
+    assert found[(21, 0)] == pytest.approx(actual[(21, 0)], rel=1e-3)
+    seen.clear()
+    found = bench.ring_frequencies(env, tmp_path, {(63, 32): 600e-12}, held=bench.GUESS_PERIODS)
+    assert [name for name, _, _ in seen] == ["b63f32", "b63f32"]
+    assert [stop for _, _, stop in seen] == pytest.approx([2.99 * 600e-12, 2 * 2.99 * 600e-12])
+    assert seen[0][1] == pytest.approx(2e-12)
+    assert found[(63, 32)] == pytest.approx(actual[(63, 32)], rel=1e-3)
+
+
+def test_drift_runs_stop_where_each_ring_holds_its_period(monkeypatch, tmp_path):
+    print("drift runs stop at 2.45 fitted periods, the slower supply run 10% later, and read each ring back")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    env = {"header": header, "netlist": "cells.spice", "vdd": 0.7, "temp": 25.0}
+    actual = {"centre": 3.2e9, "supply_down": 2.94e9, "supply_up": 3.45e9, "temperature_down": 3.26e9,
+              "temperature_up": 3.15e9}
+    seen = []
+
+    def run_decks(decks, folder):
+        for name, deck in decks.items():
+            seen.append((name, float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2]
+                                     .rstrip("n")) * 1e-9))
+            time = np.arange(0, seen[-1][1], 0.5e-12)
+            vdd = drift_runs.settings(env)[name][0]
+            wave = vdd / 2 * (1 - np.cos(2 * np.pi * actual[name] * time - 0.12 * np.pi))
+            np.savetxt(Path(folder) / name / "ring.txt", np.column_stack([time, wave, time, wave]))
+
+    monkeypatch.setattr(drift_runs.spice, "run_decks", run_decks)
+    found = drift_runs.ring_runs(env, tmp_path, 21, 23, 1 / 3.2e9)
+    stops = dict(seen)
+    assert stops["centre"] == pytest.approx(2.45 / 3.2e9)
+    assert stops["supply_down"] == pytest.approx(1.1 * 2.45 / 3.2e9)
+    assert stops["temperature_up"] == pytest.approx(2.45 / 3.2e9)
+    for name, frequency in actual.items():
+        assert found[name] == pytest.approx(frequency, rel=1e-3), name
 
 
 @pytest.mark.parametrize("band, offsets, expected", [

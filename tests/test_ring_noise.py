@@ -168,15 +168,19 @@ def test_periodic_reading_and_gaps():
 
 
 def test_schedule_spreads_kicks_over_one_cycle():
-    print("24 kicks cover every phase point once, spaced at least 1.25 periods")
+    print("24 kicks cover every phase point once, 0.54 to 0.88 periods apart, with crossings between them")
     kicks = ring_noise.schedule(PERIOD, 0.3 * PERIOD)
     main = kicks[:POINTS]
     assert sorted(kick[1] for kick in main) == list(range(POINTS))
     centres = np.array([kick[3] for kick in kicks])
-    assert np.all(np.diff(centres) >= ring_noise.SPACING_PERIODS * PERIOD - ring_noise.KICK_GRID_S)
-    phases = np.mod(centres - 0.3 * PERIOD, PERIOD)
+    gaps = np.diff(centres) / PERIOD
+    assert np.all(gaps >= ring_noise.SPACING_PERIODS - ring_noise.KICK_GRID_S / PERIOD)
+    assert np.all(gaps > ring_noise.RECOVERY_PERIODS + 0.15)
+    assert gaps.min() == pytest.approx(13 / 24, abs=0.01) and gaps.max() == pytest.approx(21 / 24, abs=0.01)
+    assert (centres[-1] - centres[0]) / PERIOD == pytest.approx(24 * 13 / 24 + 6 * 0.75 + 21 / 24, abs=0.01)
     nominal = np.array([kick[1] for kick in kicks]) * PERIOD / POINTS
-    assert phases == pytest.approx(nominal, abs=ring_noise.KICK_GRID_S / 2 + 1e-18)
+    misses = np.mod(centres - 0.3 * PERIOD - nominal + PERIOD / 2, PERIOD) - PERIOD / 2
+    assert np.all(np.abs(misses) <= ring_noise.KICK_GRID_S / 2 + 1e-18)
 
 
 # Device noise

@@ -15,6 +15,8 @@ from jujube.usage import print_cpu_minutes  # noqa: E402
 # 156 steps a period. Slower bands keep that many steps a period rather than the 2 ps.
 STEP_PS = 2.0
 STEPS_PER_PERIOD = 156
+# Converge each point to 0.1 mV rather than ngspice's 1 uV, about a tenth fewer solver iterations (dco-bench-time.md)
+VNTOL = 1e-4
 CARRIES = (7, 15, 31, 47)
 PLAN_ROUNDS = 6
 
@@ -47,7 +49,7 @@ def run_batch(env, folder, settings, periods=1, by_period=False, margin=END_MARG
         for (band, fine), period in pending.items():
             stop = dco.stop_for(period * margin * 2**attempt, periods=periods)
             step = max_step_ps(period, by_period)
-            decks[f"b{band:02d}f{fine:02d}"] = dco.ring_deck(env, band, fine, stop, step_ps=step)
+            decks[f"b{band:02d}f{fine:02d}"] = dco.ring_deck(env, band, fine, stop, step_ps=step, vntol=VNTOL)
         spice.run_decks(decks, folder)
         retry = {}
         for (band, fine), period in pending.items():

@@ -19,7 +19,7 @@ MAX_CYCLES = 55
 HELD_CYCLES = 20
 SPARE_CYCLES = 3
 OFFSET = 16
-STEP_CODES = 10
+STEP_CODES = 9
 STEP_LOW = 8
 STEP_HIGH = 12
 AIM_RUNS = 3
@@ -37,6 +37,9 @@ MAX_STEP_PS = 3.0
 # Keep trtol at its default of 7, since ngspice drops it to 1 for any deck with XSPICE devices, which costs
 # up to a third more time points at 3 ps for no change in code (doc/notes/loop-step-check.md)
 XTRTOL = 7
+# Converge each point to 0.1 mV rather than ngspice's 1 uV, which takes about a tenth fewer solver iterations and
+# moves the ring's frequency by 0.0003% (doc/notes/loop-step-check.md)
+VNTOL = 1e-4
 LOAD = "20f"
 TOP = Path(__file__).resolve().parents[2] / "circuits/top/analog.sp"
 
@@ -75,7 +78,7 @@ def refine(env, folder, fit, target_hz):
         decks = {f"fine{count}": dco.ring_deck(env, fit["band"], count, stop, extra=phase_writer(),
                                                step_ps=MAX_STEP_PS)
                  for count in (low, low + 1) if count not in frequencies}
-        spice.run_decks(decks, folder)
+        spice.run_decks(decks, folder, cache=True)
         for name in decks:
             frequencies[int(name[4:])] = dco.frequency_from_file(Path(folder) / name / "ring.txt", env["vdd"])
 
@@ -118,7 +121,7 @@ def snapshot(path, vdd):
 def preset_snapshot(env, folder, band, fine_count):
     """Ring node voltages at a rising crossing of phase 0, and the ring period."""
     deck = dco.ring_deck(env, band, fine_count, 2.5, extra=phase_writer())
-    spice.run_deck(deck, folder, "preset")
+    spice.run_deck(deck, folder, "preset", cache=True)
     return snapshot(Path(folder) / "phases.txt", env["vdd"])
 
 
@@ -161,6 +164,7 @@ def loop_deck(env, fit, voltages, first_edge, vvp, stop_s, extra=()):
         ".control",
         "set num_threads=1",
         "option method=trap",
+        f"option vntol={VNTOL:g}",
         *([] if XTRTOL is None else [f"option xtrtol={XTRTOL:g}"]),
         f"tran {MAX_STEP_PS:g}p {stop_s * 1e9:.4f}n 0 {MAX_STEP_PS:g}p uic",
         "wrdata loop_wave.txt v(clk0) v(ref_clk)",

@@ -22,7 +22,18 @@ RATIO = 8
 TARGET_HZ = RATIO * REFERENCE_HZ
 STEP_PS = 2.0
 LENGTHENINGS = 3
-END_GUESSES_S = {(0, 0): 0.25e-9, (63, 32): 1.0e-9}
+FASTEST_GUESS_S = 0.25e-9
+
+# The slowest setting's period is guessed as this many times the fastest's. The three corners give 3.4
+# to 3.9, and its run holds the measured period up to 4.5.
+SLOWEST_RATIO = 3.5
+
+# A ring run measures the period that ends at the third rising crossing of ph0, 2.31 periods after the
+# start-up snapshot. Runs at guessed periods stop at 2.99 guessed periods. Runs at periods from a fit
+# stop at 2.4, which holds a ring 4% slower than predicted, while the fits miss by under 1%.
+GUESS_PERIODS = 2.99
+FIT_PERIODS = 2.4
+
 SPREAD = ((0, 0), (10, 32), (21, 0), (32, 32), (42, 0), (53, 32), (63, 32))
 WINDOW = (-4, -3, -2, 0, 2, 3, 4)
 
@@ -34,14 +45,14 @@ LOOP_FIGURES = ("proportional_latency_cycles", "integral_latency_cycles", "cross
                 "acquisition_crossover_mhz", "acquisition_margin_deg")
 
 
-def ring_frequencies(env, folder, settings):
+def ring_frequencies(env, folder, settings, held=FIT_PERIODS):
     """Frequencies of {(band, units): predicted period}, lengthening runs that hold too few periods."""
     found = {}
     pending = dict(settings)
     for attempt in range(LENGTHENINGS):
         decks = {}
         for (band, units), period in pending.items():
-            stop = dco.stop_for(period * 1.15 * 2**attempt, periods=1)
+            stop = held * period * 2**attempt * 1e9
             decks[f"b{band:02d}f{units:02d}"] = dco.ring_deck(env, band, units, stop, step_ps=STEP_PS)
         spice.run_decks(decks, folder)
         retry = {}
@@ -62,10 +73,12 @@ def ring_frequencies(env, folder, settings):
 
 def fit_bands(env, folder):
     """Band fit, the check at a point it did not see, and the fine step at the target."""
-    # Run the ends, then the spread, with periods linear in capacitance between them
-    found = ring_frequencies(env, folder, END_GUESSES_S)
+    # Run the ends, the slowest guessed from the fastest
+    found = ring_frequencies(env, folder, {(0, 0): FASTEST_GUESS_S}, held=GUESS_PERIODS)
+    found.update(ring_frequencies(env, folder, {(63, 32): SLOWEST_RATIO / found[(0, 0)]}, held=GUESS_PERIODS))
     fastest, slowest = 1 / found[(0, 0)], 1 / found[(63, 32)]
 
+    # Run the spread, with periods linear in capacitance between the ends
     def linear(band, units):
         return fastest + (slowest - fastest) * (band + units / 16) / (63 + 2)
 
@@ -103,7 +116,7 @@ def fit_tdc(env, folder):
     """Stage delay, code-0 offset and wrap from the phase detector runs."""
     period = 1 / TARGET_HZ
 
-    # Read the fit's taps soon after the edge, as the loop bench does, while the wrap runs read at the logic's time
+    # Read the fit's taps soon after the edge, as the loop bench does
     offsets, codes = phase_detector.run_points(env, folder / "fit", phase_detector.FIT_DELTAS,
                                                read_after_s=phase_detector.FIT_READ_AFTER)
     stage, zero = tdc.fit_stage_delay(offsets, codes)
@@ -111,8 +124,13 @@ def fit_tdc(env, folder):
 
     rounds = itertools.count()
 
+    # Read each wrap probe soon after the ring edge a period past its offset, the last edge that Late can
+    # take, because the TDC's latches hold from Late's rise until its fall at the logic's read
+    read_after = period + phase_detector.FIT_READ_AFTER
+
     def probe(deltas):
-        measured, read = phase_detector.run_points(env, folder / f"wrap{next(rounds)}", deltas, prefix="w")
+        measured, read = phase_detector.run_points(env, folder / f"wrap{next(rounds)}", deltas, prefix="w",
+                                                   read_after_s=read_after)
         return list(zip(measured, read))
 
     low, high = phase_detector.find_wrap(probe, zero, stage, period, list(zip(offsets, codes)))

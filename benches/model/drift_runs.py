@@ -9,9 +9,14 @@ from model import drift, loop
 from model.dco import Dco
 
 STEP_PS = 2.0
-PERIODS = 3
+PERIODS = 1
 SKIP = 1
-STOP_MARGIN = 1.25
+
+# A run measures the period that ends at the third rising crossing of ph0, 2.31 periods after the start-up
+# snapshot. It stops at 2.45 periods of the fitted ring, which holds a ring 6% slower, and the run with the
+# supply 5% down, which runs 8 to 9% slower, 10% longer still.
+HELD_PERIODS = 2.45
+SLOWER = {"supply_down": 1.1}
 TEMPERATURE_RANGE_C = (-40.0, 105.0)
 SUPPLY_LINE = re.compile(r"^\s*\.param\s+vdd\s*=.*$", re.IGNORECASE | re.MULTILINE)
 TEMPERATURE_LINE = re.compile(r"^\s*\.temp\s+.*$", re.IGNORECASE | re.MULTILINE)
@@ -43,12 +48,12 @@ def ring_runs(env, folder, band, units, period_s):
     """Ring frequency at one code for each supply and temperature of settings()."""
     folder = Path(folder)
     base = Path(env["header"]).read_text()
-    stop = dco.stop_for(period_s * STOP_MARGIN, periods=PERIODS, skip=SKIP)
     decks = {}
     for name, (vdd, temperature) in settings(env).items():
         header = folder / name / "header.spice"
         header.parent.mkdir(parents=True, exist_ok=True)
         header.write_text(header_variant(base, vdd, temperature))
+        stop = HELD_PERIODS * period_s * SLOWER.get(name, 1.0) * 1e9
         decks[name] = dco.ring_deck(dict(env, header=header, vdd=vdd), band, units, stop, step_ps=STEP_PS)
     spice.run_decks(decks, folder)
     found = read_runs(env, folder)
@@ -63,7 +68,7 @@ def read_runs(env, folder):
     found = {}
     for name, (vdd, _) in settings(env).items():
         data = spice.read_columns(Path(folder) / name / "ring.txt")
-        found[name] = dco.frequency_of(data[:, 0], data[:, 1], vdd / 2, skip=SKIP, periods=PERIODS - 1)
+        found[name] = dco.frequency_of(data[:, 0], data[:, 1], vdd / 2, skip=SKIP, periods=PERIODS)
     return found
 
 

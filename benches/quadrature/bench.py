@@ -28,6 +28,9 @@ SEEDS = range(1, 41)
 # Keep 2 ps. At 3 and 4 ps, or under a charge tolerance, seeds moved by more than 0.05 degree or
 # failed the settle check, and every charge tolerance that held them cost more (doc/notes/quadrature-bench-time.md).
 STEP_PS = 2.0
+# Converge each point to 0.1 mV rather than ngspice's 1 uV, which takes about a tenth fewer solver iterations
+# (doc/notes/quadrature-bench-time.md)
+VNTOL = 1e-4
 
 # The ring settles within its first cycle from the snapshot, so one cycle of each edge is
 # dropped and two are measured. The last falling pair ends by 3.2 periods at every corner, so a
@@ -133,6 +136,7 @@ def clock_deck(env, cells, band, fine_count, stop_ns, seed, enable, probes=(), w
         ".control",
         "set num_threads=1",
         "option method=trap",
+        f"option vntol={VNTOL:g}",
         f"tran {STEP_PS:g}p {stop_ns:.4f}n 0 {STEP_PS:g}p uic",
         f"wrdata {wave} v(clk0) v(clk90)",
     ]

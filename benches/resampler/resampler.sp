@@ -84,12 +84,14 @@ Ckeep_low1 keep_low1 vss {wire_cap} m=16
 
 .ends tdc_late_load
 
-.options method=trap
+* Let the truncation error set the step, with chgtol near the charge on the flop's internal nets rather than
+* the default 1e-14 C, which would let the step grow through the edges. The idle stretches then take 20 ps.
+.options method=trap chgtol=3e-18
 
 .control
 set num_threads=1
 save v(ck) v(d) v(q) v(vdd)
-tran 0.5p 88n 0 1p uic
+tran 0.5p 88n 0 20p uic
 
 meas tran supply find v(vdd) at=1n
 let half = supply/2

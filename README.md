@@ -236,6 +236,8 @@ The corners are `tt_0p70v_25c`, `ss_0p665v_105c` and `ff_0p735v_m40c`. Run folde
 
 A bench starts up to four ngspice runs at once, one thread each. Set `JUJUBE_JOBS` to a count to fix that number, or to `free` to take only the cores that the machine's load leaves idle when the bench asks. CI uses `free`, because `signoff run` already runs every bench at every corner side by side, and a bench that runs alone later (a planted fault's, for example) then uses the idle cores. The figures do not depend on the setting.
 
+`make signoff` also sets `JUJUBE_DECK_CACHE` to an empty `build/deck_cache`, so that the ring and phase detector fits that the loop, power and model benches make alike at a corner run once in the sign-off run. A fit is copied only where its deck text, the subcircuits that it instantiates from its includes and the files in its folder are all the same, and a copied failure fails again. Without the variable every bench runs its own fits. See `doc/notes/shared-fit-runs.md`.
+
 ## Layout of the tree
 
 | folder | contents |

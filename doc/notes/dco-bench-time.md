@@ -37,3 +37,7 @@ Schematic, `JUJUBE_JOBS=1 signoff sim signoff/jujube_strobe.toml dco --corner C`
 | ff_0p735v_m40c | window rows | 72 | 2.65908 | 9.10735 | 40.5664 | 103.474 | 578.619 | 8.7 |
 
 At tt every frequency of the 53 settings matched the run of every band to all six printed digits, as did the four carry overlaps (50.869, 47.3294, 45.7541 and 47.39%). At ss the rows match the run in the previous section (11.7 CPU minutes), and at ss and ff they match the whole CI run at commit 3389037 as the datasheet prints them (section Electrical characteristics). At ff the window covers bands 36 to 62, so that corner still runs the most settings.
+
+## Newton tolerance
+
+The band runs now set `option vntol=1e-4` (`VNTOL`, through `dco.ring_deck`), as the loop's deck does (see "Newton tolerance" in `doc/notes/loop-step-check.md`), since with the step fixed the time goes into Newton iterations and ngspice's 1 uV default sets the last of them. At tt_0p70v_25c (`JUJUBE_JOBS=2 signoff sim signoff/jujube_strobe.toml dco --corner tt_0p70v_25c`, run `dv` of 2026-12-21, schematic) the bench ran the same 53 settings as the whole CI run at commit 200a6a9 and read fmin 1.63831 GHz against 1.63846 (-0.009%), fmax 6.04006 against 6.04007, a least overlap of 47.3299% against 47.3294% and a widest span of 185.631 MHz against 185.629. It took 5.76 CPU minutes against 6.80 in that run, on a machine at a different load. The ring runs of the loop, power and model benches' fits keep ngspice's default. The slow and fast corners come from the next whole CI run.

@@ -21,3 +21,7 @@ Schematic, `JUJUBE_JOBS=1 signoff sim signoff/jujube_strobe.toml loop --corner C
 | ff_0p735v_m40c | +11 | 18 | 43 | 27 | -50.78 | 5.0 | 1,763 | 2,068 |
 
 On transistors the code entered the window at cycle 13, 12 and 16, so every corner held 5 to 7 cycles more than the 20 that the lock rows need.
+
+## Smaller step
+
+The bench aims its phase step at 9 codes rather than 10, still accepting 8 to 12. In the model of `tests/cases`, a step of 8 codes enters the window 2 cycles before one of 10 at every corner (12, 11 and 15 against 14, 13 and 17 at tt, ss and ff), and a step of 9 one cycle before. Aiming at 8 would put about a third of the aims at 7 codes, each costing another aim run. At ff_0p735v_m40c the aim read +9 codes, the model entered the window at cycle 16 and the run took 39 cycles against 41, holding 23 (run `lp2` of 2026-12-21, `JUJUBE_JOBS=2 signoff sim signoff/jujube_strobe.toml loop --corner ff_0p735v_m40c`, schematic, spur -49.50 dBc, model_error_pct 6.7).

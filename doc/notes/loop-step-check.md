@@ -139,6 +139,26 @@ The loop bench then ran at every corner with trtol 7 in its deck, and with refin
 
 At tt the transistors' codes moved by at most one code a cycle against the trtol 1 run and reached the window one cycle sooner, while the model's codes are the same in both runs. The transistor run took 39 s a reference cycle at tt and ss and 42 s at ff. The ring-alone runs above show that the 3 ps limit now sets nearly every step, so a shorter run needs fewer devices or fewer cycles rather than other step control.
 
+## Newton tolerance
+
+With the step set by its limit, the time goes into Newton iterations, about 3.8 a time point, and ngspice's default vntol of 1 uV sets the last of them at nodes near a rail, where reltol's share of the node voltage is smallest. `loop_deck` now sets `option vntol=1e-4` through `VNTOL`.
+
+A 4 ns run of the refine deck of the whole CI run at commit 200a6a9 (band 21, fine 23, tt_0p70v_25c, 3 ps, `ngspice -b` on a copy with `rusage`) took these iterations for the same 1,347 time points. The frequency is that of `dco.frequency_from_file` on the run's ring.txt.
+
+| Option | Iterations | Frequency (GHz) |
+|---|---|---|
+| none (vntol 1e-6) | 5,111 | 3.199154 |
+| vntol=1e-4 | 4,678 | 3.199143 |
+| vntol=1e-3 | 4,607 | 3.199156 |
+| reltol=2e-3 | 4,944 | 3.199151 |
+| reltol=1e-2 | 4,627 | 3.199143 |
+| abstol=1e-9 | 5,110 | 3.199154 |
+| method=gear | 5,231 | 3.194543 |
+
+The frequency moves by at most 0.0004% with vntol, against the 0.1% that sets the step, while reltol saves no more and gear runs the ring 0.14% slow.
+
+The loop bench then ran at ff_0p735v_m40c with the 9-code step, first without and then with the option (`JUJUBE_JOBS=2 signoff sim signoff/jujube_strobe.toml loop --corner ff_0p735v_m40c`, runs `lp2` and `lp3` of 2026-12-21, schematic, 39 reference cycles each). The transistors read the same code at every one of the 39 cycles, hold_cycles was 23 and model_error_pct 6.7 in both, and spur_dbc moved from -49.50 to -49.82 dBc. The transient took 1,359 s against 1,488 s of wall time on a machine at a load of about 5. The typical and slow corners were not run alone with the option, and their figures come from the next whole CI run.
+
 ## Running the checks
 
 Both scripts take their corner, header and netlist from the environment that signoff sets for a command bench (`spice.corner_environment`). The runs above used a local configuration that includes the locked limits and names the scripts as command benches:

@@ -11,3 +11,5 @@ With a largest step of exactly 1 ps, the simulator's time comes within one round
 ## Fix
 
 You set the largest step to 0.9 ps (`tran 1p 50n 0 0.9p uic`), so that the step does not walk onto the source grid. The figures are still taken on a 1 ps grid by `linearize`. The control block also divides every figure by a flag that is 1 only when the transient reached 50 ns, so a run that stops early gives an ngspice error and no figures instead of wrong ones. A 3 ns run of the deck at tt_0p70v_25c printed only `mosfets` and the divide errors.
+
+The deck now runs two transients, to 6.05 ns at 0.9 ps and to 22 ns at 2.3 ps, each with its own end flag, for the reasons in `doc/notes/prescaler-bench-time.md`. Neither step divides a spacing between source corners.

@@ -76,3 +76,7 @@ The bench's cost is set by 40 seeds of about 1,900 Newton iterations each at a 2
 ## Failure at the fast corner
 
 The first cut also stopped the search's matched runs at 3.3 periods. In the whole CI run of commit 8cf0541 the search at ff_0p735v_m40c then measured band 49 at fine 13 and 12 as 3.19863 and 3.20172 GHz, neither within half of the fine step that its last two runs gave, and it stopped after its four runs with "no code within half a fine step", so both quadrature rows had no value at ff. The frequency of a matched run is taken over its whole periods, and the shorter run moved it enough to change the search's path. The search's runs keep 3.4 periods (`SEARCH_STOP_PERIODS`), and only the seed runs stop at 3.3. Rerun with `JUJUBE_JOBS=4 signoff sim signoff/jujube_strobe.toml quadrature --corner ff_0p735v_m40c` (schematic), the search found band 49, fine 13 at -1.21 MHz in 3 runs, as before, and the bench gave error_3sigma_deg 3.6878 over 40 samples in 8.02 CPU minutes.
+
+## Newton tolerance
+
+A seed's time goes into Newton iterations, and ngspice's default vntol of 1 uV sets the last of them at nodes near a rail. `clock_deck` now sets `option vntol=1e-4` through `VNTOL`, as the loop's deck does (see "Newton tolerance" in `doc/notes/loop-step-check.md`, where the same option took about a tenth of the iterations off a ring run and moved its frequency by 0.0003%). Run with `JUJUBE_JOBS=3 signoff sim signoff/jujube_strobe.toml quadrature --corner ff_0p735v_m40c` on 2026-12-21 (run `q2`, schematic), the search took the same path to band 49, fine 13 (-1.19 MHz against -1.21 MHz), every seed's rising and falling error lay within 0.015 degree of the whole CI run at commit 200a6a9, and error_3sigma_deg was 3.68723 against 3.68784. The bench took 7.35 CPU minutes against 8.38 in that run, on a machine at a lighter load, so the saving is about a tenth. The typical and slow corners come from the next whole CI run.
