@@ -50,17 +50,18 @@ def deck_text(tmp_path, step=None):
     return bench.deck({"header": header, "netlist": netlist}, [(100e-12, 1.25e-9)], "step", step=step)
 
 
-def test_step_control_sets_the_charge_tolerance(tmp_path):
+def test_step_control_sets_the_charge_and_voltage_tolerances(tmp_path):
     lines = deck_text(tmp_path).splitlines()
     index = next(i for i, line in enumerate(lines) if line.startswith("tran "))
-    print(f"step control: {lines[index - 1]} / {lines[index]}")
-    assert lines[index - 1] == "option chgtol=3e-18"
+    print(f"step control: {' / '.join(lines[index - 2:index + 1])}")
+    assert lines[index - 2:index] == ["option chgtol=3e-18", "option vntol=0.0001"]
     assert lines[index].split()[4] == "2.0e-11"
 
 
 def test_fixed_step_keeps_the_default_tolerances(tmp_path):
     text = deck_text(tmp_path, step=1e-12)
     assert "chgtol" not in text
+    assert "vntol" not in text
     assert re.search(r"^tran 0\.5p \S+ 0 1\.0e-12 uic$", text, re.M)
 
 

@@ -19,6 +19,9 @@ SOURCE_EDGE = 8e-12
 # which never cuts the step on these nets. The edges then take steps of about 1 ps and the idle stretches 20 ps.
 MAX_STEP = "20p"
 CHARGE_TOLERANCE = "3e-18"
+# Converge each point to 0.1 mV rather than ngspice's 1 uV, which sets the last iterations at nodes near a rail
+# (doc/notes/early-replica-bench-time.md)
+VNTOL = "1e-4"
 
 # Clock edge against the reference edge at the sources, in ps. The drivers move each point by 10 to
 # 20 ps. A point that misses its clock edge is read one clock period later, and the fit keeps it only
@@ -63,6 +66,7 @@ def deck(env, offset):
         "",
         ".options method=trap",
         f".options chgtol={CHARGE_TOLERANCE}",
+        f".options vntol={VNTOL}",
         ".control",
         "set num_threads=1",
         f"save {vectors}",

@@ -20,6 +20,9 @@ START = 0.6e-9
 # the maximum through every edge. At 3e-18 C the edges take steps of about 1 ps and the idle stretches 20 ps.
 MAX_STEP = 20e-12
 CHARGE_TOLERANCE = 3e-18
+# Converge each point to 0.1 mV rather than ngspice's 1 uV, which sets the last iterations at nodes near a rail
+# (doc/notes/tdc-bench-time.md)
+VNTOL = 1e-4
 
 # Fixed maximum steps for a rerun after an abort, the first of which ran the bench before
 RETRY_STEPS = (1e-12, 0.5e-12)
@@ -78,7 +81,11 @@ def replica_include(env):
 def tran_lines(stop, step=None):
     """The transient under the bench's step control, or at a fixed maximum step with the default tolerances."""
     if step is None:
-        return [f"option chgtol={CHARGE_TOLERANCE:.0e}", f"tran 0.5p {stop:.6e} 0 {MAX_STEP:.1e} uic"]
+        return [
+            f"option chgtol={CHARGE_TOLERANCE:.0e}",
+            f"option vntol={VNTOL:g}",
+            f"tran 0.5p {stop:.6e} 0 {MAX_STEP:.1e} uic",
+        ]
     return [f"tran 0.5p {stop:.6e} 0 {step:.1e} uic"]
 
 

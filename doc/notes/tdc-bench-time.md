@@ -114,3 +114,33 @@ A run that aborts with "timestep too small" under the step control is rerun at t
 ## Conclusion
 
 The bench keeps its stimulus and its rows. Every code is the same, and the stage, the code-0 delay, the rail error and the read window stay inside their tolerances at every corner, so the step control replaces the fixed 1 ps step. The one printed figure that moved beyond a picosecond is `settle_ps` at ss, which no row reads and which the table above shows to follow femtosecond changes at any step. The margin on CPU is thinnest at ff, where two runs saved 45% and 46% against the 40% aimed for, on a loaded machine. In the sweep_a comparison the Newton iterations at ff fell to 55% of the 1 ps run, so the saving there does not rest on the machine's load.
+
+## Newton tolerance
+
+Each time point under the step control converges in about four Newton iterations, counting the retried steps, and ngspice's default vntol of 1 µV sets the last of them at nodes near a rail. The deck under the step control now sets `option vntol=1e-4` through `VNTOL`, as the loop and quadrature decks do (see "Newton tolerance" in `doc/notes/loop-step-check.md`). The reruns at a fixed step keep ngspice's default tolerances, so that they still run the earlier bench.
+
+The bench ran with the option at each corner, one corner after another beside one other job (`JUJUBE_JOBS=1 signoff sim signoff/jujube_strobe.toml tdc --corner C`, runs `tdc_vntol_tt`, `tdc_vntol_ss` and `tdc_vntol_ff` in private folders on 2026-12-21, schematic, on a machine at a load of 4 to 5). The table compares them with the whole CI run at commit 200a6a9, whose decks differ from these only by the option and by the placement of Late, which follows the fit. The iterations come from private copies of that run's seven decks at each corner, run with `ngspice -b` as they were and with the option added, each with `rusage totiter tranpoints`.
+
+| figure | tt, CI run | tt, vntol | ss, CI run | ss, vntol | ff, CI run | ff, vntol |
+|---|---|---|---|---|---|---|
+| stage_ps | 7.65 | 7.65 | 10.69 | 10.69 | 5.263 | 5.264 |
+| zero_code_delay_ps | 28.86 | 28.86 | 45.3 | 45.3 | 22.43 | 22.43 |
+| code_5, code_15, code_25 | 5, 15, 25 | 5, 15, 25 | 5, 15, 25 | 5, 15, 25 | 5, 15, 25 | 5, 15, 25 |
+| code_error_max | 0 | 0 | 0 | 0 | 0 | 0 |
+| late_to_latch_ps | 15.77 | 15.79 | 21.22 | 21.22 | 11.89 | 11.89 |
+| setup_ps | 24.32 | 24.34 | 39.97 | 39.97 | 19.56 | 19.56 |
+| rail_error_max_v | 7.95e-05 | 7.95e-05 | 1.675e-04 | 1.676e-04 | 4.20e-05 | 4.21e-05 |
+| moves_while_closed | 0 | 0 | 0 | 0 | 0 | 0 |
+| read_window_ps | 46.72 | 46.70 | 61.73 | 61.72 | 36.17 | 36.21 |
+| settle_ps | 25.04 | 25.11 | 60.1 | 54.97 | 18.61 | 18.64 |
+| replica_fall_ps | 9.799 | 9.788 | 13.34 | 13.34 | 7.325 | 7.326 |
+| hold_fall_min_ps | 5.016 | 4.998 | 5.029 | 5.027 | 4.973 | 5.003 |
+| time points, 7 decks | 28,493 | 28,477 | 25,626 | 25,668 | 31,627 | 31,603 |
+| Newton iterations, 7 decks | 120,530 | 116,242 | 110,608 | 105,715 | 132,876 | 128,776 |
+| cpu_minutes | 8.96 | 7.50 | 8.26 | 5.77 | 9.57 | 8.36 |
+
+Every one of the 44 codes that the bench prints, in the sweep, the code runs, the sixteen boundary steps and the sixteen hold cycles, is the same at every corner, with the same bits and the same distance from the rails. The stage moved by at most 0.02%, the code-0 delay printed the same, the read window moved by at most 0.04 ps and the rail error by 0.1 µV. The option therefore stays.
+
+`settle_ps` at ss fell from 60.1 to 55.0 ps. Its worst case is still q14 in the third cycle of boundary_a, the latch that closes near balance (see "Comparison at every corner"), and it resolves the same way. No row reads it.
+
+The iterations fell by 3.1% to 4.4% for the same accepted time points, within 0.1% at every corner, so expect the option to save about 0.35 CPU minutes a corner and one minute over the three. The bench's own CPU fell by 13% to 30%, and most of that is the machine's load. The private copies show the same spread. At ff the copy of boundary_a with the option took 90.1 s of CPU against 83.6 s without it, on 3.3% fewer iterations. The three runs with the option took 7.52, 5.78 and 8.37 minutes of wall time.
