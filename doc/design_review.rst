@@ -211,8 +211,10 @@ is not built yet.
        The steps entered the window at cycles 13, 12 and 16 on transistors
        and were held for 25 to 27 cycles with 5 spare, and for 22 to 24 with
        2 spare in the whole ``.ci/run`` of commit 3389037, which took 35
-       minutes with the flow and three faults. CI's 30-minute aim is listed
-       in ``signoff/pending`` as ``ci_time``.
+       minutes with the flow and three faults. With the step aimed at 9
+       codes and 3 spare, the whole CI run of commit 3532228 ran 36, 35 and
+       39 cycles and held 23 at every corner. CI's 30-minute aim is listed
+       in ``signoff/pending`` as ``ci_time_aim``.
    * - F4
      - No row used the resampler, clkbuf or refbuf benches, so signoff never
        ran them.
@@ -237,7 +239,7 @@ is not built yet.
        run in stages, and the proportional shifts of the gear that the next
        edge brings are registered.
      - Flow bench rows ``setup_slack_slow`` and ``setup_slack_fast``, met
-       with 19.1 and 257.8 ps in the whole CI run of commit 200a6a9.
+       with 19.1 and 257.8 ps in the whole CI run of commit 3532228.
        ``doc/notes/flow-half-period-filter.md``.
    * - F6
      - Each fine unit's step hangs on the wire load of its floating net, so
@@ -288,16 +290,19 @@ is not built yet.
      - The layout fault ran only at a release, because the flow took 10.6
        minutes.
      - medium
-     - Not fixed. Cell padding, layer adjustments and reused pin access
-       took a quarter off the flow of the unpipelined logic. The filter in
-       velocity form, with staged shifters and Brent-Kung adders, took the
-       logic from 7,000 to 4,840 cells in synthesis, and one shared tie
-       cell of each kind took the routed logic to 5,415 cells. The flow
-       still takes about 12 minutes and 30 CPU minutes, 6.5 of them in
-       detailed routing, so the fault stays planted at a release. It still
-       fails both hold rows on this logic (run trial20).
-     - Pending, ``flow_run_time`` and ``layout_fault_in_ci``.
-       ``doc/notes/flow-run-time.md``, ``doc/notes/logic-filter-size.md``.
+     - The fault is planted in CI like the other three. Cell padding,
+       layer adjustments and reused pin access took a quarter off the flow
+       of the unpipelined logic. The filter in velocity form, with staged
+       shifters and Brent-Kung adders, took the logic from 7,000 to 4,840
+       cells in synthesis, and one shared tie cell of each kind took the
+       routed logic to 5,415 cells. The flow still takes 12 to 14 minutes
+       and about 30 CPU minutes, but the other benches now leave room for
+       it (F12).
+     - The faults check of the whole CI run of commit 3532228, where the
+       fault failed ``hold_slack_fast`` with -12.7 ps and
+       ``hold_slack_slow`` with -15.4 ps in 737 s. The flow's own time is
+       pending, ``flow_run_time``. ``doc/notes/flow-run-time.md``,
+       ``doc/notes/logic-filter-size.md``.
    * - F11
      - ``tdc_offset`` accepts offsets with which the loop cannot lock (28 at
        ss).
@@ -322,14 +327,23 @@ is not built yet.
        truncation error set the step with chgtol near a tap's charge (21.2
        to 9.5 and 5.0 to 4.2 CPU minutes at tt, every code the same). A
        bench that runs alone, such as a planted fault's, takes the idle
-       cores (``JUJUBE_JOBS=free``).
+       cores (``JUJUBE_JOBS=free``). The ring, loop, tdc and early replica
+       decks converge to 0.1 mV rather than 1 uV (vntol), the same codes
+       with about a tenth fewer iterations in the ring decks. The phase
+       detector and ring fits that the loop, power and model benches make
+       alike run once in a sign-off run (``JUJUBE_DECK_CACHE``). The loop's
+       phase step is aimed at 9 codes, the prescaler and resampler decks
+       run shorter or by charge, and the model bench's kick, ring, drift
+       and wrap runs stop sooner with the same figures.
      - ``doc/notes/resampler-tdc-load.md``, ``doc/notes/dco-bench-time.md``,
        ``doc/notes/loop-step-check.md``, ``doc/notes/tdc-bench-time.md``,
-       ``doc/notes/early-replica-bench-time.md`` and the CI time in the
-       README. The whole CI of commit 200a6a9 took 43.2 minutes and 265 CPU
-       minutes in a clean clone, so the CPU limit of 250 is still missed.
-       The smaller logic cut the flow bench from 38.4 to 29.7 CPU minutes,
-       while the other benches took from 8% less to 15% more CPU than in
-       the run of commit 006596d (260 CPU minutes), the loop 74.5 against
-       69.6 and the model 32.3 against 30.2 with the same decks.
-       Pending, ``ci_time``.
+       ``doc/notes/early-replica-bench-time.md``,
+       ``doc/notes/shared-fit-runs.md``,
+       ``doc/notes/prescaler-bench-time.md``,
+       ``doc/notes/resampler-bench-time.md``,
+       ``doc/notes/model-bench-time.md`` and the CI time in the README. The
+       whole CI of commit 3532228 took 40.5 minutes and 230.5 CPU minutes
+       in a clean clone with all four faults, against 43.2 minutes and 265
+       CPU minutes with three at commit 200a6a9, and the ff loop bench took
+       23.3 minutes. The specification's 30-minute aim is missed, pending
+       ``ci_time_aim``.

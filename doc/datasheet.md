@@ -62,7 +62,7 @@ In preset mode (`control` bit 0) the search and the ratio count are skipped, and
 
 ## Electrical characteristics
 
-Every figure in these tables comes from the whole CI run at commit 200a6a9, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
+Every figure in these tables comes from the whole CI run at commit 3532228, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
 
 The random jitter is an estimate from the ring's simulated sensitivity and the devices' noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards set no noise parameters, so the default thermal and flicker noise of BSIM-CMG apply. The reference is taken as noiseless.
 
@@ -85,7 +85,7 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 | Closed-loop peaking with the TDC gain untrimmed (`peaking`) | at most 2 dB | 1.161 dB at ss | 1.231 dB | 1.457 dB at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
 | Lock from reset, band search included (`lock_time`) | at most 3 us | 1.801 us at tt | 1.801 us | 2.193 us at ss | model, fitted to block benches at this corner | schematic | met on the schematic |
 | Delay of the TDC chain over the oscillator period at 3.2 GHz (`tdc_span`) | at least 1 periods | 1.182 periods at ss | row at ss only | 1.182 periods at ss | TDC bench, transistors, schematic | schematic | met on the schematic |
-| Integrated random jitter from 10 kHz to 200 MHz, an estimate from oscillator sensitivity and device noise (`jitter`) | at most 5 ps | 2.784 ps at ss | row at ss only | 2.784 ps at ss | model | schematic | met on the schematic |
+| Integrated random jitter from 10 kHz to 200 MHz, an estimate from oscillator sensitivity and device noise (`jitter`) | at most 5 ps | 2.781 ps at ss | row at ss only | 2.781 ps at ss | model | schematic | met on the schematic |
 | Largest \|code - TDCos\| from the first lock on while the model, locked at the code nearest 3.2 GHz, follows ramps of the ring's supply by -5% and +5% in 10 us and of its temperature by +20 C and -20 C in 100 us, each followed by a hold, with the ring's supply and temperature sensitivities measured at this corner (`drift_hold`) | at most 3 codes | 16 codes at every corner | 16 codes | 16 codes at every corner | model, fitted to block benches at this corner | schematic | missed on the schematic |
 
 ### Closed loop on transistors, `loop` bench
@@ -93,15 +93,15 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
 | Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock_typical`) | at least 20 cycles | 23 cycles at tt | 23 cycles | 23 cycles at tt | transistors, schematic | schematic | met on the schematic |
-| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock`) | at least 20 cycles | 23 cycles at tt | 23 cycles | 24 cycles at ss and ff | transistors, schematic | schematic | met on the schematic |
-| Reference spur at the 0 degree output while locked (`spur`) | at most -32 dBc | -49.26 dBc at ff | -46.37 dBc | -42.66 dBc at ss | transistors, schematic | schematic | met on the schematic |
-| Model against transistors on the response to the same phase step at this corner (`model_agreement`) | at most 20 % | 4.1 % at tt | 4.1 % | 4.8 % at ss | model and transistors, schematic | schematic | met on the schematic |
+| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock`) | at least 20 cycles | 23 cycles at every corner | 23 cycles | 23 cycles at every corner | transistors, schematic | schematic | met on the schematic |
+| Reference spur at the 0 degree output while locked (`spur`) | at most -32 dBc | -49.82 dBc at ff | -46.37 dBc | -42.62 dBc at ss | transistors, schematic | schematic | met on the schematic |
+| Model against transistors on the response to the same phase step at this corner (`model_agreement`) | at most 20 % | 4.1 % at tt | 4.1 % | 6.7 % at ff | model and transistors, schematic | schematic | met on the schematic |
 
 ### Quadrature, `quadrature` bench
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Worst 0 to 90 degree error of rising and falling edges, absolute mean plus three sigma over seeded threshold mismatch, before trim (`quadrature`) | at most 5 deg | 3.688 deg at ff | 4.09 deg | 4.226 deg at ss | ring and buffers, transistors, schematic | schematic | met on the schematic |
+| Worst 0 to 90 degree error of rising and falling edges, absolute mean plus three sigma over seeded threshold mismatch, before trim (`quadrature`) | at most 5 deg | 3.687 deg at ff | 4.092 deg | 4.225 deg at ss | ring and buffers, transistors, schematic | schematic | met on the schematic |
 | Seeded mismatch samples behind the quadrature row (`quadrature_samples`) | at least 40 samples | 40 samples at every corner | 40 samples | 40 samples at every corner |  | schematic | met on the schematic |
 
 ### Power, `power` bench
@@ -137,14 +137,14 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 |---|---|---|---|---|---|---|---|
 | TDC read at Early-to-Late delays of 5, 15 and 25 stages, each decoded within one code (`tdc_decode`) | at most 1 codes | 0 codes at every corner | 0 codes | 0 codes at every corner | TDC bench, transistors, schematic | schematic | met on the schematic |
 | Crossings of vdd/2 by any TDC output later than 100 ps after Late rises and before Late falls, over every run of the TDC bench, with Late falling 5 to 360 ps after Early (`tdc_hold`) | at most 0 moves | 0 moves at every corner | 0 moves | 0 moves at every corner | TDC bench, transistors, schematic | schematic | met on the schematic |
-| Largest distance of any sampled TDC output from its nearer rail at the read, with Late stepped by an eighth of a stage across codes 14 to 16 (`tdc_rail`) | at most 0.07 V | 4.2e-05 V at ff | 7.95e-05 V | 0.0001675 V at ss | TDC bench, transistors, schematic | schematic | met on the schematic |
+| Largest distance of any sampled TDC output from its nearer rail at the read, with Late stepped by an eighth of a stage across codes 14 to 16 (`tdc_rail`) | at most 0.07 V | 4.21e-05 V at ff | 7.95e-05 V | 0.0001676 V at ss | TDC bench, transistors, schematic | schematic | met on the schematic |
 
 ### Resampler, `resampler` bench
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Clock to rising Late, loaded by the TDC, with the reference 33 to 48 ps ahead of the clock where the delay is flat (`resampler_clk_to_q_rise`) | at most 200 ps | 20.77 ps at ff | 29.02 ps | 40.82 ps at ss | resampler bench, transistors, schematic | schematic | met on the schematic |
-| Clock to falling Late, loaded by the TDC, with the reference 33 to 48 ps ahead of the clock where the delay is flat (`resampler_clk_to_q_fall`) | at most 200 ps | 20.51 ps at ff | 28.73 ps | 40.81 ps at ss | resampler bench, transistors, schematic | schematic | met on the schematic |
+| Clock to rising Late, loaded by the TDC, with the reference 33 to 48 ps ahead of the clock where the delay is flat (`resampler_clk_to_q_rise`) | at most 200 ps | 20.7 ps at ff | 29.13 ps | 40.51 ps at ss | resampler bench, transistors, schematic | schematic | met on the schematic |
+| Clock to falling Late, loaded by the TDC, with the reference 33 to 48 ps ahead of the clock where the delay is flat (`resampler_clk_to_q_fall`) | at most 200 ps | 20.37 ps at ff | 28.58 ps | 40.67 ps at ss | resampler bench, transistors, schematic | schematic | met on the schematic |
 | Exactly one rising Late edge in each of 34 reference periods while the reference walks 68 ps through the sampling edge, so the TDC is latched once a cycle even when the flop goes metastable (`resampler_late`) | exactly 1 pass | 1 pass at every corner | 1 pass | 1 pass at every corner | resampler bench, transistors, schematic | schematic | met on the schematic |
 
 ### Early replica, `early_replica` bench
@@ -212,7 +212,7 @@ Each register is 16 bits wide and is written on the rising edge of `ref_clk` whi
 
 ## Plots
 
-These plots are made by `make plots` from the run folders of a whole sign-off run. The committed plots come from the whole CI run at commit 200a6a9, the run behind the tables above.
+These plots are made by `make plots` from the run folders of a whole sign-off run. The committed plots come from the whole CI run at commit 3532228, the run behind the tables above.
 
 ![Frequency at fine codes 0 and 32 of the bands that the dco bench runs, at each corner (schematic)](dco_tuning.png)
 

@@ -119,6 +119,10 @@ In run trial10 the worst misses at the fast corner were the configuration bus's 
 
 Run trial18 applied the patch to a copy of run trial17's project, the velocity-form filter, with `signoff sim signoff/jujube_strobe.toml flow`. Routing stayed clean and setup was met (+0.0320 ns slow, +0.2632 ns fast), and hold was missed at both corners. The bench took 669 s of wall time and 28.5 CPU minutes, with 5,631 cells routed. Run trial20 repeated it on trial19's settings, with one shared tie cell of each kind, and hold was missed at both corners again. It took 743 s of wall time and 32.5 CPU minutes, with 5,211 cells routed.
 
+## The layout fault in CI
+
+The other benches' cuts (doc/notes/shared-fit-runs.md and the bench-time notes) left room for the layout fault, and it is now planted in CI like the other three. In the whole CI run at commit 3532228 the flow bench took 833 s of wall time and 28.9 CPU minutes beside the other benches, with the same slacks and 5,415 cells as before, and the fault's rerun took 737 s and 32.5 CPU minutes beside the other faults. The fault routed 5,211 cells with no violation, met setup (+19.3 ps slow, +256.7 ps fast) and missed hold by 15.4 ps at the slow corner and 12.7 ps at the fast one. The whole `.ci/run` took 40.5 minutes and 230.5 CPU minutes, 12.5 minutes of it for the four faults, which the flow sets.
+
 ## Earlier runs
 
 Before these settings, the bench was run on commit b7f78a5 with the flow bench added. With setup repair on at the worst 5% of endpoints it took 1291 s and 1445 s of flow wall time, and missed setup by 6.36 ns (slow) and 2.44 ns (fast) on the filter path. With setup repair off and the separate hold repair after the tree (run clean1, `signoff sim signoff/jujube_strobe.toml flow --corner tt_0p70v_25c`, 4 cores) it took 624 s of wall time and 1703 s of CPU, 343 s of it in detailed routing. Run trial1 repeats clean1's settings on the same logic and gives the same figures, but took 1017 s, so this machine now runs the flow about 1.6 times slower than when clean1 was made.

@@ -14,4 +14,4 @@ Tests in `tests/test_spice.py` check that a run whose netlist differs only in a 
 
 ## Result
 
-The loop bench at ff_0p735v_m40c, run a second time with the cache of the first (`JUJUBE_DECK_CACHE=/tmp/lp2/cache signoff sim signoff/jujube_strobe.toml loop --corner ff_0p735v_m40c`, runs `lp2` and `lp3` of 2026-12-21, schematic), printed the same fit (band 49, fine 12 + 0.173 after refine) with `fit_cpu_s` 32 against 157. The saving in a whole run, where the benches meet the same decks at different times, is recorded with the CI time in the README.
+The loop bench at ff_0p735v_m40c, run a second time with the cache of the first (`JUJUBE_DECK_CACHE=/tmp/lp2/cache signoff sim signoff/jujube_strobe.toml loop --corner ff_0p735v_m40c`, runs `lp2` and `lp3` of 2026-12-21, schematic), printed the same fit (band 49, fine 12 + 0.173 after refine) with `fit_cpu_s` 32 against 157. In the whole CI run at commit 3532228 the power bench's fit took 0.01 CPU minutes, every run of it copied from the loop bench at tt_0p70v_25c, and the loop bench's fit took 133, 121 and 72 CPU seconds at tt, ss and ff against 164, 147 and 169 in the run at commit 200a6a9, since each corner's phase detector points ran once for the loop and model benches together. The power bench took 4.2 CPU minutes against 7.6.
