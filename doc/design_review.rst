@@ -345,5 +345,7 @@ is not built yet.
        whole CI of commit 3532228 took 40.5 minutes and 230.5 CPU minutes
        in a clean clone with all four faults, against 43.2 minutes and 265
        CPU minutes with three at commit 200a6a9, and the ff loop bench took
-       23.3 minutes. The specification's 30-minute aim is missed, pending
-       ``ci_time_aim``.
+       23.3 minutes. A release run of the same benches and faults took
+       254.7 CPU minutes on the same machine, so the CPU limit holds with
+       little margin (pending ``ci_cpu_margin``). The specification's
+       30-minute aim is missed, pending ``ci_time_aim``.

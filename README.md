@@ -99,7 +99,7 @@ These figures from the same run are recorded but judged by no row:
 
 The power bench split its 1.26 mW at the typical corner as follows: ring 0.469 mW (37%), the eight clock buffers with the 20 fF loads on clk0 and clk90 0.446 mW (35%), logic 0.326 mW (26%, OpenSTA on the synthesised netlist), TDC 0.011 mW, both resamplers 0.004 mW, reference buffer and Early replica under 0.001 mW each, and the gated prescaler 4 nW. The figure of merit, 10 log10 of the slow corner's jitter squared times the typical corner's power in mW, is -230.1 dB (jitter an estimate from device noise).
 
-The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` took 40.5 minutes of wall time and 230.5 CPU minutes as `time` prints them (user 227.3, system 3.2) on 8 cores with nothing else running: 27.9 minutes for the benches and 12.5 for the four faults that CI plants, with the tests beside them. That is under the 45 minutes and 250 CPU minutes that CI is held to, but over the specification's 30-minute aim (pending `ci_time_aim`). The benches took these CPU minutes: loop 60.0, flow 28.9 and 32.5 for its fault, tdc 25.1, quadrature 18.8, dco 16.5, model 15.5 and 7.2 for its fault, early_replica 8.8, power 4.2 and logic 1.4 and 1.6 for its fault. The row `drift_hold` is open but may stand at a release, since its three attempts are named in `out_of_reach`. No `signoff run --release` was made of this commit.
+The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` took 40.5 minutes of wall time and 230.5 CPU minutes as `time` prints them (user 227.3, system 3.2) on 8 cores with nothing else running: 27.9 minutes for the benches and 12.5 for the four faults that CI plants, with the tests beside them. That is under the 45 minutes and 250 CPU minutes that CI is held to, but over the specification's 30-minute aim (pending `ci_time_aim`). The CPU figure has little margin on this machine, whose CPU time for the same decks moves with its state, by 12% over all the benches between two runs here: a `signoff run --release` of commit 6f756ce in a clean clone, the same benches and faults without the tests, took 42.1 minutes and 254.7 CPU minutes (pending `ci_cpu_margin`). The benches took these CPU minutes: loop 60.0, flow 28.9 and 32.5 for its fault, tdc 25.1, quadrature 18.8, dco 16.5, model 15.5 and 7.2 for its fault, early_replica 8.8, power 4.2 and logic 1.4 and 1.6 for its fault. The row `drift_hold` is open but may stand at a release, since its three attempts are named in `out_of_reach`, and that release run of commit 6f756ce ended in SIGNOFF OPEN with `drift_hold` as its only open row and the four faults caught.
 
 The loop runs at a 3 ps maximum step, with ngspice's default trtol of 7 kept for the XSPICE devices. In the loop's own deck the ring ran within 0.052% of a 1 ps run at every corner and the TDC read within one code of it, while 4 ps put the ring 0.106% slow at the typical corner (`benches/dco/step_check.py` and `benches/tdc/step_check.py`, schematic, `doc/notes/loop-step-check.md`). The plots in `doc/` are made by `make plots` from the runs of a signoff run: `dco_tuning.png` (tuning curves of the bands that the dco bench runs, those that reach into 2.8 to 3.6 GHz and the carries, schematic), `lock_transient.png` (the typical corner's phase step on transistors beside the model), `lock_from_reset.png` (lock from reset at the slow corner, model), `closed_loop.png` (closed-loop transfer at every corner, model) and `phase_noise.png` (phase noise by source at the slow corner, estimate from device noise). The committed plots were made from the same run.
 
