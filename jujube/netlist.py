@@ -22,9 +22,9 @@ def _logical_lines(text):
     return lines
 
 
-def subcircuits(text):
-    """Body lines of every .subckt, by lower-case name."""
-    bodies = {}
+def _split(text):
+    """Body lines of every .subckt by lower-case name, and the lines outside any."""
+    bodies, top = {}, []
     current = None
     for line in _logical_lines(text):
         words = line.split()
@@ -40,9 +40,42 @@ def subcircuits(text):
             current = None
         elif current is not None:
             bodies[current].append(words)
+        else:
+            top.append(words)
     if current is not None:
         raise NetlistError(f".subckt {current} has no .ends")
-    return bodies
+    return bodies, top
+
+
+def subcircuits(text):
+    """Body lines of every .subckt, by lower-case name."""
+    return _split(text)[0]
+
+
+def instance_target(words):
+    """Lower-case subcircuit name of an X instance line, or None for any other line."""
+    if not words or words[0][0].lower() != "x":
+        return None
+    names = [word for word in words[1:] if "=" not in word]
+    if not names:
+        raise NetlistError(f"instance {words[0]} names no subcircuit")
+    return names[-1].lower()
+
+
+def reachable(text, deck):
+    """Lines of netlist `text` that `deck` can reach: its top-level lines and the subcircuits instantiated."""
+    bodies, top = _split(text)
+    wanted = [instance_target(line.split()) for line in _logical_lines(deck)]
+    wanted += [instance_target(words) for words in top]
+    used = set()
+    while wanted:
+        name = wanted.pop()
+        if name is None or name in used or name not in bodies:
+            continue
+        used.add(name)
+        wanted += [instance_target(words) for words in bodies[name]]
+    lines = [" ".join(words) for words in top]
+    return lines + [f"{name}: {' '.join(' '.join(words) for words in bodies[name])}" for name in sorted(used)]
 
 
 def _multiplier(words):
@@ -70,8 +103,7 @@ def mosfet_count(text, top):
                 if kind in ("m", "n"):
                     total += _multiplier(words)
                 elif kind == "x":
-                    target = [word for word in words[1:] if "=" not in word][-1].lower()
-                    total += _multiplier(words) * count(target, trail | {name})
+                    total += _multiplier(words) * count(instance_target(words), trail | {name})
             cache[name] = total
         return cache[name]
 

@@ -92,42 +92,6 @@ def figures_of(text):
     return values
 
 
-def used_netlist(text, deck):
-    """Lines of an included netlist that a deck can reach: its top-level lines and the subcircuits instantiated."""
-    try:
-        bodies = netlist.subcircuits(text)
-    except netlist.NetlistError as error:
-        raise SimulationError(f"included netlist: {error}") from error
-    top, inside = [], False
-    for line in netlist._logical_lines(text):
-        keyword = line.split()[0].lower()
-        if keyword == ".subckt":
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif not inside:
-            top.append(line)
-
-    # Follow instances from the deck's own lines through the netlist's subcircuits
-    def targets(lines):
-        for words in lines:
-            if words and words[0][0].lower() == "x":
-                names = [word for word in words[1:] if "=" not in word]
-                if names:
-                    yield names[-1].lower()
-
-    wanted = list(targets(line.split() for line in netlist._logical_lines(deck)))
-    wanted += list(targets(line.split() for line in top))
-    used = set()
-    while wanted:
-        name = wanted.pop()
-        if name in used or name not in bodies:
-            continue
-        used.add(name)
-        wanted += list(targets(bodies[name]))
-    return top + [f"{name}: {' '.join(' '.join(words) for words in bodies[name])}" for name in sorted(used)]
-
-
 def deck_key(deck, name, folder):
     """Hash of all that a self-contained run reads: its text, the used part of each include, its folder's files."""
     digest = hashlib.sha256()
@@ -136,7 +100,11 @@ def deck_key(deck, name, folder):
         path = Path(match.group(1))
         if not path.is_file():
             raise SimulationError(f"missing include {path}")
-        for line in used_netlist(path.read_text(), deck):
+        try:
+            lines = netlist.reachable(path.read_text(), deck)
+        except netlist.NetlistError as error:
+            raise SimulationError(f"{path}: {error}") from error
+        for line in lines:
             digest.update(f"{line}\n".encode())
     for path in sorted(Path(folder).iterdir()):
         if path.is_file() and path.name not in (f"{name}.sp", f"{name}.log"):
