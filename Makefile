@@ -5,39 +5,47 @@ CONFIG := signoff/jujube_strobe.toml
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_m40c
+# signoff prints a bench's lines only when it ends, so these show each bench's progress lines as they come
+FOLLOW := tools/follow_logs.sh
+SIM := build/signoff/jujube_strobe.sim
 
-.PHONY: check test signoff loop model logic bench plots behavioural crossings wireload ring-noise-check tables datasheet
+.PHONY: check test signoff loop model logic bench plots behavioural crossings wireload ring-noise-check tables datasheet \
+	python-packages
 
-# Run the tests beside the sign-off, keeping each one's output whole
-check:
-	$(MAKE) --no-print-directory -j2 --output-sync=target test signoff
+# Install the pinned Python packages of requirements.txt into $(PYTHON)'s environment where any is missing or at
+# another version. ngspice, Icarus, Yosys, OpenSTA, OpenROAD, the kit and signoff are the machine's.
+python-packages:
+	@$(PYTHON) -c 'import importlib.metadata as m, sys; pins = [line.split("#")[0].strip().split("==") for line in open("requirements.txt")]; sys.exit(any(m.version(name) != version for name, version in (pin for pin in pins if len(pin) == 2)))' 2>/dev/null \
+		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
-test:
+# Run the tests beside the sign-off, keeping each line whole
+check: python-packages
+	$(MAKE) --no-print-directory -j2 --output-sync=line test signoff
+
+test: python-packages
 	$(PYTHON) -m pytest -q tests
 
-# Share the runs that several benches make alike (the phase detector and ring fits) within one sign-off run
-signoff:
-	rm -rf build/deck_cache
-	JUJUBE_DECK_CACHE=$(CURDIR)/build/deck_cache signoff run $(CONFIG)
+signoff: python-packages
+	$(FOLLOW) build/signoff/jujube_strobe signoff run $(CONFIG)
 
-loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+loop: python-packages
+	$(FOLLOW) $(SIM).loop signoff sim $(CONFIG) loop --corner $(CORNER)
 
-model:
-	signoff sim $(CONFIG) model --corner $(CORNER)
+model: python-packages
+	$(FOLLOW) $(SIM).model signoff sim $(CONFIG) model --corner $(CORNER)
 
-logic:
-	signoff sim $(CONFIG) logic --corner tt_0p70v_25c
+logic: python-packages
+	$(FOLLOW) $(SIM).logic signoff sim $(CONFIG) logic --corner tt_0p70v_25c
 
-bench:
+bench: python-packages
 	@test -n "$(BLOCK)" || { echo "usage: make bench BLOCK=<bench> [CORNER=<corner>]"; exit 2; }
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+	$(FOLLOW) $(SIM).$(BLOCK) signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
 # Plots, tables and doc/datasheet.md, from the folder of a whole signoff run (or RUN=build/signoff/jujube_strobe.sim.dco)
 RUN ?= build/signoff/jujube_strobe
 RUN_LABEL ?=
 
-plots:
+plots: python-packages
 	$(PYTHON) benches/model/plot.py --run $(RUN)/spec/model --out-dir doc
 	$(PYTHON) benches/dco/plot.py $(foreach corner,$(CORNERS),$(RUN)/spec/dco/$(corner)/dco_bands.csv) --out doc/dco_tuning.png
 	$(PYTHON) benches/loop/plot.py $(RUN)/spec/loop/$(CORNER)/lock_transient.csv --label "loop bench, $(CORNER), schematic beside the model" --out doc/lock_transient.png
@@ -46,19 +54,19 @@ plots:
 tables: datasheet
 	$(PYTHON) -m jujube.tables --run $(RUN) --label "$(RUN_LABEL)"
 
-datasheet:
+datasheet: python-packages
 	$(PYTHON) -m jujube.datasheet --run $(RUN) --label "$(RUN_LABEL)"
 
-behavioural:
+behavioural: python-packages
 	$(PYTHON) benches/behavioural/run.py
 
 # Sweeps outside CI, each writing its document in doc/
-crossings:
+crossings: python-packages
 	$(PYTHON) benches/sweeps/crossings.py --jobs $(JOBS)
 
-wireload:
+wireload: python-packages
 	$(PYTHON) benches/sweeps/wireload.py --jobs $(JOBS) --estimated $(RUN)/spec/values.csv
 
 # Ring noise estimate against seeded noise sources, outside CI (35 to 60 minutes at the slow corner)
-ring-noise-check:
+ring-noise-check: python-packages
 	$(PYTHON) benches/ring_noise/check.py --corner ss_0p665v_105c

@@ -329,9 +329,11 @@ is not built yet.
        bench that runs alone, such as a planted fault's, takes the idle
        cores (``JUJUBE_JOBS=free``). The ring, loop, tdc and early replica
        decks converge to 0.1 mV rather than 1 uV (vntol), the same codes
-       with about a tenth fewer iterations in the ring decks. The phase
-       detector and ring fits that the loop, power and model benches make
-       alike run once in a sign-off run (``JUJUBE_DECK_CACHE``). The loop's
+       with about a tenth fewer iterations in the ring decks. Each bench runs
+       its own phase detector and ring fits: a cache that copied them
+       between benches was taken out, and the power bench integrates two
+       locked periods after one settling period instead of four after two.
+       The loop's
        phase step is aimed at 9 codes, the prescaler and resampler decks
        run shorter or by charge, and the model bench's kick, ring, drift
        and wrap runs stop sooner with the same figures.

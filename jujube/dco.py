@@ -193,8 +193,7 @@ def steady_frequency(env, folder, band, fine_count, period_s, step_ps=1.0):
     for attempt in range(LENGTHENINGS):
         stop = stop_for(period_s * PERIOD_MARGIN * 2**attempt, periods=1)
         name = f"b{band:02d}f{fine_count:02d}"
-        spice.run_deck(ring_deck(env, band, fine_count, stop, step_ps=step_ps), Path(folder) / name, name,
-                       cache=True)
+        spice.run_deck(ring_deck(env, band, fine_count, stop, step_ps=step_ps), Path(folder) / name, name)
         data = spice.read_columns(Path(folder) / name / "ring.txt")
         try:
             return frequency_of(data[:, 0], data[:, 1], env["vdd"] / 2, periods=1)

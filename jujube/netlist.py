@@ -62,22 +62,6 @@ def instance_target(words):
     return names[-1].lower()
 
 
-def reachable(text, deck):
-    """Lines of netlist `text` that `deck` can reach: its top-level lines and the subcircuits instantiated."""
-    bodies, top = _split(text)
-    wanted = [instance_target(line.split()) for line in _logical_lines(deck)]
-    wanted += [instance_target(words) for words in top]
-    used = set()
-    while wanted:
-        name = wanted.pop()
-        if name is None or name in used or name not in bodies:
-            continue
-        used.add(name)
-        wanted += [instance_target(words) for words in bodies[name]]
-    lines = [" ".join(words) for words in top]
-    return lines + [f"{name}: {' '.join(' '.join(words) for words in bodies[name])}" for name in sorted(used)]
-
-
 def _multiplier(words):
     for word in words[1:]:
         match = re.fullmatch(r"m=(\d+)", word.lower())

@@ -91,7 +91,7 @@ def phase_detector_deck(env, delta_s, read_after_s=None):
 def run_points(env, folder, deltas, prefix="pd", read_after_s=None):
     """Measured phase offset in s and decoded code of each requested offset."""
     decks = {f"{prefix}{k}": phase_detector_deck(env, delta, read_after_s) for k, delta in enumerate(deltas)}
-    results = spice.run_decks(decks, folder, expect=["delta"] + [f"tap{k}" for k in range(TAPS)], cache=True)
+    results = spice.run_decks(decks, folder, expect=["delta"] + [f"tap{k}" for k in range(TAPS)])
     offsets, codes = [], []
     for name in decks:
         values = results[name]

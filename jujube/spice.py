@@ -1,25 +1,16 @@
 """ngspice runs for command benches"""
 
 import concurrent.futures
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
-
-from jujube import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 LIMITS = ROOT / "signoff/jujube_strobe.limits.toml"
-
-# Folder of finished runs shared by the benches of one sign-off run, keyed by what each run reads
-CACHE_VARIABLE = "JUJUBE_DECK_CACHE"
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -35,6 +26,7 @@ FAILURE_TEXT = (
     "fatal error",
     "cannot open",
     "measure failed",
+    "noise simulation(s) aborted",
     "error: measure",
     "no such variable",
 )
@@ -92,48 +84,14 @@ def figures_of(text):
     return values
 
 
-def deck_key(deck, name, folder):
-    """Hash of all that a self-contained run reads: its text, the used part of each include, its folder's files."""
-    digest = hashlib.sha256()
-    digest.update(f"{name}\n{INCLUDE.sub('.include', deck)}".encode())
-    for match in INCLUDE.finditer(deck):
-        path = Path(match.group(1))
-        if not path.is_file():
-            raise SimulationError(f"missing include {path}")
-        try:
-            lines = netlist.reachable(path.read_text(), deck)
-        except netlist.NetlistError as error:
-            raise SimulationError(f"{path}: {error}") from error
-        for line in lines:
-            digest.update(f"{line}\n".encode())
-    for path in sorted(Path(folder).iterdir()):
-        if path.is_file() and path.name not in (f"{name}.sp", f"{name}.log"):
-            digest.update(path.name.encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()
-
-
-def cache_folder():
-    """The shared folder of finished runs, or None where the caller gave none."""
-    value = os.environ.get(CACHE_VARIABLE)
-    return Path(value) if value else None
-
-
-def run_deck(deck, folder, name="run", timeout=3600, expect=(), cache=False):
-    """Run one deck in its own folder; return the figures it printed.
-
-    With `cache`, a deck that reads nothing but its includes and its own folder is run once per sign-off
-    run: a later run of the same text, includes and folder files copies the finished folder instead.
-    """
+def run_deck(deck, folder, name="run", timeout=3600, expect=()):
+    """Run one deck in its own folder; return the figures it printed."""
     folder = Path(folder)
     write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    shared = cache_folder() if cache else None
-    if shared is None:
-        returncode = _run_ngspice(path, log, timeout)
-    else:
-        returncode = _run_shared(path, log, timeout, shared / deck_key(deck, name, folder))
+    returncode = _run_ngspice(path, log, timeout)
     text = log.read_text(errors="replace")
     lowered = text.lower()
     if returncode != 0:
@@ -158,30 +116,6 @@ def _run_ngspice(path, log, timeout):
             timeout=timeout,
         )
     return result.returncode
-
-
-def _run_shared(path, log, timeout, entry):
-    """Copy a finished run from `entry`, or run here and keep a copy there, one process at a time a key."""
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    with open(entry.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        status = entry / "returncode"
-        if status.is_file() and (entry / log.name).is_file():
-            for source in entry.iterdir():
-                if source.name not in ("returncode", path.name):
-                    shutil.copy2(source, path.parent / source.name)
-            return int(status.read_text())
-
-        returncode = _run_ngspice(path, log, timeout)
-        staging = entry.with_suffix(".part")
-        shutil.rmtree(staging, ignore_errors=True)
-        staging.mkdir()
-        for source in path.parent.iterdir():
-            if source.is_file() and source.name != ".spiceinit":
-                shutil.copy2(source, staging / source.name)
-        (staging / "returncode").write_text(str(returncode))
-        staging.rename(entry)
-        return returncode
 
 
 def jobs():
@@ -217,12 +151,12 @@ def free_cores(loadavg=None, cores=None, most=4):
     return max(1, min(most, int(cores - busy)))
 
 
-def run_decks(decks, folder, expect=(), timeout=3600, cache=False):
+def run_decks(decks, folder, expect=(), timeout=3600):
     """Run {name: deck} in parallel, one ngspice thread each."""
     folder = Path(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
         futures = {
-            name: pool.submit(run_deck, deck, folder / name, name, timeout, expect, cache)
+            name: pool.submit(run_deck, deck, folder / name, name, timeout, expect)
             for name, deck in decks.items()
         }
         return {name: future.result() for name, future in futures.items()}

@@ -39,6 +39,46 @@ def test_an_unknown_subcircuit_fails(tmp_path):
         spice.run_deck(deck, tmp_path, "subcircuit")
 
 
+NOISE = """noise of a divider
+V1 a 0 dc 1 ac 1
+R1 a b 1k
+R2 b 0 3k
+.control
+noise v(b) {source} lin 2 1k 2k
+setplot noise2
+let density = onoise_total
+setplot noise1
+let spot = onoise_spectrum[0]
+echo "spot = $&spot"
+.endc
+.end
+"""
+
+
+def test_a_good_noise_run_reads_the_divider_noise(tmp_path):
+    print("the divider's output noise is that of 750 Ohm, sqrt(4 k T R) at 27 C")
+    values = spice.run_deck(NOISE.format(source="V1"), tmp_path, "noise", expect=["spot"])
+    expected = (4 * 1.380649e-23 * 300.15 * 750) ** 0.5
+    print(f"spot {values['spot']:.4g} V/rtHz, expected {expected:.4g}")
+    assert values["spot"] == pytest.approx(expected, rel=0.01)
+
+
+def test_an_aborted_noise_run_fails_on_its_text(tmp_path):
+    print("a noise run whose input source is missing aborts; the deck quits with code 0 and still prints a figure")
+    deck = NOISE.format(source="Vmissing").replace("noise v(b)", "op\nnoise v(b)")
+    deck = deck[:deck.index("setplot noise2")] + 'let spot = 1\necho "spot = $&spot"\nquit 0\n.endc\n.end\n'
+    with pytest.raises(spice.SimulationError, match="noise simulation"):
+        spice.run_deck(deck, tmp_path, "noise", expect=["spot"])
+
+
+def test_an_aborted_noise_run_fails_without_quit(tmp_path):
+    print("the same run without quit exits 1 and fails")
+    deck = NOISE.format(source="Vmissing")
+    deck = deck[:deck.index("setplot noise2")] + 'let spot = 1\necho "spot = $&spot"\n.endc\n.end\n'
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck(deck, tmp_path, "noise", expect=["spot"])
+
+
 def test_figures_of_reads_only_name_value_lines():
     text = "vb = 0.75\nnote: x = y\n  tpd_ps = -1.5e-3 \nbroken = \n"
     assert spice.figures_of(text) == {"vb": 0.75, "tpd_ps": -1.5e-3}
@@ -69,92 +109,3 @@ def test_jobs_free_reads_the_load(monkeypatch):
     assert spice.jobs() == 3
     monkeypatch.setenv("JUJUBE_JOBS", "2")
     assert spice.jobs() == 2
-
-
-# Shared runs within one sign-off run
-
-CELLS = """* cells of one bench
-.subckt lower a b
-R1 a b 3k
-.ends lower
-.subckt spare a b
-R1 a b 5k
-.ends spare
-"""
-
-SHARED = """divider through a cell
-.include {cells}
-V1 a 0 1
-R1 a b 1k
-X2 b 0 lower
-.control
-op
-let half = v(b)
-echo "vb = $&half"
-wrdata out.txt v(b)
-.endc
-.end
-"""
-
-
-def shared_run(tmp_path, folder, cells_text, monkeypatch, name="shared"):
-    cells = tmp_path / f"{folder}_cells.spice"
-    cells.write_text(cells_text)
-    monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
-    return spice.run_deck(SHARED.format(cells=cells), tmp_path / folder, name, expect=["vb"], cache=True)
-
-
-def test_a_shared_run_is_copied_with_its_outputs(tmp_path, monkeypatch):
-    first = shared_run(tmp_path, "first", CELLS, monkeypatch)
-    # Change only a comment and a subcircuit that the deck never uses, as another bench's cells would
-    other = CELLS.replace("* cells of one bench", "* cells of another bench").replace("5k", "7k")
-    second = shared_run(tmp_path, "second", other, monkeypatch)
-    print(f"first {first['vb']}, second {second['vb']}")
-    assert first["vb"] == pytest.approx(0.75)
-    assert second == first
-    assert (tmp_path / "second" / "out.txt").read_text() == (tmp_path / "first" / "out.txt").read_text()
-    assert len([entry for entry in (tmp_path / "cache").iterdir() if entry.is_dir()]) == 1
-
-
-def test_a_changed_used_cell_runs_again(tmp_path, monkeypatch):
-    first = shared_run(tmp_path, "first", CELLS, monkeypatch)
-    second = shared_run(tmp_path, "second", CELLS.replace("3k", "1k"), monkeypatch)
-    print(f"first {first['vb']}, second {second['vb']}")
-    assert first["vb"] == pytest.approx(0.75)
-    assert second["vb"] == pytest.approx(0.5)
-
-
-def test_an_input_file_in_the_folder_is_part_of_the_key(tmp_path, monkeypatch):
-    monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
-    deck = GOOD.replace("op\n", "op\nload input.raw\n")
-    keys = []
-    for folder, content in (("first", "one"), ("second", "two")):
-        (tmp_path / folder).mkdir()
-        (tmp_path / folder / "input.raw").write_text(content)
-        keys.append(spice.deck_key(deck, "good", tmp_path / folder))
-    assert keys[0] != keys[1]
-
-
-def test_a_shared_failure_still_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
-    deck = GOOD.replace("R2 b 0 3k", "X2 b 0 nothing")
-    for folder in ("first", "second"):
-        with pytest.raises(spice.SimulationError):
-            spice.run_deck(deck, tmp_path / folder, "subcircuit", cache=True)
-
-
-def test_a_missing_include_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv(spice.CACHE_VARIABLE, str(tmp_path / "cache"))
-    deck = SHARED.format(cells=tmp_path / "absent.spice")
-    with pytest.raises(spice.SimulationError):
-        spice.run_deck(deck, tmp_path / "run", "shared", cache=True)
-
-
-def test_without_a_shared_folder_every_run_runs(tmp_path, monkeypatch):
-    monkeypatch.delenv(spice.CACHE_VARIABLE, raising=False)
-    shared = tmp_path / "cells.spice"
-    shared.write_text(CELLS)
-    deck = SHARED.format(cells=shared)
-    spice.run_deck(deck, tmp_path / "first", "shared", cache=True)
-    assert not (tmp_path / "cache").exists()
-    assert (tmp_path / "first" / "out.txt").is_file()

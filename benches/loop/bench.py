@@ -78,7 +78,7 @@ def refine(env, folder, fit, target_hz):
         decks = {f"fine{count}": dco.ring_deck(env, fit["band"], count, stop, extra=phase_writer(),
                                                step_ps=MAX_STEP_PS)
                  for count in (low, low + 1) if count not in frequencies}
-        spice.run_decks(decks, folder, cache=True)
+        spice.run_decks(decks, folder)
         for name in decks:
             frequencies[int(name[4:])] = dco.frequency_from_file(Path(folder) / name / "ring.txt", env["vdd"])
 
@@ -121,7 +121,7 @@ def snapshot(path, vdd):
 def preset_snapshot(env, folder, band, fine_count):
     """Ring node voltages at a rising crossing of phase 0, and the ring period."""
     deck = dco.ring_deck(env, band, fine_count, 2.5, extra=phase_writer())
-    spice.run_deck(deck, folder, "preset", cache=True)
+    spice.run_deck(deck, folder, "preset")
     return snapshot(Path(folder) / "phases.txt", env["vdd"])
 
 

@@ -25,8 +25,10 @@ REFERENCE_PERIOD = loop_bench.REFERENCE_PERIOD
 RATIO = loop_bench.RATIO
 OFFSET = loop_bench.OFFSET
 WINDOW = loop_bench.WINDOW
-SETTLE_CYCLES = 2
-MEASURED_CYCLES = 4
+# Every reference period of the locked run draws within 0.1% of the others on vdda (doc/notes/power-first-edge.md),
+# so one cycle after the start-up and two integrated ones are enough (doc/notes/shared-fit-runs.md)
+SETTLE_CYCLES = 1
+MEASURED_CYCLES = 2
 TOP_NAME = "jujube_strobe_analog"
 PREFIX = "xip"
 PRESCALER_PERIODS = 8

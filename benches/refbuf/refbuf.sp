@@ -64,18 +64,18 @@ let in_slew_ps = (in_r80 - in_r20)*1e12
 meas tran supply_current avg i(vsupply) from=$&in_rise to=$&in_next
 let power_uw = -1e6*supply_current*supply
 
-* Device count of circuits/refbuf.sp
-let mosfets = 4
-
 * Figures
 echo "delay_rise_ps = $&delay_rise_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
 echo "slew_rise_ps = $&slew_rise_ps"
 echo "slew_fall_ps = $&slew_fall_ps"
 echo "duty_error_pct = $&duty_error_pct"
-echo "mosfets = $&mosfets"
 echo "power_uw = $&power_uw"
 echo "in_slew_ps = $&in_slew_ps"
+
+* Count the devices of the block in the netlist that signoff wrote beside the deck
+* ngspice drops the spaces around an equals sign in a shell line, so tr writes it.
+shell grep -c ^N cells.spice | sed -e "s/^/mosfets : /" | tr a: a=
 .endc
 
 .end

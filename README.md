@@ -113,7 +113,7 @@ ngspice's devices are silent in transient and it has no periodic noise analysis,
 
 The quadrature bench runs the ring with its banks and all eight clock buffers with their loads as in the analog top, over 40 fixed seeds, with `delvtrand` on every MOSFET at 15 mV for 2 fins scaled by the square root of 2 over its fin count. The figure is the worse of the rising and falling edges' absolute mean plus three sigma of the clk0-to-clk90 error from 90 degrees, before any trim.
 
-The power bench presets the analog IP on transistors in lock at the typical corner from the loop's own fit and integrates the charge of each block's supply over whole reference periods after two settling cycles. The logic is synthesised by Yosys with the kit's typical Liberty, run at gate level in Icarus through band search to lock with the model twin feeding it, and OpenSTA's `report_power` reads that activity at 400 MHz. The logic figure comes from the synthesised netlist without a clock tree or wire load.
+The power bench presets the analog IP on transistors in lock at the typical corner from the loop's own fit and integrates the charge of each block's supply over two whole reference periods after one settling period. The logic is synthesised by Yosys with the kit's typical Liberty, run at gate level in Icarus through band search to lock with the model twin feeding it, and OpenSTA's `report_power` reads that activity at 400 MHz. The logic figure comes from the synthesised netlist without a clock tree or wire load.
 
 The model bench also measures the ring at its corner's supply plus and minus 5% and its temperature plus and minus 20 C, and runs the model locked through a 5% supply ramp in 10 us and a 20 C temperature ramp in 100 us in both directions (row `drift_hold`). The ramps lose lock, as `doc/notes/model-drift.md` explains. Three attempts to hold them are recorded one a note (`doc/notes/model-drift-attempt-*.md`) and named in the row's `out_of_reach`, so the row stays printed as unmet with its best figure. One `band_step` value cannot match every band pair's own step, and the tracking integrator leaves several codes of error on the supply ramp.
 
@@ -181,7 +181,7 @@ At the crossings every row of every block bench was met (88 row results, schemat
 
 ## Getting started
 
-The project needs these tools on the path: `signoff` (the project's sign-off tool), ngspice 45 with OSDI and XSPICE `d_cosim` support, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA (`sta`), GNU Make and Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb. The flow bench needs OpenROAD (`openroad`) and the OpenROAD flow scripts under `$FLOW_HOME` with their ASAP7 platform, from which the power bench also reads the kit's typical Liberty and cell Verilog. The ASAP7 kit must be under `$PDK_ROOT` (default `/opt/pdk`). Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and that is not a sign-off.
+These come with the machine and are not installed by the project: `signoff` (the project's sign-off tool, which it needs), ngspice 45 with OSDI and XSPICE `d_cosim` support, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA (`sta`), OpenROAD (`openroad`) with the OpenROAD flow scripts under `$FLOW_HOME` and their ASAP7 platform (from which the power bench also reads the kit's typical Liberty and cell Verilog), the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`), GNU Make and Python 3.11. The Python packages that the project imports (NumPy, SciPy, Matplotlib, Pillow, pytest and cocotb) are pinned in `requirements.txt`. Every make target that runs Python, the two commands below among them, first installs them into the environment of `python3` (or `PYTHON=`) where any is missing or at another version, so that a fresh machine or an empty `python3 -m venv` sets itself up; `.ci/run` installs the same file. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and that is not a sign-off.
 
 Run the closed loop on transistors at one corner (the main job, about 20 CPU minutes):
 
@@ -236,7 +236,7 @@ The corners are `tt_0p70v_25c`, `ss_0p665v_105c` and `ff_0p735v_m40c`. Run folde
 
 A bench starts up to four ngspice runs at once, one thread each. Set `JUJUBE_JOBS` to a count to fix that number, or to `free` to take only the cores that the machine's load leaves idle when the bench asks. CI uses `free`, because `signoff run` already runs every bench at every corner side by side, and a bench that runs alone later (a planted fault's, for example) then uses the idle cores. The figures do not depend on the setting.
 
-`make signoff` also sets `JUJUBE_DECK_CACHE` to an empty `build/deck_cache`, so that the ring and phase detector fits that the loop, power and model benches make alike at a corner run once in the sign-off run. A fit is copied only where its deck text, the subcircuits that it instantiates from its includes and the files in its folder are all the same, and a copied failure fails again. Without the variable every bench runs its own fits. See `doc/notes/shared-fit-runs.md`.
+Every bench runs every deck that its figures need in its own run folder, and no bench reads another's runs (`doc/notes/shared-fit-runs.md`). `signoff` prints a bench's lines only when the bench ends, so the make targets that run benches (`loop`, `model`, `logic`, `bench`, `signoff` and `check`) run it through `tools/follow_logs.sh`, which prints each bench's progress lines as they come, behind the bench's run folder.
 
 ## Layout of the tree
 
@@ -250,6 +250,8 @@ A bench starts up to four ngspice runs at once, one thread each. Set `JUJUBE_JOB
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `tests/` | pytest tests of the measurements, the logic, the model and the flow's report reading; `tests/cases/` holds the fitted parameter files and the recorded transistor codes they use, and `tests/faults/` the planted faults |
 | `doc/` | the datasheet and its template, the design review table, design notes and plots |
+| `tools/` | `follow_logs.sh`, which shows the bench logs' progress lines while a make target runs signoff |
+| `requirements.txt` | the pinned Python packages that the project imports |
 
 ## Blocks
 

@@ -1,17 +1,13 @@
-# Fits run twice in one sign-off run
+# Fits copied between benches
 
 ## Failure
 
-In the whole CI run at commit 200a6a9, 15 decks ran twice with the same text and the same subcircuits: the five phase detector fit points of `jujube/phase_detector.py` in both the model and the loop bench at every corner. The power bench's fit at tt_0p70v_25c (three band search runs, two fine ends, three refine runs and the five phase detector points) repeats the loop bench's at the same corner too, but its decks include a netlist that also holds the prescaler, so their text differs in a subcircuit that they never instantiate. The loop bench's fit took 147 to 169 CPU seconds a corner in that run, of which the phase detector points are about 70 s.
+The loop, power and model benches each fit the ring and the phase detector at their corner, and several of those decks are the same: the five phase detector fit points of `jujube/phase_detector.py` in the loop and model benches at every corner, and the whole ring and phase detector fit of the loop bench at tt_0p70v_25c in the power bench. To save the CPU of running them twice, commit 996bf88 let `make signoff` set `JUJUBE_DECK_CACHE`, and `spice.run_deck` then copied a finished run out of `build/deck_cache` where another bench had already run a deck with the same text, the same reachable subcircuits and the same folder files. The whole CI run at commit 3532228 took the power bench's fit entirely from the loop bench's folder.
+
+The key was careful, but a sign-off figure must come from the bench that prints it. Through a shared folder a fault, a changed deck or a stale run of one bench can reach another bench's figures, and the benches of this project share no results and write no cache.
 
 ## Fix
 
-`spice.run_deck` takes `cache=True` for decks that read nothing but their includes and their own folder. When `JUJUBE_DECK_CACHE` names a folder, such a run is keyed by a hash of its name and text with the include paths left out, the lines of each include that the deck can reach (the include's top-level lines and every subcircuit that the deck instantiates, followed down, without comments), and every file already in its run folder. The first bench to reach a key runs it and leaves a copy of its folder and ngspice's exit status under the key. A bench that reaches the same key later, or waits on its lock while the first runs, copies that folder instead, and its log is then checked as its own would be, so a run that failed fails again.
+The cache, its key and lock code, its `cache` argument, its tests and the Makefile's `build/deck_cache` are gone. Every bench runs every deck that its figures need in its own run folder.
 
-The ring runs of `dco.steady_frequency` (band search and fine ends), the loop bench's refine and preset runs and the phase detector points use it. `make signoff` empties `build/deck_cache` and sets the variable for the whole sign-off run, the planted faults included. A fault's patched cell changes the key of every deck that instantiates it, so a fault never reads a run of the unpatched design. Without the variable every bench runs its own fits, as before.
-
-Tests in `tests/test_spice.py` check that a run whose netlist differs only in a comment and an unused subcircuit is copied with its output files, that a change to a used subcircuit or to an input file in the folder runs again, and that a failed run and a missing include fail.
-
-## Result
-
-The loop bench at ff_0p735v_m40c, run a second time with the cache of the first (`JUJUBE_DECK_CACHE=/tmp/lp2/cache signoff sim signoff/jujube_strobe.toml loop --corner ff_0p735v_m40c`, runs `lp2` and `lp3` of 2026-12-21, schematic), printed the same fit (band 49, fine 12 + 0.173 after refine) with `fit_cpu_s` 32 against 157. In the whole CI run at commit 3532228 the power bench's fit took 0.01 CPU minutes, every run of it copied from the loop bench at tt_0p70v_25c, and the loop bench's fit took 133, 121 and 72 CPU seconds at tt, ss and ff against 164, 147 and 169 in the run at commit 200a6a9, since each corner's phase detector points ran once for the loop and model benches together. The power bench took 4.2 CPU minutes against 7.6.
+The CPU went back into the benches' own decks, and was partly won back by doing less work in the power bench, which now integrates two locked reference periods after one settling period, where it took four after two. Every reference period of that run drew within 0.1% of the others on vdda (`doc/notes/power-first-edge.md`), and the start-up of the blocks that start from 0 V is over within the first period. Two single runs of the power bench at tt_0p70v_25c without the cache (`make bench BLOCK=power`, 2026-12-22, schematic, on a machine shared with one other job) gave 1.2569 mW in 5.26 CPU minutes with four periods after two, and 1.2570 mW in 3.54 CPU minutes with two after one, the locked run taking 80 s instead of 164 s. The ring's share moved by 0.05%. A start of the phase detector decks at 0.35 ns instead of 0.6 ns, which would have cut each fit point by about a quarter, was tried on the five fit points and three wrap probes at every corner (private runs on 2026-12-22, schematic). It read the same codes at tt and ff, but at ss it moved one fit code from 9 to 10 and two wrap probes from codes 25 and 21 to 32, so the decks keep their 0.6 ns start.
