@@ -9,21 +9,28 @@ CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_m40c
 FOLLOW := tools/follow_logs.sh
 SIM := build/signoff/jujube_strobe.sim
 
-.PHONY: check test signoff loop model logic bench plots behavioural crossings wireload ring-noise-check tables datasheet \
+.PHONY: check test test-logged signoff loop model logic bench plots behavioural crossings wireload ring-noise-check tables datasheet \
 	python-packages
 
 # Install the pinned Python packages of requirements.txt into $(PYTHON)'s environment where any is missing or at
 # another version. ngspice, Icarus, Yosys, OpenSTA, OpenROAD, the kit and signoff are the machine's.
 python-packages:
 	@$(PYTHON) -c 'import importlib.metadata as m, sys; pins = [line.split("#")[0].strip().split("==") for line in open("requirements.txt")]; sys.exit(any(m.version(name) != version for name, version in (pin for pin in pins if len(pin) == 2)))' 2>/dev/null \
-		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+		|| { echo "installing the pinned Python packages of requirements.txt into $$($(PYTHON) -c 'import sys; print(sys.prefix)')"; \
+		     $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt; }
 
-# Run the tests beside the sign-off, keeping each line whole
+# Run the tests beside the sign-off. The sign-off's progress lines come as they are written, and the tests'
+# output is kept in build/pytest.log and printed whole when they end, so that the two do not mix mid-line.
 check: python-packages
-	$(MAKE) --no-print-directory -j2 --output-sync=line test signoff
+	$(MAKE) --no-print-directory -j2 test-logged signoff
 
 test: python-packages
 	$(PYTHON) -m pytest -q tests
+
+test-logged: python-packages
+	@mkdir -p build
+	@echo "tests: $(PYTHON) -m pytest -q tests, output in build/pytest.log when they end"
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; status=$$?; cat build/pytest.log; exit $$status
 
 signoff: python-packages
 	$(FOLLOW) build/signoff/jujube_strobe signoff run $(CONFIG)

@@ -97,7 +97,13 @@ def main():
     parser.add_argument("--doc", default=str(ROOT / "doc/ring_noise_check.md"))
     parser.add_argument("--reuse", action="store_true",
                         help="keep a transient whose deck is unchanged and whose earlier run finished")
+    parser.add_argument("--doc-from", metavar="RESULTS",
+                        help="write the document again from the results.json of an earlier check, running nothing")
     arguments = parser.parse_args()
+    if arguments.doc_from:
+        write_doc(Path(arguments.doc), json.loads(Path(arguments.doc_from).read_text()))
+        print(f"written {arguments.doc} from {arguments.doc_from}", flush=True)
+        return
     started = time.monotonic()
     folder = Path(arguments.out) / arguments.corner
     env = corner_env(arguments.corner, folder, SEEDS[0])
@@ -221,6 +227,8 @@ Every figure below comes from one run of the check at {result['corner']} on {res
 The ring runs free with its eight clkbuf loads, at band {result['band']} with {result['units']} fine units on ({1e-9 / period:.4f} GHz), the code that `jujube/dco.py` finds nearest 3.2 GHz in the same run. Each ring node has its own held Gaussian source. A `trrandom` voltage of 1 V rms, redrawn every {HOLD_S * 1e12:g} ps, drives a transconductance of {result['sigma'] * 1e6:.3f} uA/V into the node.
 
 A source that holds each value for T_hold has the one-sided spectrum 2 sigma^2 T_hold sinc^2(pi f T_hold), because its samples are independent rectangles of width T_hold. Its level at low frequency is therefore 2 sigma^2 T_hold, and it falls if you shorten the hold time at the same sigma. The sources are sized for {result['density']:.4g} A^2/Hz, the node's white drain-current noise from .noise averaged over the cycle and summed over its four ring devices. The kit's model cards set no noise parameters, so BSIM-CMG's defaults apply. Each held charge is then about {result['sigma'] * HOLD_S * 1e18:.1f} aC, far below the 0.2 fC kicks that the ISF was measured with, while the timing error stays far above ngspice's own timing noise of about 1 fs.
+
+The estimate measures the ISF with the model bench's own kick schedule (`jujube/ring_noise.py`): {estimate['kicks']} charge kicks of {ring_noise.CHARGE_C * 1e15:g} fC in one transient, each on the phase point {ring_noise.ORDER_STEP} of {ring_noise.POINTS} on from the one before and {ring_noise.SPACING_PERIODS:g} to 0.88 periods after it, with the crossings within {ring_noise.RECOVERY_PERIODS:g} periods after a kick left out of the fit.
 
 For white frequency noise S_phi(f) = W / f^2, the variance of the timing error grows with the delay tau as W tau / (2 f0^2), which is W T^3 / 2 a cycle. W for the held sources is summed over the ISF's harmonics with the sinc^2 spectrum. Three runs of {CYCLES} cycles ({result['stop_ns']:.1f} ns at a {STEP_PS:g} ps step) are made, a quiet one with the transconductance at zero, so that it has the same breakpoints, and seeds {' and '.join(str(seed) for seed in SEEDS)}. The timing error of a cycle is the noisy crossing minus the quiet one, averaged over the sixteen crossing types (eight nodes, both edges). Its variance is fitted as a line over lags of {LAGS[0]} to {LAGS[-1]} cycles, pooled over both seeds.
 

@@ -175,7 +175,7 @@ These runs are long, so they are make targets whose documents are committed with
 | `make wireload RUN=...` | every bench and the loop at each corner with `wire_cap` doubled, against the figures of the whole `signoff run` whose `values.csv` lies in `RUN` | `doc/wireload.md` |
 | `make ring-noise-check` | the free-running ring at the slow corner with seeded noise sources, against the ISF estimate | `doc/ring_noise_check.md` |
 
-The committed `doc/ring_noise_check.md` was made with the 8-fin ring, before the ring was widened, and has not been rerun on the present ring.
+The committed `doc/ring_noise_check.md` comes from one run of the check on 2026-12-22 at ss_0p665v_105c on the present 16-fin ring (schematic), with the ISF measured by the model bench's own kick schedule (32 kicks, a stride of 13 of 24 phase points, 0.54 to 0.88 periods apart). Each seed's timing error followed the ISF applied to that seed's drawn samples within 3% (1.030 and 0.984 in variance, correlation 0.9998 or better), and the growth measured over both seeds' 300 cycles was 0.729 of the growth predicted from the sources' spectrum, as was the ISF's own prediction from the same samples, so the difference comes from the length of the record and not from the ISF. The check covers the white part only.
 
 At the crossings every row of every block bench was met (88 row results, schematic). With every wire load doubled the fine overlap fails at every corner (-18.1%, 12.7% and -36.2% at tt, ss and ff), because each fine unit's step hangs on its series divider with the off-state local net and falls by 35%. The loop still locks at tt and ss, but at ff 3.2 GHz falls 1.2 units above a fine rail and the loop never holds the window, the quadrature bench finds no code near 3.2 GHz at ss and ff, and the model's lock from reset at ff gives no lock time. The loop bandwidth falls with the fine step, to 3.75, 4.40 and 3.06 MHz, still inside the row, and the prescaler's first edge at 10 GHz comes one input edge late at the slow corner. `doc/notes/dco-wireload-fine-step.md` gives the cause and the fix, and `signoff/pending` lists these misses.
 
