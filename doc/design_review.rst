@@ -333,8 +333,7 @@ is not built yet.
        its own phase detector and ring fits: a cache that copied them
        between benches was taken out, and the power bench integrates two
        locked periods after one settling period instead of four after two.
-       The loop's
-       phase step is aimed at 9 codes, the prescaler and resampler decks
+       The loop's phase step is aimed at 9 codes, the prescaler and resampler decks
        run shorter or by charge, and the model bench's kick, ring, drift
        and wrap runs stop sooner with the same figures.
      - ``doc/notes/resampler-tdc-load.md``, ``doc/notes/dco-bench-time.md``,
@@ -349,5 +348,10 @@ is not built yet.
        CPU minutes with three at commit 200a6a9, and the ff loop bench took
        23.3 minutes. A release run of the same benches and faults took
        254.7 CPU minutes on the same machine, so the CPU limit holds with
-       little margin (pending ``ci_cpu_margin``). The specification's
-       30-minute aim is missed, pending ``ci_time_aim``.
+       little margin (pending ``ci_cpu_margin``). The whole CI of commit
+       708c257, with every fit run by its own bench, took 25.7 minutes and
+       147.3 CPU minutes in a clean clone on an 8-core Intel Xeon at
+       2.60 GHz (the host of the earlier runs was not recorded), and the ff
+       loop bench took 15.9 minutes. The same work differs by about two
+       times between hosts, so the 30-minute aim stays pending,
+       ``ci_time_aim``.

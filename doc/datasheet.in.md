@@ -60,7 +60,7 @@ Each register is 16 bits wide and is written on the rising edge of `ref_clk` whi
 
 ## Plots
 
-These plots are made by `make plots` from the run folders of a whole sign-off run. The committed plots come from the whole CI run at commit 3532228, the run behind the tables above.
+These plots are made by `make plots` from the run folders of a whole sign-off run. The committed plots come from the whole CI run at commit 708c257, the run behind the tables above.
 
 ![Frequency at fine codes 0 and 32 of the bands that the dco bench runs, at each corner (schematic)](dco_tuning.png)
 
