@@ -22,9 +22,9 @@ def _logical_lines(text):
     return lines
 
 
-def _split(text):
-    """Body lines of every .subckt by lower-case name, and the lines outside any."""
-    bodies, top = {}, []
+def subcircuits(text):
+    """Body lines of every .subckt, by lower-case name."""
+    bodies = {}
     current = None
     for line in _logical_lines(text):
         words = line.split()
@@ -40,22 +40,13 @@ def _split(text):
             current = None
         elif current is not None:
             bodies[current].append(words)
-        else:
-            top.append(words)
     if current is not None:
         raise NetlistError(f".subckt {current} has no .ends")
-    return bodies, top
-
-
-def subcircuits(text):
-    """Body lines of every .subckt, by lower-case name."""
-    return _split(text)[0]
+    return bodies
 
 
 def instance_target(words):
-    """Lower-case subcircuit name of an X instance line, or None for any other line."""
-    if not words or words[0][0].lower() != "x":
-        return None
+    """Lower-case subcircuit name of an X instance line."""
     names = [word for word in words[1:] if "=" not in word]
     if not names:
         raise NetlistError(f"instance {words[0]} names no subcircuit")

@@ -44,20 +44,19 @@ V1 a 0 dc 1 ac 1
 R1 a b 1k
 R2 b 0 3k
 .control
+op
 noise v(b) {source} lin 2 1k 2k
-setplot noise2
-let density = onoise_total
-setplot noise1
-let spot = onoise_spectrum[0]
-echo "spot = $&spot"
+{read}
 .endc
 .end
 """
 
+SPOT = 'setplot noise1\nlet spot = onoise_spectrum[0]\necho "spot = $&spot"'
+
 
 def test_a_good_noise_run_reads_the_divider_noise(tmp_path):
     print("the divider's output noise is that of 750 Ohm, sqrt(4 k T R) at 27 C")
-    values = spice.run_deck(NOISE.format(source="V1"), tmp_path, "noise", expect=["spot"])
+    values = spice.run_deck(NOISE.format(source="V1", read=SPOT), tmp_path, "noise", expect=["spot"])
     expected = (4 * 1.380649e-23 * 300.15 * 750) ** 0.5
     print(f"spot {values['spot']:.4g} V/rtHz, expected {expected:.4g}")
     assert values["spot"] == pytest.approx(expected, rel=0.01)
@@ -65,16 +64,14 @@ def test_a_good_noise_run_reads_the_divider_noise(tmp_path):
 
 def test_an_aborted_noise_run_fails_on_its_text(tmp_path):
     print("a noise run whose input source is missing aborts; the deck quits with code 0 and still prints a figure")
-    deck = NOISE.format(source="Vmissing").replace("noise v(b)", "op\nnoise v(b)")
-    deck = deck[:deck.index("setplot noise2")] + 'let spot = 1\necho "spot = $&spot"\nquit 0\n.endc\n.end\n'
+    deck = NOISE.format(source="Vmissing", read='let spot = 1\necho "spot = $&spot"\nquit 0')
     with pytest.raises(spice.SimulationError, match="noise simulation"):
         spice.run_deck(deck, tmp_path, "noise", expect=["spot"])
 
 
 def test_an_aborted_noise_run_fails_without_quit(tmp_path):
     print("the same run without quit exits 1 and fails")
-    deck = NOISE.format(source="Vmissing")
-    deck = deck[:deck.index("setplot noise2")] + 'let spot = 1\necho "spot = $&spot"\n.endc\n.end\n'
+    deck = NOISE.format(source="Vmissing", read='let spot = 1\necho "spot = $&spot"')
     with pytest.raises(spice.SimulationError):
         spice.run_deck(deck, tmp_path, "noise", expect=["spot"])
 
