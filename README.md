@@ -99,7 +99,7 @@ These figures from the same run are recorded but judged by no row:
 
 The power bench split its 1.26 mW at the typical corner as follows: ring 0.469 mW (37%), the eight clock buffers with the 20 fF loads on clk0 and clk90 0.446 mW (35%), logic 0.326 mW (26%, OpenSTA on the synthesised netlist), TDC 0.011 mW, both resamplers 0.004 mW, reference buffer and Early replica under 0.001 mW each, and the gated prescaler 4 nW. The figure of merit, 10 log10 of the slow corner's jitter squared times the typical corner's power in mW, is -230.1 dB (jitter an estimate from device noise).
 
-The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` of commit 708c257 took 25.7 minutes of wall time and 147.3 CPU minutes as `time` prints them (user 145.3, system 2.0), in a clean clone with `../shared` beside it, an empty HOME, CI=true and nothing else running, on a host of 8 cores whose `lscpu` reads Intel(R) Xeon(R) Processor @ 2.60GHz (family 6, model 106, under KVM). `signoff` took 1,121 s for the spec rows, which the loop bench at ff sets, and 416 s for the four faults that CI plants, which the flow's rerun sets, with the tests beside them. That is under the 45 minutes and 250 CPU minutes that CI is held to and under the specification's 30-minute aim on this host. The same work differs by about two times between hosts: the whole `.ci/run` of commit 3532228, which still copied fits between benches, took 40.5 minutes and 230.5 CPU minutes on an 8-core host whose CPU model was not recorded, and a `signoff run --release` of commit 6f756ce on that host took 42.1 minutes and 254.7 CPU minutes, so the aim and the CPU limit are not shown to hold on every host (pending `ci_time_aim` and `ci_cpu_margin`). In the run of 708c257 the benches took these CPU minutes, from their own `cpu_minutes` figures: loop 39.5 (13.0, 12.2 and 14.3 at tt, ss and ff), flow 17.3 and 17.3 for its fault, tdc 15.2, quadrature 13.5, dco 10.6, model 10.6 and 4.7 for its fault (at ss alone), early_replica 6.4, power 3.4, and logic 0.7 and 1.0 for its fault; the deck benches print no CPU figure, and the tests took 142 s. Every bench ran its own fits in its own run folder. The row `drift_hold` is open but may stand at a release, since its three attempts are named in `out_of_reach`; the last release run, of commit 6f756ce, ended in SIGNOFF OPEN with `drift_hold` as its only open row and the four faults caught, and no release run was made of 708c257.
+The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` of commit 708c257 took 25.7 minutes of wall time and 147.3 CPU minutes as `time` prints them (user 145.3, system 2.0), in a clean clone with `../shared` beside it, an empty HOME, CI=true and nothing else running, on a host of 8 cores whose `lscpu` reads Intel(R) Xeon(R) Processor @ 2.60GHz (family 6, model 106, under KVM). `signoff` took 1,121 s for the spec rows, which the loop bench at ff sets, and 416 s for the four faults that CI plants, which the flow's rerun sets, with the tests beside them. That is under the 45 minutes and 250 CPU minutes that CI is held to and under the specification's 30-minute aim on this host. A second whole `.ci/run`, of commit 16b5a4e on the same host (HOME=/nonexistent), took 24.7 minutes and 143.8 CPU minutes (user 141.9, system 1.9), with every row's value the same as in the run of 708c257. The same work differs by about two times between hosts: the whole `.ci/run` of commit 3532228, which still copied fits between benches, took 40.5 minutes and 230.5 CPU minutes on an 8-core host whose CPU model was not recorded, and a `signoff run --release` of commit 6f756ce on that host took 42.1 minutes and 254.7 CPU minutes, so the aim and the CPU limit are not shown to hold on every host (pending `ci_time_aim` and `ci_cpu_margin`). In the run of 708c257 the benches took these CPU minutes, from their own `cpu_minutes` figures: loop 39.5 (13.0, 12.2 and 14.3 at tt, ss and ff), flow 17.3 and 17.3 for its fault, tdc 15.2, quadrature 13.5, dco 10.6, model 10.6 and 4.7 for its fault (at ss alone), early_replica 6.4, power 3.4, and logic 0.7 and 1.0 for its fault; the deck benches print no CPU figure, and the tests took 142 s. Every bench ran its own fits in its own run folder. The row `drift_hold` is open but may stand at a release, since its three attempts are named in `out_of_reach`; the last release run, of commit 6f756ce, ended in SIGNOFF OPEN with `drift_hold` as its only open row and the four faults caught, and no release run was made of 708c257.
 
 The loop runs at a 3 ps maximum step, with ngspice's default trtol of 7 kept for the XSPICE devices. In the loop's own deck the ring ran within 0.052% of a 1 ps run at every corner and the TDC read within one code of it, while 4 ps put the ring 0.106% slow at the typical corner (`benches/dco/step_check.py` and `benches/tdc/step_check.py`, schematic, `doc/notes/loop-step-check.md`). The plots in `doc/` are made by `make plots` from the runs of a signoff run: `dco_tuning.png` (tuning curves of the bands that the dco bench runs, those that reach into 2.8 to 3.6 GHz and the carries, schematic), `lock_transient.png` (the typical corner's phase step on transistors beside the model), `lock_from_reset.png` (lock from reset at the slow corner, model), `closed_loop.png` (closed-loop transfer at every corner, model) and `phase_noise.png` (phase noise by source at the slow corner, estimate from device noise). The committed plots were made from the same run.
 
