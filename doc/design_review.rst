@@ -250,21 +250,28 @@ is not built yet.
        of devices tied to the ring node, with its control side driven.
      - Pending, ``dco_wireload_overlap``.
    * - F7
-     - In the twin at ff, lock was declared with the fine word beyond a
-       band-step threshold, and the locked band step that followed moved
-       the integrator by the ``band_step`` register's 18 units where the
-       pair's step is 20.6. Lock fell within 10 cycles in 12 of 64 starts.
+     - In the twin at ff, lock was declared with the fine word at 31 of 32
+       units, and the locked band step that followed moved the integrator
+       by the ``band_step`` register's 18 units where the pair's step is
+       20.6. Lock fell within 10 cycles in 7 of 16 starts.
      - high
-     - In part. A band step is now taken in tracking as well as while
-       locked, lock is not counted or declared with a step pending, and a
-       lock after the ratio count needs the code still inside the window.
-       The same survey then holds every lock for 1,000 cycles at every
-       corner. The band choice near unit 16 and the measured pair steps are
-       not built.
-     - ``tests/test_rtl.py::test_lock_waits_for_a_settled_code``, the
-       logic bench's cases ``lock_ff`` and ``start_slow_ff``, and
-       ``doc/notes/logic-pipeline-latency.md``. Pending,
-       ``measured_band_steps``.
+     - Before lock the logic measures the steps of the two band pairs
+       beside the chosen band and the band's lock point from the code's
+       drift with the fine word held (``pair_measure``), and keeps the band
+       whose lock point lies nearest 16 units. A locked band step moves the
+       integrator by its pair's measured step, a step to a pair not
+       measured is a relock, and lock is declared only with the fine word
+       inside 5 to 27 units, clear of the locked thresholds of 4 and 28.
+     - Model bench rows lock_hold (64 starts at each of 2.8, 3.2 and 3.6
+       GHz and 16 at each end of the tdc_offset range, no lock falling
+       within 1,000 cycles), band_step_code (locked band steps both ways)
+       and lock_time. The logic bench's cases at 2.8 and 3.6 GHz at every
+       corner and its locked band steps both ways, and
+       ``tests/test_pair_measure.py``. A 25 C ramp at ff over 125 us was
+       run once outside CI (model, tests/cases parameters, -1,309 ppm/C):
+       each way the first locked band step stayed inside the window, and
+       the second, beyond the measured pairs, relocked by design with one
+       lock drop (pending ``drift_hold``).
    * - F8
      - The pipelined filter needs four more stages, and with the old gains
        the tracking margin at G plus 20% falls to 52.8 degrees and the
@@ -284,8 +291,16 @@ is not built yet.
      - A lock lost while tracking never relocks, and a reference step of
        0.5% at ff ends in band_fail after the acquisition timeout.
      - medium
-     - Not fixed yet.
-     - Pending, ``relock_after_drop``.
+     - A lost lock, a band step to a pair not measured, or the 1,024-cycle
+       timeout sends the sequencer back to the frequency gear with band
+       steps allowed, and it measures the pairs and relocks without a
+       reset. The step count restarts at every lock, and ``band_fail``
+       follows only a ratio count outside 31 to 33, an end band held at
+       its rail, or a fourth band step before a lock.
+     - Model bench row relock_time (reference steps of 0.5 and 2% both
+       ways and a jump of half a period, four starts each), the drift
+       ramps of drift_hold, and the logic bench's reference-step and
+       ``phase_jump`` cases.
    * - F10
      - The layout fault ran only at a release, because the flow took 10.6
        minutes.
@@ -307,8 +322,13 @@ is not built yet.
      - ``tdc_offset`` accepts offsets with which the loop cannot lock (28 at
        ss).
      - low
-     - Not fixed yet.
-     - Pending, ``tdc_offset_range``.
+     - ``tdc_offset`` accepts 4 to 20 and refuses the rest. In the twin at
+       the fitted parameters, 24 and above end in band_fail at ss, and 2
+       lets a lock fall at tt and ff. ``band_step`` accepts 8 to 24 units,
+       since a larger step would land past the opposite locked threshold.
+     - The model bench's lock survey at offsets 4 and 20 (row lock_hold
+       and lock_time), the logic bench's cases at both ends at every
+       corner and its refused writes of 3 and 21.
    * - F12
      - The whole CI took about 90 minutes and 494 CPU minutes on a busy
        8-core machine.

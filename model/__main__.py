@@ -24,20 +24,24 @@ def main(argv=None):
         return 1
     print(f"model of {corner.corner}, from {corner.made_by}", flush=True)
 
-    # Run the starts from reset
+    # Run the starts from reset at every reference, each held past its lock
     starts = loop.lock_starts(options.starts)
-    print(f"lock from reset over {len(starts)} starts", flush=True)
-    runs = figures.lock_survey(corner, starts)
-    for number, run in enumerate(runs):
-        outcome = f"lock at {run.lock_time_s * 1e6:.3f} us" if run.lock_edge is not None else (
-            "band_fail" if run.band_fail else "no lock")
-        error = "no search" if run.search_error_hz is None else f"{run.search_error_hz / 1e6:+.1f} MHz"
-        print(f"  start {number:2d} ({describe(run.start)}): search left {error}, {outcome}", flush=True)
-    worst = max(runs, key=lambda run: run.lock_time_s)
-    print(f"worst start: {describe(worst.start)}")
+    print(f"lock from reset over {len(starts)} starts at {len(loop.SURVEY_REFERENCES_HZ)} references", flush=True)
+    surveys = figures.reference_survey(corner, starts)
+    for name, runs in surveys.items():
+        print(f"ring at {name}", flush=True)
+        for number, run in enumerate(runs):
+            outcome = f"lock at {run.lock_time_s * 1e6:.3f} us" if run.lock_edge is not None else (
+                "band_fail" if run.band_fail else "no lock")
+            if run.fell:
+                outcome += f", fell at edge {run.fall_edge}"
+            error = "no search" if run.search_error_hz is None else f"{run.search_error_hz / 1e6:+.1f} MHz"
+            print(f"  start {number:2d} ({describe(run.start)}): search left {error}, {outcome}", flush=True)
+        worst = max(runs, key=lambda run: run.lock_time_s)
+        print(f"  worst start: {describe(worst.start)}")
 
     # Print the figures
-    for name, value in figures.corner_figures(corner, starts, runs=runs).items():
+    for name, value in figures.corner_figures(corner, starts, surveys=surveys).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

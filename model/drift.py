@@ -9,7 +9,9 @@ from model.dco import Dco
 
 SUPPLY_STEP = 0.05
 TEMPERATURE_STEP_C = 20.0
-SETTLE_CYCLES = 500
+# The ramps start after the first lock, which a preset start in the frequency gear reaches after the
+# pair measure, about 450 cycles in
+SETTLE_CYCLES = 800
 SUPPLY_RAMP_CYCLES = 4000
 SUPPLY_HOLD_CYCLES = 2000
 TEMPERATURE_RAMP_CYCLES = 40000

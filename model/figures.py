@@ -7,6 +7,9 @@ import numpy as np
 from model import logic as logic_twin
 from model import loop, transfer
 
+# Starts at each end of the tdc_offset range
+OFFSET_STARTS = 16
+
 IIR = 0x4
 ACQUISITION = 0x5
 TRACKING = 0x6
@@ -30,26 +33,54 @@ def register_gains(registers=None):
     return gears
 
 
-def lock_survey(parameters, starts=None, registers=None):
-    """Runs from reset over the seeded starts."""
-    return [loop.lock_from_reset(parameters, start, registers) for start in starts or loop.lock_starts()]
+def lock_survey(parameters, starts=None, registers=None, hold=0):
+    """Runs from reset over the seeded starts, each held `hold` cycles past its lock."""
+    return [loop.lock_from_reset(parameters, start, registers, hold=hold) for start in starts or loop.lock_starts()]
 
 
-def corner_figures(parameters, starts=None, registers=None, runs=None):
-    """Bandwidth, peaking, lock time and TDC span of a corner's parameters, with the fitted figures."""
+def ghz_label(reference_hz, ratio):
+    return f"{ratio * reference_hz / 1e9:.1f}".replace(".", "p")
+
+
+def reference_survey(parameters, starts=None, registers=None, references=loop.SURVEY_REFERENCES_HZ,
+                     hold=loop.HOLD_CHECK_CYCLES):
+    """Runs from reset at each reference of the survey, each held past its lock, by name."""
+    return {f"{ghz_label(reference, parameters.ratio)}ghz": lock_survey(loop.at_reference(parameters, reference),
+                                                                        starts, registers, hold)
+            for reference in references}
+
+
+def offset_survey(parameters, starts=None, registers=None, hold=loop.HOLD_CHECK_CYCLES):
+    """Runs from reset with tdc_offset at each end of its accepted range, by name."""
+    starts = starts or loop.lock_starts(32)[:OFFSET_STARTS]
+    ends = (logic_twin.Registers.TDC_OFFSET_LOW, logic_twin.Registers.TDC_OFFSET_HIGH)
+    return {f"offset_{offset}": lock_survey(parameters, starts, dict(registers or {}, tdc_offset=offset), hold)
+            for offset in ends}
+
+
+def corner_figures(parameters, starts=None, registers=None, surveys=None):
+    """Bandwidth, peaking, lock time and TDC span of a corner's parameters, with the fitted figures.
+
+    Lock is timed from reset over every run of the surveys (by default the seeded starts at every
+    reference), and a start whose lock falls within the held cycles counts as a lock drop.
+    """
     gears = register_gains(registers)
     gain = parameters.gain
     tracking = transfer.figures(gain, gears["tracking"], parameters.reference_hz)
     acquisition = transfer.figures(gain, gears["acquisition"], parameters.reference_hz)
     latency = transfer.latency_cycles()
 
-    # Time each start from reset to lock
-    runs = runs if runs is not None else lock_survey(parameters, starts, registers)
+    # Time each start from reset to lock at every reference
+    surveys = surveys if surveys is not None else reference_survey(parameters, starts, registers)
+    if not surveys or not all(surveys.values()):
+        raise ValueError("the lock survey holds no runs")
+    runs = [run for reference in surveys for run in surveys[reference]]
     times = np.array([run.lock_time_s for run in runs])
-    return {
+    out = {
         "bandwidth_mhz": tracking["bandwidth_mhz"],
         "peaking_db": tracking["peaking_db"],
         "lock_time_us": float(times.max() * 1e6),
+        "lock_drops": int(sum(1 for run in runs if run.fell)),
         "tdc_span_periods": parameters.tdc_span_periods,
         "gain_codes_per_unit": gain,
         "kf_mhz": parameters.kf_hz / 1e6,
@@ -65,3 +96,7 @@ def corner_figures(parameters, starts=None, registers=None, runs=None):
         "lock_starts": len(runs),
         "lock_failures": int(sum(1 for run in runs if not math.isfinite(run.lock_time_s))),
     }
+    for name, named_runs in surveys.items():
+        out[f"lock_time_{name}_us"] = float(max(run.lock_time_s for run in named_runs) * 1e6)
+        out[f"lock_drops_{name}"] = int(sum(1 for run in named_runs if run.fell))
+    return out

@@ -104,9 +104,9 @@ class LoopFilter:
         self.first = 0
         self.second = 0
         self.change = 0
-        self.previous_code = 0
+        self.previous_count = 0
         self.previous_valid = 0
-        self.previous_held = 0
+        self.previous_readable = 0
         self.difference = 0
         self.difference_valid = 0
         self.update = 0
@@ -139,8 +139,8 @@ class LoopFilter:
             return shifts["tracking_proportional"], shifts["tracking_second_proportional"]
         return None
 
-    def evaluate(self, code, code_held, shifts, gear_request, hold, load, load_word, load_gear,
-                 integrator_move):
+    def evaluate(self, code, count, count_readable, shifts, gear_request, hold, load, load_word,
+                 load_gear, integrator_move, freeze=0):
         width = self.width
         iir = self.iir_width
 
@@ -154,8 +154,9 @@ class LoopFilter:
 
         # Difference consecutive codes, dropping wraps and held codes
         half_range = CODE_RANGE // 2
-        self.difference_next = signed(code - self.previous_code, CODE_WIDTH + 1)
-        self.difference_valid_next = int(bool(self.previous_valid and not self.previous_held and not code_held
+        # Difference consecutive readable counts, dropping wraps, so a held code's count still counts
+        self.difference_next = signed(count - self.previous_count, CODE_WIDTH + 1)
+        self.difference_valid_next = int(bool(self.previous_valid and self.previous_readable and count_readable
                                               and -half_range <= self.difference_next <= half_range))
 
         # Turn the registered late-positive code and its change into a capacitance error
@@ -186,18 +187,19 @@ class LoopFilter:
         # Pick the word that leaves this edge
         if load:
             self.fine_word_next = load_word
-        elif hold:
+        elif hold or freeze:
             self.fine_word_next = self.fine_word
         else:
             self.fine_word_next = filtered_word
 
-        self.code = code
-        self.code_held = code_held
+        self.count = count
+        self.count_readable = count_readable
         self.gear_request = gear_request
         self.hold = hold
         self.load = load
         self.load_word = load_word
         self.load_gear = load_gear
+        self.freeze = freeze
 
         # The proportional shifts are registered for the gear that the next edge brings, held or not
         gear_next = load_gear if load else self.gear if hold else self.requested
@@ -210,9 +212,9 @@ class LoopFilter:
             self.first = 0
             self.second = 0
             self.change = 0
-            self.previous_code = 0
+            self.previous_count = 0
             self.previous_valid = 0
-            self.previous_held = 0
+            self.previous_readable = 0
             self.difference = 0
             self.difference_valid = 0
             self.update = 0
@@ -224,14 +226,20 @@ class LoopFilter:
             self.first = self.first_next
             self.second = self.second_next
             self.change = self.change_next
-            self.previous_code = self.code
+            self.previous_count = self.count
             self.previous_valid = 1
-            self.previous_held = self.code_held
+            self.previous_readable = self.count_readable
             self.difference = self.difference_next
             self.difference_valid = self.difference_valid_next
-            self.update_delayed = self.update
-            self.update = self.update_next
-            self.accumulator = self.accumulator_next
+            if self.freeze:
+                # Keep the integrator and drop the frequency gear's steps, while the IIR and the
+                # difference follow the code, so the next gear starts from the code of its first edge
+                self.update_delayed = 0
+                self.update = 0
+            else:
+                self.update_delayed = self.update
+                self.update = self.update_next
+                self.accumulator = self.accumulator_next
             self.gear = self.requested
             self.requested = self.gear_request
 
@@ -264,7 +272,7 @@ class Dsm:
 
 class BandSearch:
     SEARCH_CYCLES = 32
-    CHOICE_CYCLES = 128
+    CHOICE_CYCLES = 64
     SETTLE_CYCLES = 3
     RAIL_CYCLES = 16
     END_BAND_CYCLES = 64
@@ -306,7 +314,7 @@ class BandSearch:
         return value - self.CHOICE_CYCLES if value >= self.CHOICE_CYCLES else self.CHOICE_CYCLES - value
 
     def evaluate(self, restart, halt, start_search, start_check, load, load_band, step_up_request,
-                 step_down_request, rail_enable, fine_word):
+                 step_down_request, rail_enable, fine_word, choice_up=0, choice_down=0, clear_steps=0):
         band = self.band
         count = self.count
         self.window_count = count
@@ -387,7 +395,8 @@ class BandSearch:
                     busy_next = 0
                     check_done = 1
 
-            # Step toward a rail held for 16 cycles, or fail at an end band or after three steps
+            # Step toward a rail held for 16 cycles, or fail at an end band or after three steps. A
+            # choice step after the frequency gear counts as a step too, and a lock restarts the count.
             if rail_enable and (at_top or at_bottom):
                 rail_top_next = int(at_top)
                 rail_count_next = rail_cycles
@@ -400,14 +409,26 @@ class BandSearch:
                         rail_fail = 1
                     else:
                         steps_next = unsigned(self.steps + 1, 2)
+            if choice_up or choice_down:
+                if self.steps == self.STEP_LIMIT:
+                    rail_fail = 1
+                else:
+                    steps_next = unsigned(self.steps + 1, 2)
+            if clear_steps:
+                steps_next = 0
 
         # Step the band on a rail or on request, restart or not, as the load on the next edge replaces both
         rail_step = (rail_enable and (at_top or at_bottom) and not outward and rail_cycles == self.RAIL_CYCLES
                      and self.steps != self.STEP_LIMIT)
+        choice_step = (choice_up or choice_down) and self.steps != self.STEP_LIMIT
+        self.rail_step = int(bool(rail_step or choice_step))
         if not halt:
             if rail_step:
                 band_up = int(at_top)
                 band_down = int(at_bottom)
+            if choice_step:
+                band_up = int(bool(choice_up))
+                band_down = int(bool(choice_down))
             if step_up_request:
                 band_up = 1
             if step_down_request:
@@ -452,6 +473,272 @@ class BandSearch:
             self.count = 0
 
 
+class PairMeasure:
+    """Fine units between the chosen band and each neighbour, from the code's drift with the fine word held.
+
+    With the fine word held at w in band b the code drifts by P(b, w) = k (w - L_b) over a fixed number
+    of readable cycles, where L_b is the band's lock point and k the drift of one unit. Four holds give
+    both pairs without knowing k:
+
+        P0 = P(b-1, hi), P1 = P(b, hi), P2 = P(b, lo), P3 = P(b+1, lo), hi = lo + 16
+        up step (b, b+1) = 16 (P3 - P2) / (P1 - P2), down step (b-1, b) = 16 (P1 - P0) / (P1 - P2)
+
+    The holds sit 8 units either side of the lock point that the frequency gear left, so no drift is
+    fast enough to alias a wrap. A drift counts only cycles whose count and the one before are
+    readable (1 to 31 ones, not garbled) and no more than DIFF_LIMIT apart, so the wraps drop out.
+    Each step is kept in quarter units, and one outside STEP_MIN to STEP_MAX is not kept.
+    """
+    PARTS = 4
+    DIVIDE = 4
+    SETTLE_CYCLES = 4
+    DIFFS = 32
+    TIMEOUT_CYCLES = 255
+    DIFF_LIMIT = 12
+    HOLD_BELOW = 8
+    HOLD_SPAN = 16
+    LOW_MAX = 15
+    QUOTIENT_BITS = 8
+    STEP_MIN = 16
+    STEP_MAX = 95
+    MIDDLE = 16 << 2
+    SUM_WIDTH = 11
+
+    def __init__(self, reset_band=32, reset_step=72):
+        self.reset_band = reset_band
+        self.reset_step = reset_step
+        self.reset()
+
+    def reset(self):
+        self.active = 0
+        self.part = 0
+        self.tick = 0
+        self.valid = 0
+        self.total = 0
+        self.sums = [0, 0, 0, 0]
+        self.low = 0
+        self.centre = self.reset_band
+        self.bit = 0
+        self.remainder = 0
+        self.quotient = 0
+        self.overflow = 0
+        self.negative = 0
+        self.missed = 0
+        self.previous_count = 0
+        self.previous_ok = 0
+        self.band = self.reset_band
+        self.step_up = self.reset_step
+        self.step_down = self.reset_step
+        self.up_valid = 1
+        self.down_valid = 1
+
+    @property
+    def holding(self):
+        return int(bool(self.active and self.part < self.PARTS))
+
+    def hold_word(self):
+        """The fine word held during the present part: hi for parts 0 and 1, lo for 2 and 3."""
+        units = self.low + self.HOLD_SPAN if self.part < 2 else self.low
+        return units << FINE_FRACTION
+
+    def pair_step(self, band, up):
+        """Quarter units of the pair that a step from band takes, or None when that pair was not measured."""
+        lower = band if up else band - 1
+        if lower == self.band and self.up_valid:
+            return self.step_up
+        if lower == self.band - 1 and self.down_valid:
+            return self.step_down
+        return None
+
+    def evaluate(self, restart, start, measuring, load, load_band, load_step, band, fine_word, count, garbled):
+        # Take a readable count's move from the edge before, dropping wraps and saturated counts
+        ok = int(1 <= count <= STAGES - 1 and not garbled)
+        difference = count - self.previous_count
+        readable = ok and self.previous_ok and -self.DIFF_LIMIT <= difference <= self.DIFF_LIMIT
+        self.ok_next = ok
+        self.count = count
+
+        self.active_next = self.active
+        self.part_next = self.part
+        self.tick_next = self.tick
+        self.valid_next = self.valid
+        self.total_next = self.total
+        self.sums_next = list(self.sums)
+        self.low_next = self.low
+        self.centre_next = self.centre
+        self.bit_next = self.bit
+        self.remainder_next = self.remainder
+        self.quotient_next = self.quotient
+        self.overflow_next = self.overflow
+        self.negative_next = self.negative
+        self.missed_next = self.missed
+        self.band_next = self.band
+        self.step_up_next = self.step_up
+        self.step_down_next = self.step_down
+        self.up_valid_next = self.up_valid
+        self.down_valid_next = self.down_valid
+        self.band_up = 0
+        self.band_down = 0
+        self.done = 0
+        self.lock_word = 0
+        self.lock_known = 0
+
+        if restart or (self.active and not measuring and not start):
+            # Stop with the steps as they were when the sequencer leaves the measure or restarts
+            self.active_next = 0
+        elif load:
+            # A preset start keeps the band_step register's value for both pairs of the preset band
+            self.band_next = load_band
+            self.step_up_next = load_step
+            self.step_down_next = load_step
+            self.up_valid_next = 1
+            self.down_valid_next = 1
+        elif start:
+            # Hold 8 units below and above the frequency gear's word, inside the fine range
+            units = fine_word >> FINE_FRACTION
+            self.low_next = min(max(units - self.HOLD_BELOW, 0), self.LOW_MAX)
+            self.centre_next = band
+            self.active_next = 1
+            self.tick_next = 0
+            self.valid_next = 0
+            self.total_next = 0
+            self.sums_next = [0, 0, 0, 0]
+            self.missed_next = 0
+            self.bit_next = 0
+            # Part 0 runs in the band below, or is skipped in band 0
+            if band != 0:
+                self.part_next = 0
+                self.band_down = 1
+            else:
+                self.part_next = 1
+        elif self.active and self.part < self.PARTS:
+            # Count the drift of DIFFS readable cycles, or stop at the timeout with what was taken
+            settled = self.tick >= self.SETTLE_CYCLES
+            if settled and readable:
+                self.total_next = signed(self.total + difference, self.SUM_WIDTH)
+                self.valid_next = self.valid + 1
+            finished = (settled and readable and self.valid == self.DIFFS - 1) or self.tick == self.TIMEOUT_CYCLES
+            self.tick_next = unsigned(self.tick + 1, 8)
+            if finished:
+                # Note a part that timed out, since its drift was too fast, too slow or too garbled to read
+                self.sums_next[self.part] = self.total_next
+                if self.valid_next != self.DIFFS:
+                    self.missed_next = self.missed | 1 << self.part
+                self.tick_next = 0
+                self.valid_next = 0
+                self.total_next = 0
+                if self.part == 0:
+                    self.part_next = 1
+                    self.band_up = 1
+                elif self.part == 1:
+                    self.part_next = 2
+                elif self.part == 2:
+                    if self.centre != 63:
+                        self.part_next = 3
+                        self.band_up = 1
+                    else:
+                        self.part_next = self.PARTS
+                        self.bit_next = 0
+                else:
+                    self.part_next = self.PARTS
+                    self.band_down = 1
+                    self.bit_next = 0
+        elif self.active:
+            self.divide()
+        return self.band_up, self.band_down
+
+    def dividend(self, which):
+        """Numerator and divisor of the up step, the down step or the lock point past lo, signed so the
+        divisor is positive: 16 N / D units."""
+        p0, p1, p2, p3 = self.sums
+        divisor = p1 - p2
+        numerator = (p3 - p2, p1 - p0, -p2)[which]
+        if divisor < 0:
+            divisor, numerator = -divisor, -numerator
+        return numerator, divisor
+
+    def divide(self):
+        """One quotient bit a cycle: the up step's bits 7 to 0, then the down step's, then the lock point's."""
+        which = self.bit >> 3
+        position = self.QUOTIENT_BITS - 1 - (self.bit & 7)
+        numerator, divisor = self.dividend(which)
+        if self.bit & 7 == 0:
+            # Start from 2 x 64 |N| so the quotient holds half-quarter units; refuse one of 256 or more.
+            # Only the lock point may lie below lo, so only its numerator may be negative.
+            negative = which == 2 and numerator < 0
+            magnitude = -numerator if negative else numerator
+            remainder = magnitude << 7 if magnitude > 0 else 0
+            quotient = 0
+            overflow = divisor == 0 or magnitude <= 0 or remainder >= divisor << self.QUOTIENT_BITS
+            self.negative_next = int(negative)
+        else:
+            remainder, quotient, overflow = self.remainder, self.quotient, self.overflow
+        if remainder >= divisor << position and not overflow:
+            remainder -= divisor << position
+            quotient |= 1 << position
+        self.remainder_next = remainder
+        self.quotient_next = quotient
+        self.overflow_next = overflow
+        self.bit_next = self.bit + 1
+        if self.bit & 7 == 7:
+            # Round the half-quarter units to quarter units and keep a step in range
+            step = (quotient + 1) >> 1
+            kept = not overflow and self.STEP_MIN <= step <= self.STEP_MAX
+            skipped = self.centre == 63 if which == 0 else self.centre == 0
+            # A step needs its own part and both parts in the band, whose difference scales it
+            missed = self.missed & (0b1110 if which == 0 else 0b0111)
+            kept = kept and not skipped and not missed
+            if which == 0:
+                self.step_up_next = step if kept else self.step_up
+                self.up_valid_next = int(kept)
+            elif which == 1:
+                self.step_down_next = step if kept else self.step_down
+                self.down_valid_next = int(kept)
+            else:
+                # Start the acquisition from the measured lock point, in the band whose lock point lies
+                # nearest 16 units: a point more than half a pair's step from 16 moves to the neighbour by
+                # that step. The word stays in range.
+                self.band_next = self.centre
+                self.active_next = 0
+                self.done = 1
+                point = (self.low << 2) - step if self.negative else (self.low << 2) + step
+                if overflow:
+                    pass
+                elif self.missed & 0b0110:
+                    pass
+                elif 2 * point - (self.MIDDLE << 1) > self.step_up_next and self.up_valid_next:
+                    point -= self.step_up_next
+                    self.band_up = 1
+                elif (self.MIDDLE << 1) - 2 * point > self.step_down_next and self.down_valid_next:
+                    point += self.step_down_next
+                    self.band_down = 1
+                word = point << (FINE_FRACTION - 2)
+                self.lock_word = min(max(word, 0), (1 << (FINE_INTEGER + FINE_FRACTION)) - 1)
+                self.lock_known = int(not overflow and not self.missed & 0b0110)
+
+    def clock(self):
+        self.previous_count = self.count
+        self.previous_ok = self.ok_next
+        self.active = self.active_next
+        self.part = self.part_next
+        self.tick = self.tick_next
+        self.valid = self.valid_next
+        self.total = self.total_next
+        self.sums = self.sums_next
+        self.low = self.low_next
+        self.centre = self.centre_next
+        self.bit = self.bit_next
+        self.remainder = self.remainder_next
+        self.quotient = self.quotient_next
+        self.overflow = self.overflow_next
+        self.negative = self.negative_next
+        self.missed = self.missed_next
+        self.band = self.band_next
+        self.step_up = self.step_up_next
+        self.step_down = self.step_down_next
+        self.up_valid = self.up_valid_next
+        self.down_valid = self.down_valid_next
+
+
 class LockDetect:
     LOCK_CYCLES = 16
     LOSS_CYCLES = 4
@@ -480,14 +767,14 @@ class LockDetect:
         self.outside_cycles_next = self.outside_cycles + 1 if outside and not last_outside else 0
         self.drop = int(outside and last_outside)
 
-        # Check the ratio once before the first lock, unless started from a preset
+        # Check the ratio before each lock, unless started from a preset
         self.start_check = int(self.enough_inside and not skip_ratio and not self.verified)
         self.tracking = tracking
         self.skip_ratio = skip_ratio
         self.band_step_pending = band_step_pending
         return self.start_check
 
-    def conclude(self, restart, check_done, window_count):
+    def conclude(self, restart, check_done, window_count, forget=0):
         # Accept one ring edge either way of 256, since a locked edge at the release point can cross it
         ratio_right = self.RATIO_LOW <= window_count <= self.RATIO_HIGH
         finished = self.checking and self.tracking and check_done
@@ -498,7 +785,7 @@ class LockDetect:
 
         self.checking_next = self.checking
         self.verified_next = self.verified
-        if restart:
+        if restart or forget:
             self.checking_next = 0
             self.verified_next = 0
         elif self.start_check:
@@ -528,11 +815,17 @@ class Sequencer:
     TRACKING = 4
     LOCKED = 5
     FAILED = 6
+    MEASURE = 7
 
     TIMEOUT_CYCLES = 1024
     SEARCH_FINE = 16 << FINE_FRACTION
+    # Locked, a band steps when the word passes 28 or 4 units
     STEP_UP_ABOVE = 28 << FINE_FRACTION
     STEP_DOWN_BELOW = 4 << FINE_FRACTION
+    # Before lock the band is kept only with its lock point within 5 to 27 units, 16 plus or minus 11,
+    # which is wider than the largest pair step (20.6 units) and clears the locked thresholds by a unit
+    KEEP_ABOVE = 27 << FINE_FRACTION
+    KEEP_BELOW = 5 << FINE_FRACTION
 
     def __init__(self, frequency_cycles=40, acquisition_cycles=64):
         self.frequency_cycles = frequency_cycles
@@ -554,9 +847,10 @@ class Sequencer:
         return otherwise
 
     def acquiring_in(self, which):
-        return which in (self.FREQUENCY, self.ACQUISITION, self.TRACKING)
+        return which in (self.FREQUENCY, self.MEASURE, self.ACQUISITION, self.TRACKING)
 
-    def evaluate(self, preset_mode, start_gear, fine_preset, band, fine_word):
+    def evaluate(self, preset_mode, start_gear, fine_preset, band, fine_word, step_up_known=1,
+                 step_down_known=1):
         state = self.state
 
         # Decode the state
@@ -565,8 +859,10 @@ class Sequencer:
         self.tracking = int(state == self.TRACKING)
         self.locked = int(state == self.LOCKED)
         self.failed = int(state == self.FAILED)
+        self.measuring = int(state == self.MEASURE)
+        self.frequency = int(state == self.FREQUENCY)
         self.acquiring = int(self.acquiring_in(state))
-        self.rail_enable = self.acquiring
+        self.rail_enable = int(state in (self.FREQUENCY, self.ACQUISITION, self.TRACKING))
 
         # Leave reset into the preset gear, or into the search
         self.start_state = {0: self.FREQUENCY, 1: self.ACQUISITION}.get(start_gear, self.TRACKING)
@@ -575,31 +871,67 @@ class Sequencer:
         self.filter_load = int(state == self.RESET)
         self.filter_load_word = fine_preset << 1 if preset_mode else self.SEARCH_FINE
         self.filter_load_gear = self.gear_of(self.start_state, 2) if preset_mode else 0
-        self.filter_hold = int(self.searching or self.failed)
 
-        # Step the band before the fine word reaches a rail, in tracking and while locked
-        pending_up = fine_word > self.STEP_UP_ABOVE and band != 63
-        pending_down = fine_word < self.STEP_DOWN_BELOW and band != 0
+        self.filter_hold = int(self.searching or self.failed)
+        self.filter_freeze = self.measuring
+
+        # Step the band before the word reaches a rail: locked past 28 or 4 units, and in tracking, where
+        # lock is not yet declared, past the band's own window of 27 and 5, so lock is declared only
+        # with the word clear of the locked thresholds
+        above = self.STEP_UP_ABOVE if self.locked else self.KEEP_ABOVE
+        below = self.STEP_DOWN_BELOW if self.locked else self.KEEP_BELOW
+        pending_up = fine_word > above and band != 63
+        pending_down = fine_word < below and band != 0
         self.band_step_pending = int(pending_up or pending_down)
+
+        # Take a step whose pair was measured; any other is a relock
         stepping = self.tracking or self.locked
-        self.step_up_request = int(stepping and pending_up)
-        self.step_down_request = int(stepping and pending_down)
+        self.step_up_request = int(stepping and pending_up and bool(step_up_known))
+        self.step_down_request = int(stepping and pending_down and bool(step_down_known))
+        self.unknown_step = int(stepping and ((pending_up and not step_up_known)
+                                              or (pending_down and not step_down_known)))
+
+        # At the end of the frequency gear keep the band only with the word within 5 to 27 units. An end
+        # band with the word on its outer rail stays in the frequency gear, where the rail count ends in
+        # band_fail.
+        frequency_end = state == self.FREQUENCY and self.cycles == unsigned(self.frequency_cycles - 1, 8)
+        outward = ((fine_word == (1 << (FINE_INTEGER + FINE_FRACTION)) - 1 and band == 63)
+                   or (fine_word == 0 and band == 0))
+        self.choice_up = int(frequency_end and fine_word > self.KEEP_ABOVE and band != 63)
+        self.choice_down = int(frequency_end and fine_word < self.KEEP_BELOW and band != 0)
+        self.start_measure = int(frequency_end and not self.choice_up and not self.choice_down and not outward)
+        self.stay = int(frequency_end and outward)
         self.preset_mode = preset_mode
 
-    def advance(self, restart, search_done, declare, drop, ratio_fail, rail_fail):
+
+    def measured(self, done, lock_known, lock_word):
+        """Load the measured lock point into the integrator as the measure ends, in the acquisition gear."""
+        if self.state == self.MEASURE and done and lock_known:
+            self.filter_load = 1
+            self.filter_load_word = lock_word
+            self.filter_load_gear = 1
+
+    def advance(self, restart, search_done, declare, drop, ratio_fail, rail_fail, measure_done, band_moved=0):
         state = self.state
 
-        # Fail when no lock comes 1,024 cycles after the search or the last lock
-        timeout = self.acquiring and self.timer == self.TIMEOUT_CYCLES - 1
+        # Go back to the frequency gear when no lock comes 1,024 cycles after the search or the last lock
+        timeout = self.acquiring and not self.measuring and self.timer == self.TIMEOUT_CYCLES - 1
 
         state_next = state
+        again = 0
         if state == self.RESET:
             state_next = self.start_state if self.preset_mode else self.SEARCH
         elif state == self.SEARCH:
             if search_done:
                 state_next = self.FREQUENCY
         elif state == self.FREQUENCY:
-            if self.cycles == unsigned(self.frequency_cycles - 1, 8):
+            # Give the frequency gear its whole count again after any band step
+            if self.start_measure:
+                state_next = self.MEASURE
+            elif self.choice_up or self.choice_down or self.stay or band_moved:
+                again = 1
+        elif state == self.MEASURE:
+            if measure_done:
                 state_next = self.ACQUISITION
         elif state == self.ACQUISITION:
             if self.cycles == unsigned(self.acquisition_cycles - 1, 8):
@@ -609,23 +941,39 @@ class Sequencer:
                 state_next = self.LOCKED
         elif state == self.LOCKED:
             if drop:
-                state_next = self.TRACKING
-        if self.acquiring and (rail_fail or ratio_fail or timeout):
+                state_next = self.FREQUENCY
+
+        # A step to a pair not measured relocks, and so does a timeout before lock
+        if (self.tracking or self.locked) and self.unknown_step:
+            state_next = self.FREQUENCY
+        if timeout and state_next != self.LOCKED:
+            state_next = self.FREQUENCY
+        if self.acquiring and (rail_fail or ratio_fail):
             state_next = self.FAILED
         if restart:
             state_next = self.RESET
 
+        # A relock forgets the ratio check; a timeout or a choice step starts the frequency gear's count again
+        self.relock = int(state_next == self.FREQUENCY and state in (self.MEASURE, self.ACQUISITION, self.TRACKING,
+                                                                     self.LOCKED))
+        self.timeout = int(bool(timeout))
+        self.again = int(bool(again) or (timeout and state == self.FREQUENCY and state_next == self.FREQUENCY))
         self.state_next = state_next
         self.acquiring_next = int(self.acquiring_in(state_next))
         self.gear_request = self.gear_of(state_next, self.gear_of(state, 0))
         return self.gear_request
 
     def clock(self):
-        if self.state_next != self.state:
+        if self.state_next != self.state or self.again:
             self.cycles = 0
         elif self.cycles != 0xFF:
             self.cycles += 1
-        self.timer = unsigned(self.timer + 1, 10) if self.acquiring and self.acquiring_next else 0
+        # Hold the timer while measuring, so a timeout never leaves the band on a measured neighbour
+        restart_timer = self.relock or self.timeout or not (self.acquiring and self.acquiring_next)
+        if restart_timer:
+            self.timer = 0
+        elif not self.measuring:
+            self.timer = unsigned(self.timer + 1, 10)
         self.state = self.state_next
 
 
@@ -641,6 +989,18 @@ class Registers:
     BAND_STEP = 0x8
     STATUS = 0x9
     FINE_NOW = 0xA
+    PAIR_STEPS = 0xB
+    PAIR_BAND = 0xC
+
+    # band_step moves the integrator by value / 2048 units; it accepts 8 to 24 units, since a step of more
+    # than 24 would land past the opposite locked threshold and step back
+    BAND_STEP_LOW = 8 << 11
+    BAND_STEP_HIGH = 24 << 11
+    # tdc_offset accepts the offsets with which the loop locks at every corner. At ss, where the chain
+    # spans 1.18 periods, offsets of 24 and more end in band_fail, and at tt and ff an offset of 2 lets
+    # a lock fall; the range keeps a code or two from each.
+    TDC_OFFSET_LOW = 4
+    TDC_OFFSET_HIGH = 20
 
     RESET_VALUES = dict(control=0x000C, band=0x0020, fine=0x8000, tdc_offset=0x0010, iir=0x0010,
                         acquisition=0x1902, tracking=0x0953, lock_window=0x0003, band_step=0x9000)
@@ -692,7 +1052,7 @@ class Registers:
         if where == self.BAND:
             return value >> 6 == 0
         if where == self.TDC_OFFSET:
-            return value >> 5 == 0 and value & 0x1F != 0
+            return self.TDC_OFFSET_LOW <= value <= self.TDC_OFFSET_HIGH
         if where == self.IIR:
             return value >> 7 == 0 and not value & 8 and value & 7 <= 4 and (value >> 4) & 7 <= 4
         if where == self.TRACKING:
@@ -701,7 +1061,9 @@ class Registers:
             return value >> 4 == 0 and value & 0xF != 0
         if where == self.STATUS:
             return value & ~0x0004 == 0
-        return where in (self.FINE, self.ACQUISITION, self.BAND_STEP)
+        if where == self.BAND_STEP:
+            return self.BAND_STEP_LOW <= value <= self.BAND_STEP_HIGH
+        return where in (self.FINE, self.ACQUISITION)
 
     def evaluate(self, write_enable, address, write_data):
         self.write_enable = write_enable
@@ -725,7 +1087,7 @@ class Registers:
             elif self.address == self.STATUS and self.write_data & 4:
                 self.refused = 0
 
-    def read_data(self, address, lock, band_fail, state, band, fine_now):
+    def read_data(self, address, lock, band_fail, state, band, fine_now, pairs=(0, 0, 0, 0, 0)):
         if address == self.CONTROL:
             return self.dither_enable << 3 | self.start_gear << 1 | self.preset_mode
         if address == self.BAND:
@@ -750,6 +1112,11 @@ class Registers:
             return band << 8 | state << 4 | self.refused << 2 | band_fail << 1 | lock
         if address == self.FINE_NOW:
             return fine_now
+        step_up, step_down, pair_band, up_valid, down_valid = pairs
+        if address == self.PAIR_STEPS:
+            return step_down << 8 | step_up
+        if address == self.PAIR_BAND:
+            return down_valid << 9 | up_valid << 8 | pair_band
         return 0
 
 
@@ -764,6 +1131,7 @@ class JujubeStrobe:
         self.filter = LoopFilter(preset_fine, 2 if start_gear == 3 else start_gear)
         self.modulator = Dsm(preset_fine)
         self.search = BandSearch(reset_values["band"] & 0x3F)
+        self.pairs = PairMeasure(reset_values["band"] & 0x3F, unsigned(reset_values["band_step"], 16) >> 9)
         self.detector = LockDetect()
         self.control = Sequencer(frequency_cycles, acquisition_cycles)
         self.captured_q = 0
@@ -773,8 +1141,8 @@ class JujubeStrobe:
         # Keep the capture, which has no reset
         self.bus = (0, 0, 0)
         self.hold_decode()
-        for block in (self.configuration, self.decode, self.filter, self.modulator, self.search, self.detector,
-                      self.control):
+        for block in (self.configuration, self.decode, self.filter, self.modulator, self.search, self.pairs,
+                      self.detector, self.control):
             block.reset()
 
     def write(self, address, data):
@@ -783,9 +1151,12 @@ class JujubeStrobe:
 
     def read(self, address):
         state = self.control.state
+        pairs = self.pairs
         return self.configuration.read_data(unsigned(address, 4), int(state == Sequencer.LOCKED),
                                             int(state == Sequencer.FAILED), state, self.search.band,
-                                            self.filter.fine_word >> 1)
+                                            self.filter.fine_word >> 1,
+                                            (pairs.step_up, pairs.step_down, pairs.band, pairs.up_valid,
+                                             pairs.down_valid))
 
     def hold_decode(self):
         """Set the decode register to a held code 0, as the reset edge leaves it."""
@@ -815,31 +1186,52 @@ class JujubeStrobe:
         search.count_edges(count_edges)
 
         # Decode the bus, the state and the TDC
+        pairs = self.pairs
+        band = search.band
         restart = registers.evaluate(*self.bus)
         self.bus = (0, 0, 0)
-        control.evaluate(registers.preset_mode, registers.start_gear, registers.fine_preset, search.band,
-                         self.filter.fine_word)
+        control.evaluate(registers.preset_mode, registers.start_gear, registers.fine_preset, band,
+                         self.filter.fine_word, pairs.pair_step(band, True) is not None,
+                         pairs.pair_step(band, False) is not None)
         self.decode.evaluate(self.captured_q, registers.tdc_offset)
         code = self.tdc_code
         held = self.tdc_held
         garbled = self.tdc_garbled
 
+        # Measure the pairs beside the chosen band, moving the band while the sequencer measures
+        measure_up, measure_down = pairs.evaluate(restart, control.start_measure, control.measuring,
+                                                  control.load_band, registers.band_preset,
+                                                  registers.band_step >> 9, band, self.filter.fine_word,
+                                                  self.tdc_count, garbled)
+        control.measured(pairs.done, pairs.lock_known, pairs.lock_word)
+
         # Run the search and the lock detector on the registered decode, then pick the next state
         start_check = detector.evaluate(control.tracking, control.locked, registers.preset_mode, code, held,
                                         garbled, registers.lock_window, control.band_step_pending)
         search.evaluate(restart, control.failed, control.start_search, start_check, control.load_band,
-                        registers.band_preset, control.step_up_request, control.step_down_request,
-                        control.rail_enable, self.filter.fine_word)
-        detector.conclude(restart, search.check_done, search.window_count)
+                        registers.band_preset, control.step_up_request or measure_up,
+                        control.step_down_request or measure_down, control.rail_enable, self.filter.fine_word,
+                        control.choice_up, control.choice_down, control.locked)
+        detector.conclude(restart, search.check_done, search.window_count, control.frequency)
         gear_request = control.advance(restart, search.search_done, detector.declare, detector.drop,
-                                       detector.ratio_fail, search.rail_fail)
+                                       detector.ratio_fail, search.rail_fail, pairs.done,
+                                       search.band_up or search.band_down)
 
-        # Move the integrator against each band step by the fine units that a band is worth
+        # Move the integrator against each band step: by the measured pair's step while tracking or
+        # locked, by the band_step register on a rail or choice step, and not at all while measuring
         word = FINE_INTEGER + FINE_FRACTION
-        if search.band_up:
-            integrator_move = signed(-(registers.band_step << 1), word + 1)
+        if control.step_up_request:
+            move = pairs.pair_step(band, True) << 10
+        elif control.step_down_request:
+            move = pairs.pair_step(band, False) << 10
+        else:
+            move = registers.band_step << 1
+        if measure_up or measure_down:
+            integrator_move = 0
+        elif search.band_up:
+            integrator_move = signed(-move, word + 1)
         elif search.band_down:
-            integrator_move = signed(registers.band_step << 1, word + 1)
+            integrator_move = signed(move, word + 1)
         else:
             integrator_move = 0
 
@@ -853,10 +1245,13 @@ class JujubeStrobe:
                       tracking_second_proportional=registers.tracking_second_proportional_shift,
                       tracking_integral=registers.tracking_integral_shift)
 
-        # Give the filter a garbled code as a held one, so the frequency gear drops it
-        fine_word_next = self.filter.evaluate(code, held or garbled, shifts, gear_request, control.filter_hold,
-                                              control.filter_load, control.filter_load_word,
-                                              control.filter_load_gear, integrator_move)
+        # Give the frequency gear the readable counts, and the PI gears the decoded code
+        readable = int(1 <= self.tdc_count <= STAGES - 1 and not garbled)
+        fine_word_next = self.filter.evaluate(code, self.tdc_count, readable, shifts, gear_request,
+                                              control.filter_hold, control.filter_load, control.filter_load_word,
+                                              control.filter_load_gear, integrator_move, control.filter_freeze)
+        if pairs.holding:
+            fine_word_next = pairs.hold_word()
         self.modulator.evaluate(fine_word_next, registers.dither_enable and not control.searching)
 
         # Clock every register on the rising edge
@@ -875,6 +1270,7 @@ class JujubeStrobe:
         self.filter.clock()
         self.modulator.clock(not control.failed)
         search.clock()
+        pairs.clock()
         detector.clock()
         control.clock()
         out.update(self.outputs())

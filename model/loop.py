@@ -1,5 +1,6 @@
 # Loop stepped once a reference cycle
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -148,6 +149,19 @@ class Loop:
 
 # Lock from reset
 
+# A declared lock must hold this many cycles with the reference steady
+HOLD_CHECK_CYCLES = 1000
+# References of the lock survey: the ring at 2.8, 3.2 and 3.6 GHz
+SURVEY_REFERENCES_HZ = (3.5e8, 4e8, 4.5e8)
+
+
+def at_reference(parameters, reference_hz):
+    """The same blocks with another reference, so the ring locks at ratio times it."""
+    if not (math.isfinite(reference_hz) and reference_hz > 0):
+        raise LoopError(f"reference {reference_hz!r} Hz must be a positive number")
+    return dataclasses.replace(parameters, reference_hz=float(reference_hz))
+
+
 @dataclass
 class LockRun:
     start: Start
@@ -155,6 +169,7 @@ class LockRun:
     band_fail: bool
     reference_period_s: float
     search_error_hz: float | None
+    fall_edge: int | None = None
     cycles: list = field(default_factory=list, repr=False)
 
     @property
@@ -163,12 +178,22 @@ class LockRun:
             return math.inf
         return (self.lock_edge + RESET_LEAD) * self.reference_period_s
 
+    @property
+    def fell(self):
+        """Lock fell within the cycles run past its rise."""
+        return self.fall_edge is not None
 
-def lock_from_reset(parameters, start, registers=None, cycles=LOCK_CYCLES):
-    """Run from reset release, band search included, until lock, band_fail or the cycle limit."""
+
+def lock_from_reset(parameters, start, registers=None, cycles=LOCK_CYCLES, hold=0):
+    """Run from reset release, band search included, until lock, band_fail or the cycle limit.
+
+    With hold, the run goes on for that many cycles past the lock's rise and notes the first edge
+    on which lock is low again, or band_fail rises.
+    """
     loop = Loop(parameters, registers, start)
     records = []
     lock_edge = None
+    fall_edge = None
     failed = False
     search_error = None
     for _ in range(cycles):
@@ -178,15 +203,18 @@ def lock_from_reset(parameters, start, registers=None, cycles=LOCK_CYCLES):
         # Note the frequency error that the search leaves, at fine 16
         if search_error is None and record.state >= 2:
             search_error = loop.dco.frequency(record.band, FINE_UNITS // 2) - parameters.target_hz
-        if record.lock:
+        if lock_edge is None and record.lock:
             lock_edge = record.edge
-            break
-        if record.band_fail:
+        elif lock_edge is not None and fall_edge is None and (not record.lock or record.band_fail):
+            fall_edge = record.edge
+        if record.band_fail and lock_edge is None:
             failed = True
+            break
+        if lock_edge is not None and (record.edge >= lock_edge + hold or fall_edge is not None):
             break
     return LockRun(start=start, lock_edge=lock_edge, band_fail=failed,
                    reference_period_s=parameters.reference_period_s, search_error_hz=search_error,
-                   cycles=records)
+                   fall_edge=fall_edge, cycles=records)
 
 
 def lock_starts(count=64, seed=1, shifts=16):
@@ -365,8 +393,12 @@ class DriftRun:
         return self.first_lock is not None and self.lock_drops == 0
 
 
-def drift_run(parameters, scale, cycles, band=None, fine_units=None, registers=None, tdc_offset=TDC_OFFSET):
-    """Preset tracking start at the fitted code, on code 0, with the ring following scale(edge).
+def drift_run(parameters, scale, cycles, band=None, fine_units=None, registers=None, tdc_offset=TDC_OFFSET,
+              gear="frequency"):
+    """Preset start at the fitted code, on code 0, with the ring following scale(edge).
+
+    The start is in the frequency gear, so the logic measures the pairs beside the band before it
+    locks, as it does after a search; gear="tracking" starts locked on the preset's own steps.
 
     The code error is the largest decoded |code| from the first locked edge on, and a run
     that never locks reads infinite. Band steps count the band changes on edges that start
@@ -379,7 +411,7 @@ def drift_run(parameters, scale, cycles, band=None, fine_units=None, registers=N
             band, fine_units = int(parameters.dco_fit["band"]), float(parameters.dco_fit["units"])
         else:
             band, fine_units = Dco(parameters.table_hz).nearest(parameters.target_hz)
-    values = preset_registers(band, fine_units, "tracking", tdc_offset, registers)
+    values = preset_registers(band, fine_units, gear, tdc_offset, registers)
     tdc = Tdc(parameters.stage_s, parameters.zero_s, parameters.wrap_s, parameters.stages)
     loop = ScaledLoop(parameters, scale, values, first_delta_s=tdc.centre(tdc_offset))
     records = [loop.step() for _ in range(cycles)]
@@ -400,3 +432,179 @@ def drift_run(parameters, scale, cycles, band=None, fine_units=None, registers=N
     return DriftRun(first_lock=first, code_error=float(np.abs(codes).max()), lock_drops=drops, band_steps=steps,
                     fine_min_units=float(words.min()), fine_max_units=float(words.max()),
                     bands=tuple(sorted({record.band for record in after})), cycles=records)
+
+
+# Disturbances from lock
+
+# Cycles held in lock before a disturbance, and the longest run after one
+LOCK_SETTLE_CYCLES = 200
+DISTURBED_CYCLES = 4000
+FROM_LOCK_LIMIT = 3000
+
+
+@dataclass(frozen=True)
+class Disturbance:
+    """A reference frequency step (relative) or a jump of the ring's phase (cycles) while locked."""
+    name: str
+    reference_step: float = 0.0
+    phase_jump: float = 0.0
+
+
+DISTURBANCES = (
+    Disturbance("reference_up_0p5pct", reference_step=0.005),
+    Disturbance("reference_down_0p5pct", reference_step=-0.005),
+    Disturbance("reference_up_2pct", reference_step=0.02),
+    Disturbance("reference_down_2pct", reference_step=-0.02),
+    Disturbance("phase_jump_half", phase_jump=0.5),
+)
+
+
+def nearest_start(parameters, registers=None, tdc_offset=TDC_OFFSET):
+    """Preset register values that start the frequency gear in the band nearest the target, at fine 16."""
+    band, _ = Dco(parameters.table_hz).nearest(parameters.target_hz)
+    return preset_registers(band, FINE_UNITS // 2, "frequency", tdc_offset, registers)
+
+
+def run_to_lock(loop, limit=FROM_LOCK_LIMIT):
+    """Step a loop until lock, and return its records; a loop that does not lock is an error."""
+    records = []
+    for _ in range(limit):
+        record = loop.step()
+        records.append(record)
+        if record.band_fail:
+            raise LoopError(f"band_fail at edge {record.edge} before the first lock")
+        if record.lock:
+            return records
+    raise LoopError(f"no lock in {limit} cycles from the preset start")
+
+
+@dataclass
+class DisturbedRun:
+    disturbance: Disturbance
+    lock_edge: int
+    disturbed_edge: int
+    held_edge: int | None
+    dropped: bool
+    band_fail: bool
+    reference_period_s: float
+    code_error: float
+    cycles: list = field(default_factory=list, repr=False)
+
+    @property
+    def relock_time_s(self):
+        """Time from the disturbance to the rise of the lock that then held; zero if lock never fell."""
+        if self.held_edge is None or self.band_fail:
+            return math.inf
+        return (self.held_edge - self.disturbed_edge) * self.reference_period_s
+
+
+def disturbed_run(parameters, disturbance, registers=None, start=Start(), settle=LOCK_SETTLE_CYCLES,
+                  cycles=DISTURBED_CYCLES, hold=HOLD_CHECK_CYCLES):
+    """Lock from a frequency-gear start in the band nearest the target, hold, then disturb.
+
+    The run ends once a lock has held `hold` cycles past the disturbance, or after `cycles`. The
+    code error is the largest |code| from the disturbance on, for reading, not a row.
+    """
+    loop = Loop(parameters, nearest_start(parameters, registers), start)
+    records = run_to_lock(loop)
+    lock_edge = records[-1].edge
+    for _ in range(settle):
+        records.append(loop.step())
+        if not records[-1].lock:
+            raise LoopError(f"lock fell at edge {records[-1].edge}, before the disturbance")
+
+    # Move the reference or the ring's phase on the coming edge
+    disturbed_edge = loop.edge
+    loop.reference_period = parameters.reference_period_s / (1.0 + disturbance.reference_step)
+    loop.phase += disturbance.phase_jump
+
+    dropped = False
+    failed = False
+    rise = disturbed_edge
+    held = None
+    after = []
+    for _ in range(cycles):
+        record = loop.step()
+        after.append(record)
+        if record.band_fail:
+            failed = True
+            break
+        if not record.lock:
+            dropped = True
+            rise = None
+        elif rise is None:
+            rise = record.edge
+        if rise is not None and record.edge - rise >= hold:
+            held = rise
+            break
+    records.extend(after)
+    codes = [abs(record.code) for record in after]
+    return DisturbedRun(disturbance=disturbance, lock_edge=lock_edge, disturbed_edge=disturbed_edge, held_edge=held,
+                        dropped=dropped, band_fail=failed, reference_period_s=loop.reference_period,
+                        code_error=float(max(codes)) if codes else math.nan, cycles=records)
+
+
+# Locked band steps
+
+# The ramp moves the lock point past the threshold at a thousandth of a unit a cycle, slow enough that
+# the tracking gear follows it within about half a code, so the code error is the band step's own
+BAND_STEP_RATE_UNITS = 1e-3
+BAND_STEP_PAST_UNITS = 1.5
+
+
+@dataclass
+class BandStepRun:
+    direction: int
+    lock_edge: int
+    band_before: int
+    band_after: int
+    steps: int
+    drops: int
+    code_error: float
+    fine_units: float
+    cycles: list = field(default_factory=list, repr=False)
+
+
+def band_step_run(parameters, direction, registers=None, start=Start(), settle=LOCK_SETTLE_CYCLES,
+                  rate=BAND_STEP_RATE_UNITS, hold=HOLD_CHECK_CYCLES, past=BAND_STEP_PAST_UNITS):
+    """A locked band step from the band nearest the target, up (direction +1) or down (-1).
+
+    The loop locks from a frequency-gear start in that band, then the ring's scale ramps at `rate`
+    units a cycle until the lock point lies `past` units beyond the locked threshold (28 units up, 4
+    down), and holds for `hold` cycles. A ring made faster by s holds the locked period with the
+    table's period s times longer, so the final scale is the ratio of the table's periods at the two
+    lock points. The code error is the largest |code| from the end of the settle to the end of the run.
+    """
+    if direction not in (1, -1):
+        raise LoopError(f"direction {direction!r} must be +1 or -1")
+    ramp = {"edge": None, "cycles": 1, "last": 1.0}
+
+    def scale(edge):
+        if ramp["edge"] is None:
+            return 1.0
+        share = min(max((edge - ramp["edge"]) / ramp["cycles"], 0.0), 1.0)
+        return 1.0 + (ramp["last"] - 1.0) * share
+
+    loop = ScaledLoop(parameters, scale, nearest_start(parameters, registers), start)
+    records = run_to_lock(loop)
+    lock_edge = records[-1].edge
+    for _ in range(settle):
+        records.append(loop.step())
+        if not records[-1].lock:
+            raise LoopError(f"lock fell at edge {records[-1].edge}, before the ramp")
+    band = records[-1].band
+    units = records[-1].fine_word / float(1 << logic_twin.FINE_FRACTION)
+    threshold = (logic_twin.Sequencer.STEP_UP_ABOVE if direction > 0
+                 else logic_twin.Sequencer.STEP_DOWN_BELOW) / float(1 << logic_twin.FINE_FRACTION)
+    target = threshold + direction * past
+    table = loop.dco.dco
+    ramp.update(edge=loop.edge, cycles=max(1, math.ceil(abs(target - units) / rate)),
+                last=table.period(band, min(max(target, 0.0), FINE_UNITS)) / table.period(band, units))
+
+    after = [loop.step() for _ in range(ramp["cycles"] + hold)]
+    records.extend(after)
+    steps = sum(1 for before, now in zip(after, after[1:]) if now.band != before.band)
+    drops = sum(1 for before, now in zip(after, after[1:]) if before.lock and not now.lock)
+    return BandStepRun(direction=direction, lock_edge=lock_edge, band_before=band, band_after=after[-1].band,
+                       steps=steps, drops=drops, code_error=float(max(abs(record.code) for record in after)),
+                       fine_units=units, cycles=records)

@@ -17,7 +17,12 @@ module band_search #(
     input  logic [5:0]             load_band,
     input  logic                   step_up_request,
     input  logic                   step_down_request,
+    input  logic                   measure_up,
+    input  logic                   measure_down,
     input  logic                   rail_enable,
+    input  logic                   choice_up,
+    input  logic                   choice_down,
+    input  logic                   clear_steps,
     input  logic [FINE_WIDTH-1:0]  fine_word,
     output logic [5:0]             band,
     output logic                   highest_band,
@@ -32,7 +37,7 @@ module band_search #(
 );
 
     localparam int SEARCH_CYCLES = 32;
-    localparam int CHOICE_CYCLES = 128;
+    localparam int CHOICE_CYCLES = 64;
     localparam int SETTLE_CYCLES = 3;
     localparam int RAIL_CYCLES = 16;
     localparam int END_BAND_CYCLES = 64;
@@ -57,7 +62,7 @@ module band_search #(
     logic                   count_clear, count_clear_next;
     logic [COUNT_WIDTH-1:0] edges, edges_sum, edges_next;
     logic [COUNT_WIDTH-1:0] count, count_inverted;
-    logic                   at_top, at_bottom, outward, rail_step;
+    logic                   at_top, at_bottom, outward, rail_step, choice_step;
     logic [6:0]             rail_count, rail_count_next, rail_cycles;
     logic                   rail_top, rail_top_next;
     logic [1:0]             steps, steps_next;
@@ -116,6 +121,7 @@ module band_search #(
     // Compare the count before the increment, which takes the adder off the band step's path
     assign rail_step = rail_enable && (at_top || at_bottom) && !outward && rail_top == at_top
         && rail_count == 7'(RAIL_CYCLES - 1) && steps != 2'(STEP_LIMIT);
+    assign choice_step = (choice_up || choice_down) && steps != 2'(STEP_LIMIT);
 
     always_comb begin
         busy_next = busy;
@@ -180,7 +186,8 @@ module band_search #(
                 end
             end
 
-            // Step toward a rail held for 16 cycles, or fail at an end band or after three steps
+            // Step toward a rail held for 16 cycles, or fail at an end band or after three steps. A choice
+            // step after the frequency gear counts as a step too, and a lock clears the count.
             if (rail_enable && (at_top || at_bottom)) begin
                 rail_top_next = at_top;
                 rail_count_next = rail_cycles;
@@ -195,22 +202,36 @@ module band_search #(
                         steps_next = steps + 2'd1;
                 end
             end
+            if (choice_up || choice_down) begin
+                if (steps == 2'(STEP_LIMIT))
+                    rail_fail = 1'b1;
+                else
+                    steps_next = steps + 2'd1;
+            end
+            if (clear_steps)
+                steps_next = '0;
         end
 
-        // Step the band on a rail or on request. Restart does not gate the step, which keeps the bus
-        // off the filter's move, and the load on the next edge replaces the band and the integrator.
+        // Step the band on a rail, on a choice or on request. Restart does not gate the step, which keeps
+        // the bus off the filter's move, and the load on the next edge replaces the band and the integrator.
+        // The pair measure's own steps leave band_up and band_down low, since they do not move the
+        // integrator and a restart from the bus can stop them.
         if (!halt) begin
             if (rail_step) begin
                 band_up = at_top;
                 band_down = at_bottom;
             end
+            if (choice_step) begin
+                band_up = choice_up;
+                band_down = choice_down;
+            end
             if (step_up_request)
                 band_up = 1'b1;
             if (step_down_request)
                 band_down = 1'b1;
-            if (band_up)
+            if (band_up || measure_up)
                 band_next = band_above;
-            else if (band_down)
+            else if (band_down || measure_down)
                 band_next = band_below;
         end
     end

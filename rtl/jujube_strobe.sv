@@ -61,7 +61,8 @@ module jujube_strobe #(
     logic signed [6:0]  tdc_code;
     logic               tdc_held;
     logic               tdc_garbled;
-    logic [WORD-1:0]    fine_word, fine_word_next;
+    logic               count_readable;
+    logic [WORD-1:0]    fine_word, fine_word_next, modulator_word;
 
     // Keep the count, units and gear for the co-simulation's cycle log
     /* verilator lint_off UNUSEDSIGNAL */
@@ -69,21 +70,33 @@ module jujube_strobe #(
     logic [5:0]         fine_units;
     logic [1:0]         gear;
     /* verilator lint_on UNUSEDSIGNAL */
+    logic [WORD:0]        move_size;
     logic signed [WORD:0] integrator_move;
     logic                 integrator_move_carry;
 
     // Sequencer, search and lock
     logic [2:0]             state;
-    logic                   running, searching, tracking, locked, failed, rail_enable;
-    logic                   start_search, load_band;
+    logic                   running, searching, frequency, measuring, tracking, locked, failed, rail_enable;
+    logic                   start_search, start_measure, load_band;
     logic                   highest_band, lowest_band;
-    logic                   filter_load, filter_hold;
+    logic                   filter_load, filter_hold, filter_freeze;
     logic [WORD-1:0]        filter_load_word;
     logic [1:0]             filter_load_gear, gear_request;
     logic                   step_up_request, step_down_request, band_step_pending;
+    logic                   choice_up, choice_down;
     logic                   search_done, check_done, band_up, band_down, rail_fail;
     logic [COUNT_WIDTH-1:0] window_count;
     logic                   start_check, declare, drop, ratio_fail;
+
+    // Pair measure
+    logic                   measure_up, measure_down, measure_done;
+    logic [WORD-1:0]        lock_word, hold_word;
+    logic                   lock_known, holding;
+    logic                   up_known, down_known;
+    logic [6:0]             up_step, down_step;
+    logic [5:0]             measured_band;
+    logic [6:0]             pair_step_up, pair_step_down;
+    logic                   pair_up_valid, pair_down_valid;
 
     registers #(
         .RESET_CONTROL     (RESET_CONTROL),
@@ -107,6 +120,11 @@ module jujube_strobe #(
         .state                                 (state),
         .band                                  (band),
         .fine_now                              (fine_word[WORD-1:1]),
+        .step_up                               (pair_step_up),
+        .step_down                             (pair_step_down),
+        .measured_band                         (measured_band),
+        .up_valid                              (pair_up_valid),
+        .down_valid                            (pair_down_valid),
         .restart                               (restart),
         .preset_mode                           (preset_mode),
         .start_gear                            (start_gear),
@@ -156,23 +174,71 @@ module jujube_strobe #(
         .garbled      (tdc_garbled)
     );
 
-    // Move the integrator against each band step by the fine units that a band is worth. A step up moves
-    // it down: the filter takes the inverted step and carries in the one that completes the negation.
+    // Take a count of 1 to 31 ones that is not garbled as readable
+    assign count_readable = tdc_count != 6'd0 && !tdc_count[5] && !tdc_garbled;
+
+    // Measure the pairs beside the chosen band, moving the band while the sequencer measures
+    pair_measure #(
+        .RESET_BAND    (RESET_BAND[5:0]),
+        .RESET_STEP    (RESET_BAND_STEP[15:9]),
+        .FINE_INTEGER  (FINE_INTEGER),
+        .FINE_FRACTION (FINE_FRACTION)
+    ) pairs (
+        .clock          (ref_clk),
+        .reset_n        (rst_n),
+        .restart        (restart),
+        .start          (start_measure),
+        .measuring      (measuring),
+        .load           (load_band),
+        .load_band      (band_preset),
+        .load_step      (band_step[15:9]),
+        .band           (band),
+        .word_units     (fine_word[WORD-1:FINE_FRACTION]),
+        .count          (tdc_count),
+        .count_readable (count_readable),
+        .band_up        (measure_up),
+        .band_down      (measure_down),
+        .done           (measure_done),
+        .lock_word      (lock_word),
+        .lock_known     (lock_known),
+        .holding        (holding),
+        .hold_word      (hold_word),
+        .up_known       (up_known),
+        .up_step        (up_step),
+        .down_known     (down_known),
+        .down_step      (down_step),
+        .measured_band  (measured_band),
+        .step_up        (pair_step_up),
+        .step_down      (pair_step_down),
+        .up_valid       (pair_up_valid),
+        .down_valid     (pair_down_valid)
+    );
+
+    // Move the integrator against each band step by the measured pair's step, in quarter units, while
+    // tracking or locked, and by the band_step register on a rail or choice step. The measure's own band
+    // steps leave it alone, and the search leaves them out of band_up and band_down. A step up moves the
+    // integrator down, so the filter takes the inverted step and carries in the one that completes the
+    // negation.
     always_comb begin
+        if (step_up_request)
+            move_size = (WORD + 1)'(up_step) << (FINE_FRACTION - 2);
+        else if (step_down_request)
+            move_size = (WORD + 1)'(down_step) << (FINE_FRACTION - 2);
+        else
+            move_size = (WORD + 1)'({band_step, 1'b0});
         integrator_move_carry = 1'b0;
         if (band_up) begin
-            integrator_move = ~(WORD + 1)'({band_step, 1'b0});
+            integrator_move = ~move_size;
             integrator_move_carry = 1'b1;
         end else if (band_down) begin
-            integrator_move = (WORD + 1)'({band_step, 1'b0});
+            integrator_move = move_size;
         end else begin
             integrator_move = '0;
         end
     end
 
-    // Give the filter a garbled code as a held one, so the frequency gear drops both differences that
-    // touch it. The PI gears still take its count, which is bounded by the saturated code like any
-    // other, and a pattern that stays garbled never locks and ends in the acquisition timeout.
+    // Give the frequency gear the readable counts and the PI gears the decoded code. A garbled pattern
+    // breaks both differences that touch it, and one that stays garbled never locks.
     loop_filter #(
         .FINE_INTEGER  (FINE_INTEGER),
         .FINE_FRACTION (FINE_FRACTION),
@@ -182,7 +248,8 @@ module jujube_strobe #(
         .clock                                 (ref_clk),
         .reset_n                               (rst_n),
         .code                                  (tdc_code),
-        .code_held                             (tdc_held || tdc_garbled),
+        .count                                 (tdc_count),
+        .count_readable                        (count_readable),
         .iir_shift_first                       (iir_shift_first),
         .iir_shift_second                      (iir_shift_second),
         .frequency_shift                       (frequency_shift),
@@ -194,6 +261,7 @@ module jujube_strobe #(
         .tracking_integral_shift               (tracking_integral_shift),
         .gear_request                          (gear_request),
         .hold                                  (filter_hold),
+        .freeze                                (filter_freeze),
         .load                                  (filter_load),
         .load_word                             (filter_load_word),
         .load_gear                             (filter_load_gear),
@@ -204,7 +272,10 @@ module jujube_strobe #(
         .gear                                  (gear)
     );
 
-    // Hold the search at the integer word, since dither would blur the count
+    // Hold the search at the integer word, since dither would blur the count, and give the bank the
+    // measure's word while a part runs
+    assign modulator_word = holding ? hold_word : fine_word_next;
+
     dsm #(
         .FINE_INTEGER  (FINE_INTEGER),
         .FINE_FRACTION (FINE_FRACTION),
@@ -214,7 +285,7 @@ module jujube_strobe #(
         .reset_n     (rst_n),
         .enable      (!failed),
         .dither      (dither_enable && !searching),
-        .word        (fine_word_next),
+        .word        (modulator_word),
         .thermometer (fine),
         .units       (fine_units)
     );
@@ -235,7 +306,12 @@ module jujube_strobe #(
         .load_band         (band_preset),
         .step_up_request   (step_up_request),
         .step_down_request (step_down_request),
+        .measure_up        (measure_up),
+        .measure_down      (measure_down),
         .rail_enable       (rail_enable),
+        .choice_up         (choice_up),
+        .choice_down       (choice_down),
+        .clear_steps       (locked),
         .fine_word         (fine_word),
         .band              (band),
         .highest_band      (highest_band),
@@ -255,6 +331,7 @@ module jujube_strobe #(
         .clock             (ref_clk),
         .reset_n           (rst_n),
         .restart           (restart),
+        .forget            (frequency),
         .tracking          (tracking),
         .locked            (locked),
         .skip_ratio        (preset_mode),
@@ -286,27 +363,39 @@ module jujube_strobe #(
         .highest_band      (highest_band),
         .lowest_band       (lowest_band),
         .fine_word         (fine_word),
+        .step_up_known     (up_known),
+        .step_down_known   (down_known),
         .search_done       (search_done),
         .declare           (declare),
         .drop              (drop),
         .ratio_fail        (ratio_fail),
         .rail_fail         (rail_fail),
+        .measure_done      (measure_done),
+        .band_moved        (band_up || band_down),
+        .lock_known        (lock_known),
+        .lock_word         (lock_word),
         .state             (state),
         .running           (running),
         .searching         (searching),
+        .frequency         (frequency),
+        .measuring         (measuring),
         .tracking          (tracking),
         .locked            (locked),
         .failed            (failed),
         .rail_enable       (rail_enable),
         .start_search      (start_search),
+        .start_measure     (start_measure),
         .load_band         (load_band),
         .filter_load       (filter_load),
         .filter_load_word  (filter_load_word),
         .filter_load_gear  (filter_load_gear),
         .filter_hold       (filter_hold),
+        .filter_freeze     (filter_freeze),
         .gear_request      (gear_request),
         .step_up_request   (step_up_request),
         .step_down_request (step_down_request),
+        .choice_up         (choice_up),
+        .choice_down       (choice_down),
         .band_step_pending (band_step_pending)
     );
 

@@ -8,6 +8,7 @@ module lock_detect #(
     input  logic                         clock,
     input  logic                         reset_n,
     input  logic                         restart,
+    input  logic                         forget,
     input  logic                         tracking,
     input  logic                         locked,
     input  logic                         skip_ratio,
@@ -54,7 +55,8 @@ module lock_detect #(
     // cross it under the dither, while ratios of 7 and 9 read 28 and 36
     assign ratio_right = window_count >= COUNT_WIDTH'(RATIO_LOW) && window_count <= COUNT_WIDTH'(RATIO_HIGH);
 
-    // Check the ratio once before the first lock, unless started from a preset
+    // Check the ratio before each lock, unless started from a preset. The frequency gear forgets the
+    // last check, so every relock checks again.
     assign start_check = enough_inside && !skip_ratio && !verified;
     // Declare after the ratio check only if the code is still inside the window, because the 36
     // cycles of the count are long enough for the loop's slow tail to carry it out
@@ -65,7 +67,7 @@ module lock_detect #(
     always_comb begin
         checking_next = checking;
         verified_next = verified;
-        if (restart) begin
+        if (restart || forget) begin
             checking_next = 1'b0;
             verified_next = 1'b0;
         end else if (start_check) begin

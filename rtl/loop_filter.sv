@@ -14,7 +14,8 @@ module loop_filter #(
     input  logic                                   clock,
     input  logic                                   reset_n,
     input  logic signed [CODE_WIDTH-1:0]           code,
-    input  logic                                   code_held,
+    input  logic [5:0]                             count,
+    input  logic                                   count_readable,
     input  logic [2:0]                             iir_shift_first,
     input  logic [2:0]                             iir_shift_second,
     input  logic [3:0]                             frequency_shift,
@@ -26,6 +27,7 @@ module loop_filter #(
     input  logic [3:0]                             tracking_integral_shift,
     input  logic [1:0]                             gear_request,
     input  logic                                   hold,
+    input  logic                                   freeze,
     input  logic                                   load,
     input  logic [FINE_INTEGER+FINE_FRACTION-1:0]  load_word,
     input  logic [1:0]                             load_gear,
@@ -58,9 +60,9 @@ module loop_filter #(
     logic signed [IIR_WIDTH-1:0]  first, first_next;
     logic signed [IIR_WIDTH-1:0]  second_negated, second_negated_next;
     logic signed [IIR_WIDTH-1:0]  step;
-    logic signed [CODE_WIDTH-1:0] previous_code;
+    logic [5:0]                   previous_count;
     logic                         previous_valid;
-    logic                         previous_held;
+    logic                         previous_readable;
     logic signed [CODE_WIDTH:0]   difference, difference_next;
     logic                         difference_valid, difference_valid_next;
 
@@ -167,9 +169,9 @@ module loop_filter #(
     prefix_adder #(.WIDTH(IIR_WIDTH)) second_adder (
         .a(second_negated), .b(second_step), .carry_in(1'b1), .sum(second_negated_next));
 
-    // Difference consecutive codes, dropping wraps and saturated codes
-    assign difference_next = (CODE_WIDTH + 1)'(code) - (CODE_WIDTH + 1)'(previous_code);
-    assign difference_valid_next = previous_valid && !previous_held && !code_held
+    // Difference consecutive readable counts, dropping wraps, so a held code's count still counts
+    assign difference_next = (CODE_WIDTH + 1)'(count) - (CODE_WIDTH + 1)'(previous_count);
+    assign difference_valid_next = previous_valid && previous_readable && count_readable
         && (difference_next <= HALF_RANGE) && (difference_next >= -HALF_RANGE);
 
     // Turn the late-positive code into a capacitance error. The error changes by the second stage's
@@ -222,7 +224,7 @@ module loop_filter #(
     always_comb begin
         if (load)
             fine_word_next = load_word;
-        else if (hold)
+        else if (hold || freeze)
             fine_word_next = fine_word;
         else
             fine_word_next = filtered_word;
@@ -236,9 +238,9 @@ module loop_filter #(
             first <= '0;
             second_negated <= '0;
             step <= '1;
-            previous_code <= '0;
+            previous_count <= '0;
             previous_valid <= 1'b0;
-            previous_held <= 1'b0;
+            previous_readable <= 1'b0;
             difference <= '0;
             difference_valid <= 1'b0;
             update <= '0;
@@ -250,9 +252,9 @@ module loop_filter #(
             first <= '0;
             second_negated <= '0;
             step <= '1;
-            previous_code <= '0;
+            previous_count <= '0;
             previous_valid <= 1'b0;
-            previous_held <= 1'b0;
+            previous_readable <= 1'b0;
             difference <= '0;
             difference_valid <= 1'b0;
             update <= '0;
@@ -264,14 +266,22 @@ module loop_filter #(
             first <= first_next;
             second_negated <= second_negated_next;
             step <= second_step;
-            previous_code <= code;
+            previous_count <= count;
             previous_valid <= 1'b1;
-            previous_held <= code_held;
+            previous_readable <= count_readable;
             difference <= difference_next;
             difference_valid <= difference_valid_next;
-            update <= update_next;
-            update_delayed <= update;
-            accumulator <= accumulator_next;
+
+            // Keep the integrator and drop the frequency gear's pending steps while frozen. The IIR and
+            // the difference follow the code, so the next gear starts from the code of its first edge.
+            if (freeze) begin
+                update <= '0;
+                update_delayed <= '0;
+            end else begin
+                update <= update_next;
+                update_delayed <= update;
+                accumulator <= accumulator_next;
+            end
             gear <= requested_gear;
             requested_gear <= gear_request;
         end

@@ -23,6 +23,11 @@ module registers #(
     input  logic [2:0]  state,
     input  logic [5:0]  band,
     input  logic [15:0] fine_now,
+    input  logic [6:0]  step_up,
+    input  logic [6:0]  step_down,
+    input  logic [5:0]  measured_band,
+    input  logic        up_valid,
+    input  logic        down_valid,
     output logic        restart,
     output logic        preset_mode,
     output logic [1:0]  start_gear,
@@ -54,6 +59,18 @@ module registers #(
     localparam logic [3:0] BAND_STEP = 4'h8;
     localparam logic [3:0] STATUS = 4'h9;
     localparam logic [3:0] FINE_NOW = 4'ha;
+    localparam logic [3:0] PAIR_STEPS = 4'hb;
+    localparam logic [3:0] PAIR_BAND = 4'hc;
+
+    // tdc_offset accepts the offsets with which the loop locks at every corner. At ss, where the chain
+    // spans 1.18 periods, offsets of 24 and more end in band_fail, and at tt and ff an offset of 2 lets a
+    // lock fall, so the range keeps a code or two from each.
+    localparam logic [15:0] TDC_OFFSET_LOW = 16'd4;
+    localparam logic [15:0] TDC_OFFSET_HIGH = 16'd20;
+    // band_step moves the integrator by value / 2048 units. It accepts 8 to 24 units, since a step of
+    // more than 24 would land past the opposite locked threshold and step back.
+    localparam logic [15:0] BAND_STEP_LOW = 16'(8 << 11);
+    localparam logic [15:0] BAND_STEP_HIGH = 16'(24 << 11);
 
     logic [15:0] status;
     logic        refused;
@@ -66,12 +83,12 @@ module registers #(
             CONTROL: return value[15:4] == '0 && value[2:1] != 2'd3;
             BAND: return value[15:6] == '0;
             FINE: return 1'b1;
-            TDC_OFFSET: return value[15:5] == '0 && value[4:0] != '0;
+            TDC_OFFSET: return value >= TDC_OFFSET_LOW && value <= TDC_OFFSET_HIGH;
             IIR: return value[15:7] == '0 && !value[3] && value[2:0] <= 3'd4 && value[6:4] <= 3'd4;
             ACQUISITION: return 1'b1;
             TRACKING: return value[15:12] == '0;
             LOCK_WINDOW: return value[15:4] == '0 && value[3:0] != '0;
-            BAND_STEP: return 1'b1;
+            BAND_STEP: return value >= BAND_STEP_LOW && value <= BAND_STEP_HIGH;
             STATUS: return (value & ~16'h0004) == '0;
             default: return 1'b0;
         endcase
@@ -79,7 +96,9 @@ module registers #(
 
     assign valid = allowed(address, write_data);
     assign accepted = write_enable && valid;
-    assign restart = accepted && address == CONTROL;
+
+    // Decode a restart from the control write alone, which keeps the other registers' checks off its path
+    assign restart = write_enable && address == CONTROL && allowed(CONTROL, write_data);
 
     // Keep only the fields, since a write that sets any other bit is refused
     always_ff @(posedge clock or negedge reset_n) begin
@@ -141,6 +160,8 @@ module registers #(
             BAND_STEP: read_data = band_step;
             STATUS: read_data = status;
             FINE_NOW: read_data = fine_now;
+            PAIR_STEPS: read_data = {1'b0, step_down, 1'b0, step_up};
+            PAIR_BAND: read_data = {6'h00, down_valid, up_valid, 2'b00, measured_band};
             default: read_data = '0;
         endcase
     end

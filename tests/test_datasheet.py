@@ -81,7 +81,8 @@ def test_register_map_from_the_rtl():
 
 def test_register_table_lists_spare_addresses():
     text = datasheet.register_table(datasheet.register_map())
-    assert "| 0xB to 0xF | none |  | reads 0 |  | writes refused |" in text
+    assert "| 0xD to 0xF | none |  | reads 0 |  | writes refused |" in text
+    assert "| 0xB | pair_steps | [6:0] | measured step from the measured band to the band above, quarter units |" in text
 
 
 def test_register_field_of_unknown_width_fails(tmp_path):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches/model"))
 
 import drift_runs  # noqa: E402
 from jujube import measure, spice  # noqa: E402
-from model import drift, loop, parameters  # noqa: E402
+from model import drift, logic, loop, parameters  # noqa: E402
 from model.dco import Dco  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -98,12 +98,16 @@ def test_zero_slope_leaves_the_plain_lock():
     corner = parameters.load(TYPICAL)
     cycles = 600
     run = loop.drift_run(corner, drift.profile(drift.Sensitivity(0.0), 100, 300, -0.05), cycles)
-    plain = loop.phase_step(corner, loop.TDC_OFFSET, cycles - 1)
-    codes = np.array([record.code for record in run.cycles[1:]])
+    plain = loop.phase_step(corner, loop.TDC_OFFSET, cycles - loop.DECODE_EDGES, gear="frequency")
+    codes = np.array([record.code for record in run.cycles[loop.DECODE_EDGES:]])
+    states = [record.state for record in run.cycles]
     print(f"first lock {run.first_lock}, code error {run.code_error}, plain codes up to {np.abs(plain.codes).max()}")
     assert np.array_equal(codes, plain.codes)
+
+    # Lock only after the pairs beside the band are measured
     assert run.first_lock is not None and run.lock_drops == 0 and run.band_steps == 0
-    assert run.code_error == np.abs(plain.codes[run.first_lock - 1:]).max()
+    assert logic.Sequencer.MEASURE in states[:run.first_lock]
+    assert run.code_error == np.abs(plain.codes[run.first_lock - loop.DECODE_EDGES:]).max()
     assert run.code_error <= 1
 
 
@@ -132,9 +136,11 @@ def test_falling_ramp_steps_the_band_down():
 def test_steep_ramp_reports_a_lock_drop():
     ring = linear_ring()
 
-    # 5% in 100 cycles is 0.36 units a cycle, far past what the integrator follows
-    run = loop.drift_run(ring, drift.profile(drift.Sensitivity(1.0), 200, 100, 0.05), 1000, registers=BAND_STEP_16)
-    print(f"{run.lock_drops} drops, code error {run.code_error}")
+    # 5% in 100 cycles is 0.36 units a cycle, far past what the integrator follows. The ramp starts
+    # at edge 600, after the lock that follows the pair measure.
+    run = loop.drift_run(ring, drift.profile(drift.Sensitivity(1.0), 600, 100, 0.05), 1400, registers=BAND_STEP_16)
+    print(f"first lock {run.first_lock}, {run.lock_drops} drops, code error {run.code_error}")
+    assert run.first_lock is not None and run.first_lock < 600
     assert run.lock_drops >= 1
     assert run.code_error > loop.WINDOW
     assert not run.held

@@ -93,9 +93,28 @@ def test_matched_step_holds_a_locked_band_step():
     corner = "tt_0p70v_25c"
     plain = drift_attempts.ramps(corner, names=("temperature_up",))["temperature_up"]
     matched = drift_attempts.ramps(corner, names=("temperature_up",), matched_step=True)["temperature_up"]
-    print(f"band_step 18 units: {plain}, matched: {matched}")
-    assert plain["band_steps"] == 1 and plain["drops"] >= 1 and plain["code_error"] > 3
+    print(f"measured pair steps: {plain}, matched: {matched}")
+
+    # A locked step takes the measured pair's step, so the design as it is holds the step as well
+    assert plain["band_steps"] == 1 and plain["drops"] == 0 and plain["code_error"] <= 1
     assert matched["band_steps"] >= 1 and matched["drops"] == 0 and matched["code_error"] <= 1
+
+
+def test_matched_step_writes_the_pair_step():
+    corner = drift_attempts.corner_parameters("tt_0p70v_25c")
+    band, units = Dco(corner.table_hz).nearest(corner.target_hz)
+    values = loop.preset_registers(band, units, "frequency")
+    attempt = drift_attempts.AttemptLoop(corner, lambda edge: 1.0, values, matched_step=True)
+    for _ in range(3):
+        attempt.step()
+
+    # The word sits below 16 units, so the next step is down, across the pair below the band
+    steps = drift.band_steps_units(corner, band)
+    written = attempt.logic.configuration.band_step
+    print(f"band {band} at {units:.2f} units: band_step {written / drift_attempts.BAND_STEP_LSB:.3f} units, "
+          f"pairs {steps}")
+    assert units < 16
+    assert written == round(steps[(band - 1, band)] * drift_attempts.BAND_STEP_LSB)
 
 
 # Searches for a limit

@@ -312,7 +312,7 @@ def test_phase_detector_deck_holds_the_stand_in_and_taps():
 
 def typical_figures():
     corner = parameters.load(ROOT / "tests/cases/model_tt_0p70v_25c.json")
-    return corner, figures.corner_figures(corner, runs=[SimpleNamespace(lock_time_s=1.6e-6)])
+    return corner, figures.corner_figures(corner, surveys={"3p2ghz": [SimpleNamespace(lock_time_s=1.6e-6, fell=False)]})
 
 
 def test_bench_prints_the_latency_and_both_gears_first(capsys):

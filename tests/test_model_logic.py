@@ -3,6 +3,7 @@
 import math
 import random
 import subprocess
+from collections import namedtuple
 from pathlib import Path
 
 import pytest
@@ -133,16 +134,22 @@ def test_twin_rejects_negative_edge_count():
 
 def test_twin_refuses_bad_writes():
     twin = logic.Logic()
-    twin.write(0x3, 0x0000)
+    twin.write(0x3, 0x0003)
     twin.step(pattern_of(16))
     assert twin.read(0x3) == 16
     assert twin.read(0x9) & 0x4
     twin.write(0x9, 0x0004)
     twin.step(pattern_of(16))
     assert not twin.read(0x9) & 0x4
-    twin.write(0x3, 0x001F)
+    twin.write(0x3, 0x0015)
     twin.step(pattern_of(16))
-    assert twin.read(0x3) == 31
+    assert twin.read(0x3) == 16 and twin.read(0x9) & 0x4
+    twin.write(0x9, 0x0004)
+    twin.step(pattern_of(16))
+    twin.write(0x3, 0x0014)
+    twin.step(pattern_of(16))
+    assert twin.read(0x3) == 20
+    assert not twin.read(0x9) & 0x4
 
 
 def test_difference_is_found_in_both_orders():
@@ -255,7 +262,8 @@ def impulse_words(tracking_proportional=0, tracking_integral=15, edges=8):
                   tracking_integral=tracking_integral)
     words = []
     for edge in range(edges):
-        loop_filter.evaluate(-8 if edge == 0 else 0, 0, shifts, logic.LoopFilter.TRACKING, 0, 0, 0,
+        code = -8 if edge == 0 else 0
+        loop_filter.evaluate(code, 16 + code, 1, shifts, logic.LoopFilter.TRACKING, 0, 0, 0,
                              logic.LoopFilter.TRACKING, 0)
         loop_filter.clock()
         words.append(loop_filter.fine_word - preset)
@@ -308,7 +316,8 @@ def test_accumulator_is_integrator_plus_proportional_term(seed):
             request = logic.LoopFilter.TRACKING if request == logic.LoopFilter.ACQUISITION else \
                 logic.LoopFilter.ACQUISITION
         error = logic.signed(-(loop_filter.second << scale), width)
-        word = loop_filter.evaluate(generator.randrange(-5, 6), 0, shifts, request, 0, 0, 0, 0, 0)
+        code = generator.randrange(-5, 6)
+        word = loop_filter.evaluate(code, 16 + code, 1, shifts, request, 0, 0, 0, 0, 0)
         expected = integrator + term(loop_filter.gear, error)
         assert 0 < expected < loop_filter.fine_max
         assert word == expected >> loop_filter.align, f"edge {edge}"
@@ -336,7 +345,8 @@ def test_top_adds_the_decode_register():
 # Lockstep against the top
 
 TOP = [RTL / name for name in ("adders.sv", "tdc_decode.sv", "loop_filter.sv", "dsm.sv", "band_search.sv",
-                               "lock_detect.sv", "sequencer.sv", "registers.sv", "jujube_strobe.sv")]
+                               "pair_measure.sv", "lock_detect.sv", "sequencer.sv", "registers.sv",
+                               "jujube_strobe.sv")]
 EDGE_FIELDS = ["count", "code", "held", "garbled", "window_count"]
 OUTPUT_FIELDS = ["band", "presc_en", "fine", "lock", "band_fail", "state", "gear", "fine_units", "fine_word",
                  "cfg_rdata"]
@@ -428,14 +438,15 @@ def random_case(seed, cycles):
     registers = {}
     if seed % 2:
         registers = dict(control=0x0B, band=generator.randrange(64), fine=generator.getrandbits(16),
-                         tdc_offset=generator.randrange(1, 32), iir=0x40, acquisition=0x0351,
-                         tracking=0x0764, lock_window=15, band_step=generator.getrandbits(16))
+                         tdc_offset=generator.randrange(4, 21), iir=0x40, acquisition=0x0351,
+                         tracking=0x0764, lock_window=15, band_step=generator.randrange(0x4000, 0xC001))
     stimulus = Stimulus(registers, frequency_cycles=generator.choice([1, 12, 40]),
                         acquisition_cycles=generator.choice([1, 20, 64]))
     writes = [(0x0, 0x0), (0x0, 0x1), (0x0, 0x3), (0x0, 0x5), (0x0, 0x9), (0x0, 0x6), (0x0, 0x10),
               (0x1, 0x3F), (0x1, 0x40), (0x2, 0xFFFF), (0x3, 0x1F), (0x3, 0x20), (0x3, 0x00), (0x4, 0x44),
               (0x4, 0x45), (0x4, 0x08), (0x5, 0xFFFF), (0x6, 0x0FFF), (0x6, 0x1000), (0x7, 0x1), (0x7, 0x0),
-              (0x7, 0x10), (0x8, 0x0001), (0x9, 0x0004), (0x9, 0x0001), (0xA, 0x0000), (0xB, 0x0000),
+              (0x7, 0x10), (0x8, 0x0001), (0x8, 0x4000), (0x8, 0xC000), (0x8, 0xC001), (0x3, 0x04), (0x3, 0x14),
+              (0x3, 0x15), (0x9, 0x0004), (0x9, 0x0001), (0xA, 0x0000), (0xB, 0x0000), (0xC, 0x0000),
               (0xF, 0x1234)]
     choices = [0, 0, 1, 1, 1, 2, 3, 6]
     window_choices = choices
@@ -514,61 +525,173 @@ def run_ring(stimulus, ring, cycles, until=None, scale_edges=1, garble=None):
     return until is None
 
 
+Change = namedtuple("Change", "cycle state band word")
+
+
+def run_path(stimulus, ring, cycles, until=None, drift_ps=0.0, garble=None):
+    """Close the loop for some cycles, or until a condition holds, and return each change of state or band.
+
+    A change holds the cycle and the state and band after it, with the fine word of the cycle before. The
+    ring's base period moves by drift_ps before every cycle.
+    """
+    path = []
+    for _ in range(cycles):
+        previous = stimulus.out
+        ring.base_ps += drift_ps
+        run_ring(stimulus, ring, 1, garble=garble)
+        out = stimulus.out
+        if (out["state"], out["band"]) != (previous["state"], previous["band"]):
+            path.append(Change(len(stimulus.lines), out["state"], out["band"], previous["fine_word"]))
+        if until is not None and until(out):
+            break
+    return path
+
+
+def states_of(path):
+    return [change.state for index, change in enumerate(path) if index == 0 or change.state != path[index - 1].state]
+
+
+def entries(path):
+    """The cycle of the first entry into each state."""
+    first = {}
+    for change in path:
+        first.setdefault(change.state, change.cycle)
+    return first
+
+
+def relock(stimulus, ring, cycles):
+    """Run from a lock that has just fallen to the frequency gear until lock comes back, and return the cycles.
+
+    The relock must pass through the frequency gear for 40 cycles, the pair measure, the acquisition gear
+    for 64 cycles and tracking, take a new 32-cycle ratio count, and lock in the band it lost lock in.
+    """
+    assert stimulus.out["state"] == 2 and not stimulus.out["lock"]
+    band = stimulus.out["band"]
+    lost = len(stimulus.lines)
+    path = [Change(lost, 2, band, None)]
+    counting = 0
+    for _ in range(cycles):
+        path += run_path(stimulus, ring, 1)
+        counting += stimulus.out["presc_en"]
+        if stimulus.out["lock"]:
+            break
+    first = entries(path)
+    print(f"  relock states {states_of(path)}, frequency gear {first.get(7, 0) - lost} cycles, acquisition "
+          f"{first.get(4, 0) - first.get(3, 0)}, ratio count {counting} cycles reading "
+          f"{stimulus.out['window_count']}, band {band} to {stimulus.out['band']}")
+    assert states_of(path) == [2, 7, 3, 4, 5]
+    assert first[7] - lost == 40 and first[4] - first[3] == 64
+    assert counting == 32 and stimulus.out["window_count"] == 32
+    assert stimulus.out["band"] == band
+    return len(stimulus.lines) - lost
+
+
 def case_search_and_lock():
-    """Search a ring that crosses 3.2 GHz near band 37, lock, then lose lock twice and relock."""
+    """Search a ring that crosses 3.2 GHz near band 37, lock, then lose lock twice and relock through the
+    frequency gear and the pair measure."""
     stimulus = Stimulus()
     ring = Ring()
-    assert run_ring(stimulus, ring, 1200, until=lambda out: out["lock"])
+    path = run_path(stimulus, ring, 1200, until=lambda out: out["lock"])
+    assert stimulus.out["lock"] and states_of(path) == [1, 2, 7, 3, 4, 5]
     assert stimulus.out["band"] in (36, 37, 38)
     print(f"  locked at cycle {len(stimulus.lines)} in band {stimulus.out['band']}")
     run_ring(stimulus, ring, 60)
 
     # Step the phase, then the frequency, each far enough to leave the window
     ring.phase = (ring.phase + 0.35) % 1.0
-    assert run_ring(stimulus, ring, 20, until=lambda out: out["state"] == 4)
-    assert run_ring(stimulus, ring, 200, until=lambda out: out["lock"])
-    print(f"  relocked after a phase step at cycle {len(stimulus.lines)}")
+    assert run_ring(stimulus, ring, 20, until=lambda out: not out["lock"])
+    cycles = relock(stimulus, ring, 400)
+    print(f"  relocked {cycles} cycles after a phase step, at cycle {len(stimulus.lines)}")
+    run_ring(stimulus, ring, 60)
     ring.base_ps += 1.0
-    assert run_ring(stimulus, ring, 20, until=lambda out: out["state"] == 4)
-    assert run_ring(stimulus, ring, 400, until=lambda out: out["lock"])
-    print(f"  relocked after a frequency step at cycle {len(stimulus.lines)}")
+    assert run_ring(stimulus, ring, 20, until=lambda out: not out["lock"])
+    cycles = relock(stimulus, ring, 400)
+    print(f"  relocked {cycles} cycles after a frequency step, at cycle {len(stimulus.lines)}")
 
     run_ring(stimulus, ring, 100)
     return stimulus
 
 
+def locked_pairs(stimulus, ring, step, band):
+    """Check both measured pair steps and the measured band through the pair registers, which the RTL reads too."""
+    stimulus.cycle(*ring.cycle(stimulus.out), address=0xB)
+    steps = stimulus.twin.read(0xB)
+    pairs = stimulus.twin.read(0xC)
+    print(f"  pair steps {steps >> 8} and {steps & 0xFF} quarter units about band {pairs & 0x3F}, "
+          f"valid {pairs >> 8:02b}")
+    assert steps == step << 8 | step
+    assert pairs == 0x300 | band
+
+
 def case_rail_steps():
     """Start in preset mode three bands too fast, so the fine word rails and the band steps up to lock."""
-    registers = dict(control=0x09, band=25, fine=0xF000, band_step=0x0D9A, lock_window=2)
+    registers = dict(control=0x09, band=25, fine=0xF000, band_step=0x4000, lock_window=2)
     stimulus = Stimulus(registers)
-    ring = Ring()
-    # Three rail steps reach band 28, whose lock point lies 0.5 unit under the top rail, so band steps in
-    # tracking carry it on to band 31 before lock
-    assert run_ring(stimulus, ring, 600, until=lambda out: out["lock"])
-    assert stimulus.out["band"] == 31
-    assert 4 << 12 <= stimulus.out["fine_word"] <= 28 << 12
-    print(f"  locked at cycle {len(stimulus.lines)} in band {stimulus.out['band']}")
+    # A band is worth 8 fine units on this ring, as band_step says. The lock points lie at 50, 42 and 34
+    # units in bands 25 to 27, so three rail steps reach band 28, whose lock point of 26 units lies more
+    # than half a step above 16. The measure about band 28 therefore starts the acquisition in band 29 at
+    # 18 units.
+    ring = Ring(base_ps=130.0, band_ps=5.84)
+    path = run_path(stimulus, ring, 600, until=lambda out: out["lock"] or out["band_fail"])
+    assert stimulus.out["lock"]
+    assert [(change.state, change.band) for change in path] == [
+        (2, 25), (2, 26), (2, 27), (2, 28), (7, 27), (7, 28), (7, 29), (7, 28), (3, 29), (4, 29), (5, 29)]
+    assert [change.word for change in path[1:4]] == [0x1FFFF] * 3
+    assert abs(stimulus.out["fine_word"] - (18 << 12)) < 1 << 11
+    print(f"  locked at cycle {len(stimulus.lines)} in band 29 after three rail steps up, word "
+          f"{stimulus.out['fine_word'] / 4096:.3f}")
+    locked_pairs(stimulus, ring, 32, 28)
 
     # Reset over the capture, then start from a band that rails toward band 0
+    ring.base_ps = 45.3
     stimulus.cycle(pattern_of(16), 0, mode=2)
     stimulus.cycle(pattern_of(16), 0, write=(0x1, 48))
     stimulus.cycle(pattern_of(16), 0, write=(0x2, 0x1000))
     stimulus.cycle(pattern_of(16), 0, write=(0x0, 0x09))
-    # Lock points sit at 0.7, 2.4, 4.1 and 5.8 units in bands 46 to 43, and the word dithers across the
-    # step-down point of 4 units in band 44
-    assert run_ring(stimulus, ring, 600, until=lambda out: out["lock"])
-    assert stimulus.out["band"] in (43, 44)
-    assert 4 << 12 <= stimulus.out["fine_word"] <= 28 << 12
-    print(f"  locked at cycle {len(stimulus.lines)} in band {stimulus.out['band']}")
-
-    # Lock with the word above 28 units, so the locked loop steps the band up twice
-    stimulus.cycle(*ring.cycle(stimulus.out), write=(0x1, 29))
-    stimulus.cycle(*ring.cycle(stimulus.out), write=(0x2, 0xE000))
-    stimulus.cycle(*ring.cycle(stimulus.out), write=(0x0, 0x0D))
-    assert run_ring(stimulus, ring, 600, until=lambda out: out["lock"])
-    assert run_ring(stimulus, ring, 300, until=lambda out: out["band"] == 31)
+    # Lock points lie at -18, -10 and -2 units in bands 48 to 46, so three rail steps down reach band 45,
+    # whose lock point of 6 units lies more than half a step below 16, and the loop locks in band 44 at 14
+    path = run_path(stimulus, ring, 600, until=lambda out: out["lock"] or out["band_fail"])
     assert stimulus.out["lock"]
-    print(f"  stepped to band 31 while locked at cycle {len(stimulus.lines)}")
+    assert [(change.state, change.band) for change in path] == [
+        (2, 48), (2, 47), (2, 46), (2, 45), (7, 44), (7, 45), (7, 46), (7, 45), (3, 44), (4, 44), (5, 44)]
+    assert [change.word for change in path[1:4]] == [0] * 3
+    assert abs(stimulus.out["fine_word"] - (14 << 12)) < 1 << 11
+    print(f"  locked at cycle {len(stimulus.lines)} in band 44 after three rail steps down, word "
+          f"{stimulus.out['fine_word'] / 4096:.3f}")
+    locked_pairs(stimulus, ring, 32, 45)
+
+    # Lock from a preset in band 29 at 26 units, where band_step is the step of both its pairs
+    ring.base_ps = 124.2
+    stimulus.cycle(*ring.cycle(stimulus.out), write=(0x1, 29))
+    stimulus.cycle(*ring.cycle(stimulus.out), write=(0x2, 0xD000))
+    stimulus.cycle(*ring.cycle(stimulus.out), write=(0x0, 0x0D))
+    path = run_path(stimulus, ring, 100, until=lambda out: out["lock"])
+    assert stimulus.out["lock"] and states_of(path) == [4, 5] and stimulus.out["band"] == 29
+    print(f"  locked from the preset at cycle {len(stimulus.lines)}")
+
+    # Speed the ring up slowly, so the locked word passes 28 units and the band steps up by the pair's 8
+    # units with lock held. The drift of 0.002 ps a cycle keeps the code within the window of 2.
+    path = run_path(stimulus, ring, 1500, until=lambda out: out["band"] != 29 or not out["lock"], drift_ps=-0.002)
+    assert [(change.state, change.band) for change in path] == [(5, 30)]
+    moved = path[0].word - stimulus.out["fine_word"]
+    print(f"  stepped to band 30 while locked at cycle {len(stimulus.lines)}, word {path[0].word / 4096:.3f} "
+          f"down by {moved / 4096:.3f}")
+    assert path[0].word > 28 << 12
+    assert abs(moved - (8 << 12)) < 1 << 9
+
+    # Drift on until the word passes 28 units again. Pair (30, 31) was not measured, so the loop relocks
+    # through the frequency gear, which steps to band 31, and the measure about it.
+    path = run_path(stimulus, ring, 4000, until=lambda out: out["state"] != 5, drift_ps=-0.002)
+    assert [(change.state, change.band) for change in path] == [(2, 30)]
+    assert path[0].word > 28 << 12
+    assert stimulus.twin.control.unknown_step and not stimulus.twin.detector.drop
+    print(f"  relocking at cycle {len(stimulus.lines)} from a step to a pair not measured")
+    path += run_path(stimulus, ring, 400, until=lambda out: out["lock"])
+    assert stimulus.out["lock"]
+    assert [(change.state, change.band) for change in path] == [
+        (2, 30), (2, 31), (7, 30), (7, 31), (7, 32), (7, 31), (3, 31), (4, 31), (5, 31)]
+    print(f"  relocked at cycle {len(stimulus.lines)} in band 31")
+    locked_pairs(stimulus, ring, 32, 31)
     run_ring(stimulus, ring, 50)
     return stimulus
 
@@ -655,49 +778,87 @@ def case_ratio_and_writes():
 
 
 def case_counter_limits():
-    """Fill the window counter to its limit in one choice window and read exactly 128 in the other."""
+    """Fill the window counter to its limit in one choice window and read exactly 64 in the other, in both
+    orders."""
     stimulus = Stimulus()
-    rates = {6: 6, 7: 1}
-    while stimulus.out["state"] == 1 or not stimulus.lines:
-        search = stimulus.twin.search
-        edges = rates.get(search.phase, 0) if stimulus.out["presc_en"] else 0
-        stimulus.cycle(pattern_of(16), edges)
-        if search.phase == 7 and search.first_count:
-            assert search.first_count == 511
-    assert stimulus.out["band"] == 1
-    print(f"  chose band 1 after a full counter at cycle {len(stimulus.lines)}")
-    for _ in range(50):
-        stimulus.cycle(pattern_of(16), 1)
+    # Nine edges a cycle for 64 cycles would wrap the 9-bit counter to exactly 64 and turn the choice
+    for rates, counts, band in [({6: 9, 7: 1}, (511, 64), 1), ({6: 1, 7: 9}, (64, 511), 0)]:
+        if stimulus.lines:
+            stimulus.cycle(pattern_of(16), 0, mode=1)
+        while stimulus.out["state"] in (0, 1):
+            search = stimulus.twin.search
+            edges = rates.get(search.phase, 0) if stimulus.out["presc_en"] else 0
+            out = stimulus.cycle(pattern_of(16), edges)
+        read = (stimulus.twin.search.first_count, out["window_count"])
+        print(f"  choice windows read {read[0]} and {read[1]}, band {stimulus.out['band']} at cycle "
+              f"{len(stimulus.lines)}")
+        assert read == counts and stimulus.out["band"] == band
+        for _ in range(50):
+            stimulus.cycle(pattern_of(16), 1)
     return stimulus
 
 
 def case_raw_taps():
-    """Feed the chain's raw taps, which decode inside the window at every phase, so the timeout ends the search."""
+    """Feed the chain's raw taps, which decode inside the window at every phase, so no lock comes and each
+    timeout, 1,024 cycles outside the pair measure, sends the loop back to the frequency gear, after the
+    search and after a preset start in tracking."""
     stimulus = Stimulus()
     ring = Ring()
-    search_end = None
-    tracking_cycles = 0
-    while not stimulus.out["band_fail"] and len(stimulus.lines) < 2000:
-        state = stimulus.out["state"]
+
+    def raw(pattern):
+        return pattern ^ RAW_TAPS
+
+    # Run through two timeouts. No count is readable, so every part of the measure runs to its own limit,
+    # and the timer holds while the measure runs
+    path = run_path(stimulus, ring, 4600, until=lambda out: out["lock"] or out["band_fail"], garble=raw)
+    states = states_of(path)
+    entered = [(change.cycle, change.state, change.band) for index, change in enumerate(path)
+               if index == 0 or change.state != path[index - 1].state]
+    relocks = [cycle for cycle, state, _ in entered if state == 2]
+    measures = [cycle for cycle, state, _ in entered if state == 7]
+    acquisitions = [cycle for cycle, state, _ in entered if state == 3]
+    bands = [band for _, state, band in entered if state == 2]
+    print(f"  states {states} over {len(stimulus.lines)} cycles, frequency gear from cycles {relocks} in bands "
+          f"{bands}, measures from {measures} to {acquisitions}")
+    assert not stimulus.out["lock"] and not stimulus.out["band_fail"]
+    assert states == [1] + [2, 7, 3, 4] * 2 + [2, 7]
+    assert [measure - start for start, measure in zip(relocks, measures)] == [40] * 3
+    lengths = [end - begin for begin, end in zip(measures, acquisitions)]
+    assert lengths == [lengths[0]] * 2 and lengths[0] > 4 * logic.PairMeasure.TIMEOUT_CYCLES
+    assert [later - earlier - length for earlier, later, length in zip(relocks, relocks[1:], lengths)] == [1024] * 2
+    # Every measure ends in the band it started from, so each relock starts where the last one did
+    assert len(set(bands)) == 1
+
+    # Start in tracking from a preset, where the taps decode inside the window and are all dropped
+    for write in [(0x1, 37), (0x0, 0x0D)]:
         pattern, edges = ring.cycle(stimulus.out)
-        out = stimulus.cycle(pattern ^ RAW_TAPS, edges)
-        assert not out["lock"]
-        if state == 1 and out["state"] == 2:
-            search_end = len(stimulus.lines)
+        stimulus.cycle(raw(pattern), edges, write=write)
+    start = len(stimulus.lines)
+    tracking_cycles = 0
+    inside = 0
+    path = []
+    for _ in range(2100):
+        state = stimulus.out["state"]
+        path += run_path(stimulus, ring, 1, garble=raw)
+        out = stimulus.out
+        assert not out["lock"] and not out["band_fail"]
         if state == 4:
-            assert -3 <= out["code"] <= 3 and out["garbled"] and not out["held"]
             tracking_cycles += 1
-    assert stimulus.out["band_fail"] and search_end is not None
-    print(f"  band_fail at cycle {len(stimulus.lines)}, {len(stimulus.lines) - search_end} after the search, "
-          f"in band {stimulus.out['band']}, {tracking_cycles} tracking cycles inside the window")
-    assert len(stimulus.lines) - search_end == 1024
-    assert tracking_cycles > 16
-    run_ring(stimulus, ring, 20, garble=lambda pattern: pattern ^ RAW_TAPS)
+            inside += -3 <= out["code"] <= 3 and out["garbled"] and not out["held"]
+    relocks = [change.cycle - start for change in path if change.state == 2]
+    print(f"  {inside} of {tracking_cycles} tracking cycles inside the window, then states {states_of(path)}, "
+          f"frequency gear from cycles {relocks} after the preset")
+    assert states_of(path) == [4, 2, 7]
+    # The first tracking edge takes the held code that reset leaves in the decode register
+    assert tracking_cycles == 1024 and inside == 1023
+    assert relocks == [1025]
+    run_ring(stimulus, ring, 20, garble=raw)
     return stimulus
 
 
 def case_garbled_while_locked():
-    """Hold lock through three garbled patterns of each kind, lose it on four, then relock with no new count."""
+    """Hold lock through three garbled patterns of each kind, lose it on four, then relock through the
+    frequency gear, the pair measure and a new ratio count."""
     stimulus = Stimulus()
     ring = Ring()
     generator = random.Random(5)
@@ -716,12 +877,10 @@ def case_garbled_while_locked():
     run_ring(stimulus, ring, 4, garble=lambda pattern: pattern ^ RAW_TAPS)
     assert stimulus.out["lock"]
     run_ring(stimulus, ring, 1)
-    assert stimulus.out["state"] == 4
+    assert stimulus.out["state"] == 2 and stimulus.twin.detector.drop
     print(f"  lock lost on the fourth raw pattern at cycle {len(stimulus.lines)}")
-    lost = len(stimulus.lines)
-    assert run_ring(stimulus, ring, 40, until=lambda out: out["lock"] or out["presc_en"])
-    assert stimulus.out["lock"]
-    print(f"  relocked {len(stimulus.lines) - lost} cycles later with no count")
+    cycles = relock(stimulus, ring, 400)
+    print(f"  relocked {cycles} cycles later")
     run_ring(stimulus, ring, 50)
     return stimulus
 

@@ -9,9 +9,11 @@ import pytest
 
 from model import figures, loop, parameters, tdc
 from model import logic as logic_twin
+from model.dco import Dco
 from model.transfer import Gains
 
 EXAMPLE = Path(__file__).parent / "cases/model_example.json"
+TYPICAL = Path(__file__).parent / "cases/model_tt_0p70v_25c.json"
 REFERENCE_PERIOD = 2.5e-9
 STAGE = 7.41e-12
 
@@ -206,6 +208,34 @@ def test_locked_ring_passes_the_ratio_count():
     assert run.lock_edge is not None and not run.band_fail
 
 
+def test_lock_from_reset_holds_past_its_rise():
+    corner = parameters.load(TYPICAL)
+    start = loop.lock_starts()[0]
+    run = loop.lock_from_reset(corner, start, hold=loop.HOLD_CHECK_CYCLES)
+    locks = [cycle.lock for cycle in run.cycles]
+    print(f"start 0: lock at edge {run.lock_edge}, fall {run.fall_edge}, last edge {run.cycles[-1].edge}")
+    assert run.lock_edge is not None and not run.band_fail
+    assert not run.fell and run.fall_edge is None
+    assert run.cycles[-1].edge == run.lock_edge + loop.HOLD_CHECK_CYCLES
+    assert all(locks[run.lock_edge:]) and not any(locks[:run.lock_edge])
+
+    # Without a hold the run ends on the rise
+    plain = loop.lock_from_reset(corner, start)
+    assert plain.lock_edge == run.lock_edge and plain.cycles[-1].edge == run.lock_edge and not plain.fell
+
+
+def test_lock_from_reset_notes_a_fall():
+    # An IIR shift of 7, which the iir register refuses, lags the locked loop until it rings out of the window
+    assert not logic_twin.Registers().allowed(logic_twin.Registers.IIR, 0x07)
+    corner = parameters.load(TYPICAL)
+    run = loop.lock_from_reset(corner, loop.lock_starts()[0], registers={"iir": 0x07}, hold=loop.HOLD_CHECK_CYCLES)
+    print(f"iir 0x07: lock at edge {run.lock_edge}, fall {run.fall_edge}, band_fail {run.band_fail}")
+    assert run.lock_edge is not None and not run.band_fail
+    assert run.fell and run.lock_edge < run.fall_edge < run.lock_edge + loop.HOLD_CHECK_CYCLES
+    assert run.cycles[-1].edge == run.fall_edge and not run.cycles[-1].lock
+    assert all(cycle.lock for cycle in run.cycles[run.lock_edge:run.fall_edge])
+
+
 def fake_run(microseconds):
     edge = round(microseconds * 1e-6 / REFERENCE_PERIOD - loop.RESET_LEAD)
     return loop.LockRun(start=loop.Start(), lock_edge=edge, band_fail=False,
@@ -216,17 +246,41 @@ def test_worst_lock_time_in_either_order():
     corner = parameters.load(EXAMPLE)
     short, long = fake_run(1.0), fake_run(2.5)
     for runs in ([short, long], [long, short]):
-        result = figures.corner_figures(corner, runs=runs)
+        result = figures.corner_figures(corner, surveys={"3p2ghz": runs})
         assert result["lock_time_us"] == pytest.approx(long.lock_time_s * 1e6)
     failed = loop.LockRun(start=loop.Start(), lock_edge=None, band_fail=True, reference_period_s=REFERENCE_PERIOD,
                           search_error_hz=None)
-    result = figures.corner_figures(corner, runs=[short, failed])
+    result = figures.corner_figures(corner, surveys={"3p2ghz": [short, failed]})
     assert math.isinf(result["lock_time_us"]) and result["lock_failures"] == 1
+
+    # The worst over every survey, in either order of the surveys
+    for surveys in ({"2p8ghz": [long], "3p2ghz": [short]}, {"3p2ghz": [short], "2p8ghz": [long]}):
+        result = figures.corner_figures(corner, surveys=surveys)
+        assert result["lock_time_us"] == pytest.approx(long.lock_time_s * 1e6)
+        assert result["lock_time_3p2ghz_us"] == pytest.approx(short.lock_time_s * 1e6)
+        assert result["lock_starts"] == 2
+
+
+def test_lock_drops_count_the_runs_that_fell():
+    corner = parameters.load(EXAMPLE)
+    held, fell = fake_run(1.0), fake_run(1.2)
+    fell.fall_edge = fell.lock_edge + 40
+    for surveys in ({"2p8ghz": [held, fell], "3p2ghz": [held]}, {"2p8ghz": [held], "3p2ghz": [fell, held]}):
+        result = figures.corner_figures(corner, surveys=surveys)
+        assert result["lock_drops"] == 1
+        assert sum(result[name] for name in ("lock_drops_2p8ghz", "lock_drops_3p2ghz")) == 1
+
+
+def test_empty_survey_is_refused():
+    corner = parameters.load(EXAMPLE)
+    for surveys in ({}, {"3p2ghz": []}):
+        with pytest.raises(ValueError):
+            figures.corner_figures(corner, surveys=surveys)
 
 
 def test_corner_figures_of_the_example():
     corner = parameters.load(EXAMPLE)
-    result = figures.corner_figures(corner, runs=[fake_run(1.6)])
+    result = figures.corner_figures(corner, surveys={"3p2ghz": [fake_run(1.6)]})
     print(", ".join(f"{name} {value:.4g}" for name, value in result.items()))
     assert result["gain_codes_per_unit"] == pytest.approx(0.4702, abs=1e-4)
     assert result["tdc_span_periods"] == pytest.approx(0.7588, abs=1e-4)
@@ -238,3 +292,80 @@ def test_register_gains_follow_the_registers():
     gears = figures.register_gains({"tracking": 0x0953, "iir": 0x0011})
     assert gears["tracking"] == Gains(3, 9, 5, 1, 1)
     assert gears["acquisition"].proportional_shift == 2
+
+
+# Disturbances from lock
+
+def ring_frequency(cycles):
+    """Mean ring frequency over whole reference cycles."""
+    return float(np.mean([1.0 / cycle.period_s for cycle in cycles]))
+
+
+@pytest.mark.parametrize("name", ["reference_up_2pct", "reference_down_2pct", "phase_jump_half"])
+def test_disturbed_run_relocks(name):
+    corner = parameters.load(TYPICAL)
+    disturbance = {item.name: item for item in loop.DISTURBANCES}[name]
+    run = loop.disturbed_run(corner, disturbance)
+    after = run.cycles[run.disturbed_edge:]
+    states = {cycle.state for cycle in after}
+    frequency = ring_frequency(run.cycles[-500:])
+    expected = corner.target_hz * (1 + disturbance.reference_step)
+    print(f"{name}: lock {run.lock_edge}, disturbed {run.disturbed_edge}, held from {run.held_edge}, "
+          f"relock {run.relock_time_s * 1e9:.1f} ns, ring {frequency / 1e9:.5f} GHz against {expected / 1e9:.5f}")
+    assert run.dropped and not run.band_fail and run.held_edge is not None
+    assert not any(cycle.band_fail for cycle in after)
+
+    # Relock through the frequency gear and the pair measure
+    assert {logic_twin.Sequencer.FREQUENCY, logic_twin.Sequencer.MEASURE} <= states
+
+    # Lock rises on the held edge and stays up to the end
+    assert not run.cycles[run.held_edge - 1].lock and all(cycle.lock for cycle in run.cycles[run.held_edge:])
+    assert run.cycles[-1].edge == run.held_edge + loop.HOLD_CHECK_CYCLES
+    period = corner.reference_period_s / (1 + disturbance.reference_step)
+    assert run.relock_time_s == pytest.approx((run.held_edge - run.disturbed_edge) * period, rel=1e-12)
+    assert run.relock_time_s > 0
+    assert frequency == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [1e-5, -1e-5])
+def test_disturbance_that_keeps_lock_relocks_in_no_time(step):
+    corner = parameters.load(TYPICAL)
+    run = loop.disturbed_run(corner, loop.Disturbance("reference_tiny", reference_step=step))
+    print(f"step {step:+g}: held from {run.held_edge}, disturbed {run.disturbed_edge}, code error {run.code_error}")
+    assert not run.dropped and not run.band_fail
+    assert run.held_edge == run.disturbed_edge and run.relock_time_s == 0.0
+    assert all(cycle.lock for cycle in run.cycles[run.lock_edge:])
+    assert run.cycles[-1].edge == run.disturbed_edge + loop.HOLD_CHECK_CYCLES
+    assert run.code_error <= loop.WINDOW
+
+
+# Locked band steps
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_band_step_run_takes_one_locked_step(direction):
+    corner = parameters.load(TYPICAL)
+    run = loop.band_step_run(corner, direction)
+    after = run.cycles[run.lock_edge:]
+    moves = [(before, now) for before, now in zip(after, after[1:]) if now.band != before.band]
+    print(f"direction {direction:+d}: bands {run.band_before} to {run.band_after}, {run.steps} steps, "
+          f"{run.drops} drops, code error {run.code_error}")
+    assert run.steps == 1 and len(moves) == 1 and run.drops == 0
+    assert run.band_after == run.band_before + direction
+    assert all(cycle.lock for cycle in after)
+    assert run.code_error <= loop.WINDOW
+
+    # The word lands where the new band runs at the old band's frequency
+    before, now = moves[0]
+    table = Dco(corner.table_hz)
+    unit = 1 << logic_twin.FINE_FRACTION
+    landing = table.position(now.band, table.frequency(before.band, before.fine_word / unit))
+    print(f"word {before.fine_word / unit:.3f} in band {before.band} to {now.fine_word / unit:.3f} in band "
+          f"{now.band}, table {landing:.3f}")
+    assert now.fine_word / unit == pytest.approx(landing, abs=0.5)
+
+
+def test_band_step_run_refuses_a_direction():
+    corner = parameters.load(TYPICAL)
+    for direction in (0, 2):
+        with pytest.raises(loop.LoopError):
+            loop.band_step_run(corner, direction)

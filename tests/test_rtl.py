@@ -56,9 +56,10 @@ def test_gear_shift_is_bumpless(tmp_path):
     assert output.count("shift to gear") == 2
 
 
-def test_filter_load_hold_move_and_second_term(tmp_path):
+def test_filter_load_hold_freeze_move_and_second_term(tmp_path):
     output = simulate(tmp_path, "filter_controls_tb", [ROOT / "rtl/loop_filter.sv", ROOT / "rtl/adders.sv"])
-    assert output.count("ok ") == 12
+    assert output.count("ok ") == 17
+    assert "ok third edge after a freeze, one frequency step: -1.000000 units" in output
 
 
 @pytest.mark.parametrize("first_count", [20, 2])
@@ -85,12 +86,30 @@ def test_band_search_picks_band(tmp_path, profile, band):
     output = simulate(tmp_path, "band_search_tb", [ROOT / "rtl/band_search.sv", ROOT / "rtl/adders.sv"], {"PROFILE": profile})
     assert f"ok profile {profile} chose band {band}" in output
     assert output.count("32 cycles high") == 6
-    assert output.count("128 cycles high") == (0 if band == 63 else 2)
+    assert output.count("64 cycles high") == (0 if band == 63 else 2)
 
 
-def test_rail_steps_and_band_fail(tmp_path):
+def test_pair_measure_known_drifts(tmp_path):
+    """Steps and lock points from drifts of known codes an edge, over both signs of the divisor and a part that
+    times out."""
+    output = simulate(tmp_path, "pair_measure_tb", [ROOT / "rtl/pair_measure.sv", ROOT / "rtl/adders.sv"])
+    assert "ok positive divisor: up step in quarter units: 48" in output
+    assert "ok positive divisor: down step in quarter units: 80" in output
+    assert "ok negative divisor: up step in quarter units: 56" in output
+    assert "ok negative divisor: down step in quarter units: 40" in output
+    assert "ok negative divisor: lock word: 40960" in output
+    assert "ok timeout: part 3 edges: 256" in output
+    assert "ok timeout: valid flags: 1" in output
+    assert "ok timeout: lock word: 90112" in output
+    assert output.count("edges off the hold band or word: 0") == 3
+
+
+def test_rail_and_choice_steps_and_band_fail(tmp_path):
     output = simulate(tmp_path, "rail_steps_tb", [ROOT / "rtl/band_search.sv", ROOT / "rtl/adders.sv"])
     assert "ok fourth rail failure cycle: 16" in output
+    assert "ok choice failure: 1" in output
+    assert "ok band after one measure step up and two down: 38" in output
+    assert "ok failure cycle of the fourth step after the lock: 16" in output
     assert "ok failure on cycle 64 at band 63: 1" in output
     assert "ok failure cycle at band 0: 64" in output
 
@@ -106,7 +125,7 @@ def test_lock_needs_a_ratio_of_8(tmp_path, ring_mhz, count, locks):
     output = simulate(tmp_path, "lock_detect_tb", sources, {"RING_MHZ": ring_mhz})
     assert f"ratio count: {count}\n" in output
     assert f"lock declared: {int(locks)}\n" in output
-    assert ("ok relock on the 16th in-window code" in output) == locks
+    assert ("ok relock after a new count: 36" in output) == locks
 
 
 def test_lock_waits_for_a_settled_code(tmp_path):
@@ -125,6 +144,7 @@ def test_lock_in_preset_mode_skips_the_count(tmp_path):
     output = simulate(tmp_path, "lock_detect_tb", sources, {"PRESET": 1})
     assert "ok preset lock on the 16th in-window code" in output
     assert "ok loss on the 4th outside code" in output
+    assert "ok relock on the 16th in-window code" in output
     assert "ok presc_en cycles after relock: 0" in output
 
 
@@ -141,7 +161,9 @@ def test_raw_taps_never_lock(tmp_path, preset):
 def test_registers_reset_and_refuse(tmp_path):
     output = simulate(tmp_path, "registers_tb", [ROOT / "rtl/registers.sv"])
     assert output.count("ok reset value") == 9
-    assert output.count("ok refused") == 18
+    assert output.count("ok refused") == 23
+    assert "ok pair steps: address b reads 4a35" in output
+    assert "ok pair band: address c reads 011b" in output
 
 
 def test_top_register_reset_values(tmp_path):
@@ -161,13 +183,19 @@ def test_top_register_reset_values(tmp_path):
     # Status in reset: state 0, band 32, and fine_now 16.0
     assert reads[9] == 32 << 8
     assert reads[10] == 16 << 11
-    assert all(reads[address] == 0 for address in range(11, 16))
+    # Both pairs of the reset band hold the band_step register's 18 units, 72 quarter units, as measured
+    step = values["RESET_BAND_STEP"] >> 9
+    assert reads[11] == step << 8 | step == 72 << 8 | 72
+    assert reads[12] == 3 << 8 | values["RESET_BAND"] == 3 << 8 | 32
+    assert all(reads[address] == 0 for address in range(13, 16))
 
 
-def test_sequencer_preset_timeout_and_restart(tmp_path):
+def test_sequencer_preset_timeout_rail_fail_and_restart(tmp_path):
     output = simulate(tmp_path, "sequencer_tb")
     assert "ok edges in acquisition: 64" in output
     assert "ok edges before the timeout: 1024" in output
+    assert "ok state after the timeout: 2" in output
+    assert "ok band_fail after the rail at band 63: 1" in output
 
 
 def test_search_then_lock_after_a_count_of_32(tmp_path):

@@ -78,10 +78,13 @@ class Ring:
         self.reference_hz = case["reference_hz"]
         self.phase = case["start_phase"]
         self.previous_period = None
+        self.scale = 1.0
+        self.ramp = None
 
     def cycle(self, band, units):
         """TDC pattern of this reference edge and the ring's rising edges up to the next one."""
-        period = self.dco.period(band, units)
+        self.follow_ramp()
+        period = self.dco.period(band, units) / self.scale
         delta = self.tdc.resampled(self.phase, self.previous_period or period, period)
         pattern = self.tdc.pattern(self.tdc.code(delta))
         following = self.phase + 1 / (self.reference_hz * period)
@@ -92,6 +95,32 @@ class Ring:
 
     def jump(self, cycles):
         self.phase += cycles
+
+    def change_reference(self, share):
+        """Move the reference frequency by a share of itself from the coming cycle on."""
+        if not (math.isfinite(share) and share > -1):
+            raise BenchError(f"reference step {share!r} must be a number above -1")
+        self.reference_hz *= 1 + share
+
+    def ramp_scale(self, last, cycles):
+        """Divide the ring's periods by a scale that moves evenly to last over the coming cycles.
+
+        The first cycle runs at the present scale and cycle number `cycles` reaches last, as
+        ScaledLoop's scale(edge) does in the loop model.
+        """
+        if not (math.isfinite(last) and last > 0):
+            raise BenchError(f"ring scale {last!r} must be a positive number")
+        if cycles < 1:
+            raise BenchError(f"a ramp needs one cycle or more, not {cycles}")
+        self.ramp = dict(first=self.scale, last=last, cycles=cycles, done=0)
+
+    def follow_ramp(self):
+        if self.ramp is None:
+            return
+        ramp = self.ramp
+        share = min(ramp["done"] / ramp["cycles"], 1.0)
+        self.scale = ramp["first"] + (ramp["last"] - ramp["first"]) * share
+        ramp["done"] += 1
 
 
 def make_twin(case):
@@ -150,8 +179,8 @@ FIELDS = (
     (0x6, 0x000F), (0x6, 0x00F0), (0x6, 0x0F00),
     (0x7, 0x000F), (0x8, 0xFFFF),
 )
-FIELD_LIMITS = {(0x0, 0x0006): (0, 2), (0x3, 0x003F): (1, 31), (0x4, 0x0007): (0, 4), (0x4, 0x0070): (0, 4),
-                (0x7, 0x000F): (1, 15)}
+FIELD_LIMITS = {(0x0, 0x0006): (0, 2), (0x3, 0x003F): (4, 20), (0x4, 0x0007): (0, 4), (0x4, 0x0070): (0, 4),
+                (0x7, 0x000F): (1, 15), (0x8, 0xFFFF): (0x4000, 0xC000)}
 UNIT = 1 << 11
 
 
@@ -197,16 +226,67 @@ def write_sequence(registers, band, fine):
 def refused_writes():
     """Writes that must be refused: out of range, outside the fields, or to a read-only register."""
     return [
-        (0x3, 0x0000), (0x3, 0x0020),
+        (0x3, 0x0000), (0x3, 0x0003), (0x3, 0x0015), (0x3, 0x0020),
+        (0x8, 0x3FFF), (0x8, 0xC001),
         (0x4, 0x0005), (0x4, 0x0050), (0x4, 0x0008),
         (0x7, 0x0000),
         (0x0, 0x000E), (0x0, 0x0010),
         (0x1, 0x0040),
-        (0xA, 0x1234),
+        (0xA, 0x1234), (0xB, 0x1234), (0xC, 0x0100),
     ]
 
 
+# Locked band steps
+
+# Locked, the band steps up past 28 fine units and down below 4
+STEP_UP_UNITS = 28
+STEP_DOWN_UNITS = 4
+RAMP_RATE_UNITS = 1e-3
+RAMP_PAST_UNITS = 1.5
+
+
+def band_step_ramp(dco, band, units, direction, rate=RAMP_RATE_UNITS, past=RAMP_PAST_UNITS):
+    """Ring scale and ramp cycles that move a band's lock point from units to past units beyond
+    the locked threshold, up (direction +1) or down (-1), at rate units a cycle.
+
+    A ring made faster by s holds a period with the table's period s times longer, so the scale
+    is the ratio of the table's periods at the two lock points.
+    """
+    if direction not in (1, -1):
+        raise BenchError(f"direction {direction!r} must be +1 or -1")
+    target = (STEP_UP_UNITS if direction > 0 else STEP_DOWN_UNITS) + direction * past
+    if not 0 <= target <= UNITS:
+        raise BenchError(f"lock point {target} outside the fine range")
+    if not 0 <= units <= UNITS or (target - units) * direction <= 0:
+        raise BenchError(f"a lock point at {units} units cannot ramp to {target}")
+    last = dco.period(band, target) / dco.period(band, units)
+    return last, max(1, math.ceil(abs(target - units) / rate))
+
+
+def measured_step(steps, pairs, band, up):
+    """Quarter units that a locked step from band takes, from the step and pair registers (0xB, 0xC),
+    or None for a pair that was not measured."""
+    step_up, step_down = steps & 0xFF, (steps >> 8) & 0xFF
+    centre, up_valid, down_valid = pairs & 0x3F, (pairs >> 8) & 1, (pairs >> 9) & 1
+    lower = band if up else band - 1
+    if lower == centre and up_valid:
+        return step_up
+    if lower == centre - 1 and down_valid:
+        return step_down
+    return None
+
+
 # Case plan
+
+# A declared lock holds this long, and a disturbance comes after a shorter hold
+HELD_CYCLES = 1000
+SETTLE_CYCLES = 200
+RAMP_HOLD_CYCLES = 300
+# References that put the ring at 2.8 and 3.6 GHz
+SURVEY_REFERENCES_HZ = (3.5e8, 4.5e8)
+REFERENCE_STEPS = (("tt", 0.02), ("tt", -0.02), ("ff", 0.005))
+TDC_OFFSET_ENDS = (4, 20)
+
 
 def range_ends(dco):
     """Lowest and highest frequency that the bank reaches."""
@@ -235,7 +315,7 @@ def plan(files, corners):
 
     # Lock from reset at each corner
     for corner in corners:
-        add(f"lock_{corner}", corner, "lock")
+        add(f"lock_{corner}", corner, "lock", hold_cycles=HELD_CYCLES)
 
     # Put the reference outside every band
     lowest, highest = range_ends(dcos["tt"])
@@ -279,4 +359,30 @@ def plan(files, corners):
     add("reset_in_search", "tt", "reset_in_search", reset_cycle=100)
     add("register_writes", "tt", "register_writes")
     add("refused_writes", "tt", "refused_writes")
+
+    # Lock with the ring at 2.8 and 3.6 GHz and hold
+    for reference_hz in SURVEY_REFERENCES_HZ:
+        for corner in corners:
+            add(f"lock_{reference_hz / 1e6:.0f}mhz_{corner}", corner, "lock", reference_hz,
+                hold_cycles=HELD_CYCLES)
+
+    # Step the reference while locked
+    for corner, share in REFERENCE_STEPS:
+        label = f"{'up' if share > 0 else 'down'}_{abs(share) * 100:g}".replace(".", "p")
+        add(f"reference_{label}pct_{corner}", corner, "reference_step", reference_step=share,
+            settle_cycles=SETTLE_CYCLES, hold_cycles=HELD_CYCLES)
+
+    # Ramp the ring through a locked band step each way
+    for direction, label in ((1, "up"), (-1, "down")):
+        add(f"band_step_{label}_tt", "tt", "band_step", direction=direction, settle_cycles=SETTLE_CYCLES,
+            hold_cycles=RAMP_HOLD_CYCLES)
+
+    # Lock at each end of the tdc_offset range
+    for offset in TDC_OFFSET_ENDS:
+        group = f"offset_{offset}"
+        registers = {"tdc_offset": offset}
+        builds[group] = {"RESET_TDC_OFFSET": offset}
+        for corner in corners:
+            add(f"lock_offset_{offset}_{corner}", corner, "lock", group=group, registers=registers,
+                hold_cycles=HELD_CYCLES)
     return dict(cases=cases, builds=builds)

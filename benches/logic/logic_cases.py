@@ -22,13 +22,22 @@ PULSE_SPAN_PS = 2000
 PULSE_WIDTH_PS = 60
 LOCK_LIMIT_S = 3e-6
 HOLD_CYCLES = 64
+# A locked band step moves the fine word by the measured step, plus one cycle's tracking update
+STEP_TOLERANCE_UNITS = 0.25
 
 CONFIGURATION = range(0x0, 0x9)
+LOCK_WINDOW = 0x7
 STATUS = 0x9
 FINE_NOW = 0xA
+PAIR_STEPS = 0xB
+PAIR_BAND = 0xC
 REFUSED = 1 << 2
 
+STATE_RESET = 0
 STATE_SEARCH = 1
+STATE_FREQUENCY = 2
+STATE_FAILED = 6
+STATE_MEASURE = 7
 
 
 class Loop:
@@ -143,6 +152,9 @@ class Loop:
         await self.sample()
         self.compare(outputs)
 
+        # Take the code that this edge used from the twin, since the twin is held to the RTL on every edge
+        self.state["code"] = outputs["code"]
+
         self.prepare()
         return self.state
 
@@ -175,6 +187,18 @@ class Loop:
         self.dut.cfg_addr.value = FINE_NOW
         return values
 
+    async def pair_registers(self):
+        """Measured pair steps and pair band as the RTL reads them, checked against the twin."""
+        values = []
+        for address in (PAIR_STEPS, PAIR_BAND):
+            value = await self.read(address)
+            expected = self.twin.read(address)
+            if value != expected:
+                raise CheckFailed(f"register 0x{address:x} reads 0x{value:04x}, the twin 0x{expected:04x}")
+            values.append(value)
+        self.dut.cfg_addr.value = FINE_NOW
+        return tuple(values)
+
     def lock_time(self, cycle):
         """Time from reset release to an edge."""
         return (cycle + RELEASE_LEAD_PS / PERIOD_PS) / self.ring.reference_hz
@@ -196,8 +220,9 @@ def cycles_within(loop, seconds=LOCK_LIMIT_S):
     return int(seconds * loop.ring.reference_hz - RELEASE_LEAD_PS / PERIOD_PS) + 1
 
 
-async def lock_from_reset(loop):
+async def lock_from_reset(loop, hold=None):
     """Lock within 3 us of reset, hold it, and run eight ring cycles a reference cycle."""
+    hold = hold or loop.case.get("hold_cycles", HOLD_CYCLES)
     limit = cycles_within(loop)
     locked = await loop.run_until(lambda state: state["lock"] or state["band_fail"], limit)
     if locked is None:
@@ -206,15 +231,19 @@ async def lock_from_reset(loop):
     if loop.state["band_fail"]:
         raise CheckFailed(f"band_fail in cycle {locked} instead of lock")
     start = loop.ring.phase
-    for _ in range(HOLD_CYCLES):
+    for _ in range(hold):
         state = await loop.step()
         if not state["lock"] or state["band_fail"]:
             raise CheckFailed(f"lock at {loop.lock_time(locked) * 1e6:.3f} us dropped in cycle {loop.cycle}")
     ring_cycles = loop.ring.phase - start
-    if abs(ring_cycles - closure.RATIO * HOLD_CYCLES) > 1:
-        raise CheckFailed(f"{ring_cycles:.2f} ring cycles in {HOLD_CYCLES} locked reference cycles")
+    if abs(ring_cycles - closure.RATIO * hold) > 1:
+        raise CheckFailed(f"{ring_cycles:.2f} ring cycles in {hold} locked reference cycles")
+
+    # Read back the reset values and the measured pairs
+    await loop.registers()
+    await loop.pair_registers()
     return locked, (f"lock at {loop.lock_time(locked) * 1e6:.3f} us in band {loop.state['band']}, "
-                    f"held {HOLD_CYCLES} cycles at {ring_cycles / HOLD_CYCLES:.4f} ring cycles a reference cycle")
+                    f"held {hold} cycles at {ring_cycles / hold:.4f} ring cycles a reference cycle")
 
 
 async def ends_in_band_fail(loop):
@@ -244,17 +273,117 @@ async def never_locks(loop):
     return ended, f"band_fail in cycle {ended}, no lock"
 
 
+def relock_path(states):
+    """Path of a relock, failing one that skipped the frequency gear or the pair measure after it, or
+    passed reset, search or band_fail."""
+    wrong = sorted(set(states) & {STATE_RESET, STATE_SEARCH, STATE_FAILED})
+    if wrong:
+        raise CheckFailed(f"the relock passed state {', '.join(map(str, wrong))}")
+    if STATE_FREQUENCY not in states or STATE_MEASURE not in states[states.index(STATE_FREQUENCY):]:
+        raise CheckFailed(f"the relock missed the frequency gear or the pair measure, states {path(states)}")
+    return path(states)
+
+
+def path(states):
+    """States in the order first entered, each change once."""
+    changes = [state for index, state in enumerate(states) if index == 0 or state != states[index - 1]]
+    return " ".join(map(str, changes))
+
+
 async def phase_jump(loop):
-    """Lose lock on a jump of half a ring period, then lock again."""
+    """Lose lock on a jump of half a ring period, then lock again through the frequency gear."""
     locked, _ = await lock_from_reset(loop)
     loop.ring.jump(0.5)
     jumped = loop.cycle
     lost = await loop.run_until(lambda state: not state["lock"], 32)
     if lost is None:
         raise CheckFailed("lock held through a jump of half a period")
-    again = await relock(loop, "the jump")
+    states = [loop.state["state"]]
+    again = await relock(loop, "the jump", states)
     return again, (f"lock at {loop.lock_time(locked) * 1e6:.3f} us, lost {lost - jumped} cycles after the "
-                   f"jump, back {again - jumped} cycles after it")
+                   f"jump, back {again - jumped} cycles after it through states {relock_path(states)}")
+
+
+async def reference_step(loop):
+    """Step the reference while locked; lock back within 3 us of the step and hold, never band_fail."""
+    share = loop.case["reference_step"]
+    hold = loop.case["hold_cycles"]
+    await lock_from_reset(loop, loop.case["settle_cycles"])
+
+    # Move the reference from the period after the coming edge on
+    loop.ring.change_reference(share)
+    stepped = loop.cycle + 1
+    latest = stepped + int(LOCK_LIMIT_S * loop.ring.reference_hz)
+    rise = stepped
+    lost = None
+    states = []
+    while rise is None or loop.cycle - rise < hold:
+        if rise is None and loop.cycle >= latest:
+            raise CheckFailed(f"no lock held {hold} cycles from within {LOCK_LIMIT_S * 1e6:g} us of the "
+                              f"step, states {path(states)}")
+        state = await loop.step()
+        if state["band_fail"]:
+            raise CheckFailed(f"band_fail in cycle {loop.cycle}, {loop.cycle - stepped} cycles after the step")
+        if not state["lock"]:
+            lost = lost or loop.cycle
+            rise = None
+            states.append(state["state"])
+        elif rise is None:
+            rise = loop.cycle
+
+    # Time the relock at the new reference
+    what = f"{share * 100:+g}% step"
+    if lost is None:
+        return rise, f"lock held through the {what} and {hold} cycles past it in band {loop.state['band']}"
+    back = (rise - stepped) / loop.ring.reference_hz
+    return rise, (f"lock lost {lost - stepped} cycles after the {what}, back at {back * 1e6:.3f} us through "
+                  f"states {relock_path(states)}, held {hold} cycles in band {loop.state['band']}")
+
+
+async def band_step(loop):
+    """Ramp the ring slowly through one locked band step, with lock held and the code in the window."""
+    direction = loop.case["direction"]
+    up = direction > 0
+    await lock_from_reset(loop, loop.case["settle_cycles"])
+    window = (await loop.registers())[LOCK_WINDOW]
+    steps, pairs = await loop.pair_registers()
+
+    # Ramp the lock point 1.5 units past the locked threshold, then hold
+    band, word = loop.state["band"], loop.state["fine_now"]
+    last, cycles = closure.band_step_ramp(loop.ring.dco, band, word / closure.UNIT, direction)
+    loop.ring.ramp_scale(loop.ring.scale * last, cycles)
+    started = loop.cycle
+    largest = abs(loop.state["code"])
+    changes = []
+    for _ in range(cycles + loop.case["hold_cycles"]):
+        before = loop.state
+        state = await loop.step()
+        if not state["lock"] or state["band_fail"]:
+            raise CheckFailed(f"lock fell in cycle {loop.cycle}, {loop.cycle - started} cycles into the ramp, "
+                              f"band {state['band']}, fine {state['fine_now'] / closure.UNIT:.3f}")
+        largest = max(largest, abs(state["code"]))
+        if state["band"] != before["band"]:
+            changes.append((loop.cycle, before["band"], state["band"], before["fine_now"], state["fine_now"]))
+
+    # Check one step of one band, by the measured pair's step
+    if len(changes) != 1:
+        raise CheckFailed(f"{len(changes)} band changes while locked, bands "
+                          + ", ".join(f"{old} to {new} in cycle {cycle}" for cycle, old, new, _, _ in changes))
+    cycle, old, new, word_before, word_after = changes[0]
+    if new != old + direction:
+        raise CheckFailed(f"band {old} went to {new} in cycle {cycle}, not one band {'up' if up else 'down'}")
+    quarters = closure.measured_step(steps, pairs, old, up)
+    if quarters is None:
+        raise CheckFailed(f"band {old} stepped {'up' if up else 'down'} on a pair that was not measured "
+                          f"(0x{steps:04x}, 0x{pairs:04x})")
+    moved = (word_after - word_before) / closure.UNIT
+    if abs(moved + direction * quarters / 4) > STEP_TOLERANCE_UNITS:
+        raise CheckFailed(f"the band step moved the fine word {moved:+.3f} units, the measured step is "
+                          f"{quarters / 4:.2f}")
+    if largest > window:
+        raise CheckFailed(f"|code| reached {largest}, outside the lock window of {window}")
+    return cycle, (f"band {old} to {new} {cycle - started} cycles into a {cycles}-cycle ramp, fine word moved "
+                   f"{moved:+.3f} units on a measured {quarters / 4:.2f}, |code| at most {largest}, lock held")
 
 
 async def reset_in_search(loop):
@@ -269,11 +398,17 @@ async def reset_in_search(loop):
     return locked, f"reset in cycle {cycles} of the search, then {detail}"
 
 
-async def relock(loop, after):
-    """Wait for lock again, if a write or a jump dropped it."""
+async def relock(loop, after, states=None):
+    """Wait for lock again, if a write or a jump dropped it, noting the states on the way."""
     if loop.state["lock"]:
         return loop.cycle
-    again = await loop.run_until(lambda state: state["lock"] or state["band_fail"], cycles_within(loop))
+
+    def back(state):
+        if states is not None and not state["lock"]:
+            states.append(state["state"])
+        return state["lock"] or state["band_fail"]
+
+    again = await loop.run_until(back, cycles_within(loop))
     if again is None or loop.state["band_fail"]:
         raise CheckFailed(f"no lock within {LOCK_LIMIT_S * 1e6:g} us after {after}, state {loop.state['state']}")
     return again
@@ -339,6 +474,8 @@ CHECKS = {
     "reset_in_search": reset_in_search,
     "register_writes": register_writes,
     "refused_writes": refused_writes,
+    "reference_step": reference_step,
+    "band_step": band_step,
 }
 
 

@@ -13,9 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import band_table  # noqa: E402
 import drift_runs  # noqa: E402
 import jitter_runs  # noqa: E402
+import lock_runs  # noqa: E402
 from jujube import dco, measure, phase_detector, spice, tdc  # noqa: E402
 from jujube.usage import print_cpu_minutes  # noqa: E402
-from model import figures, parameters  # noqa: E402
+from model import figures, loop, parameters  # noqa: E402
 
 REFERENCE_HZ = 4e8
 RATIO = 8
@@ -171,8 +172,19 @@ def main():
     path = parameters.save(corner, folder / "model_parameters.json")
     print(f"parameters written to {path}", flush=True)
 
-    # Run the model
-    results = figures.corner_figures(parameters.load(path))
+    # Run the model: lock from reset over the seeded starts at each reference and at both ends of the
+    # tdc_offset range, each held past its lock
+    model = parameters.load(path)
+    started_survey = time.monotonic()
+    surveys = figures.reference_survey(model)
+    surveys.update(figures.offset_survey(model))
+    for name, runs in surveys.items():
+        locked = [run for run in runs if run.lock_edge is not None]
+        worst = max(run.lock_time_s for run in runs)
+        print(f"lock survey: {len(runs)} starts ({name}), {len(locked)} locked, worst {worst * 1e6:.3f} us, "
+              f"{sum(run.fell for run in runs)} locks fell within {loop.HOLD_CHECK_CYCLES} cycles", flush=True)
+    print(f"lock survey: runs took {time.monotonic() - started_survey:.1f} s", flush=True)
+    results = figures.corner_figures(model, surveys=surveys)
     results.update({
         "kf_mhz": kf / 1e6,
         "stage_ps": stage * 1e12,
@@ -185,6 +197,10 @@ def main():
         "fit_residual_spread_mhz": ring["spread_mhz"],
         "centre_band": ring["centre"],
     })
+
+    # Disturb a held lock, and step the band while locked
+    results.update(lock_runs.relock_figures(model))
+    results.update(lock_runs.band_step_figures(model))
 
     # Ramp supply and temperature while locked
     results.update(drift_runs.figures(env, folder / "drift", corner, ring))
@@ -202,6 +218,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasurementError, band_table.BandTableError,
-            phase_detector.PhaseDetectorError, tdc.DecodeError, parameters.ParameterError, ValueError) as error:
+            phase_detector.PhaseDetectorError, tdc.DecodeError, parameters.ParameterError, loop.LoopError,
+            ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

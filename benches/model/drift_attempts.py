@@ -95,14 +95,16 @@ class SecondIntegratorFilter(logic_twin.LoopFilter):
         self.ramp = 0
         self.carry = 0
 
-    def evaluate(self, code, code_held, shifts, gear_request, hold, load, load_word, load_gear, integrator_move):
-        # Add the ramp accumulator to the band-step move, keeping the bits below the move's fraction
-        tracking = self.gear == self.TRACKING and gear_request == self.TRACKING
+    def evaluate(self, code, count, count_readable, shifts, gear_request, hold, load, load_word, load_gear,
+                 integrator_move, freeze=0):
+        # Add the ramp accumulator to the band-step move, keeping the bits below the move's fraction. A
+        # freeze drops the move, so the ramp waits it out.
+        tracking = self.gear == self.TRACKING and gear_request == self.TRACKING and not freeze
         total = self.ramp + self.carry if tracking else 0
         added = total >> self.align
         self.carry_next = total - (added << self.align) if tracking else self.carry
-        word = super().evaluate(code, code_held, shifts, gear_request, hold, load, load_word, load_gear,
-                                integrator_move + added)
+        word = super().evaluate(code, count, count_readable, shifts, gear_request, hold, load, load_word,
+                                load_gear, integrator_move + added, freeze)
 
         # Accumulate the same error that feeds the first integrator
         error = -(self.second_next << (logic_twin.ACCUMULATOR_FRACTION - logic_twin.IIR_FRACTION))

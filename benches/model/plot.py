@@ -41,6 +41,7 @@ STATE_STYLE = {
     logic_twin.Sequencer.RESET: ("reset", "0.75"),
     logic_twin.Sequencer.SEARCH: ("search", "#dce6f2"),
     logic_twin.Sequencer.FREQUENCY: ("frequency", "#f6dfc4"),
+    logic_twin.Sequencer.MEASURE: ("pair measure", "#f7f1c6"),
     logic_twin.Sequencer.ACQUISITION: ("acquisition", "#f3cfd2"),
     logic_twin.Sequencer.TRACKING: ("tracking", "#dbecd5"),
     logic_twin.Sequencer.LOCKED: ("locked", "#ece3f2"),

@@ -40,7 +40,12 @@ module band_search_tb;
         .load_band         (6'd0),
         .step_up_request   (1'b0),
         .step_down_request (1'b0),
+        .measure_up        (1'b0),
+        .measure_down      (1'b0),
         .rail_enable       (1'b0),
+        .choice_up         (1'b0),
+        .choice_down       (1'b0),
+        .clear_steps       (1'b0),
         .fine_word         (17'h10000),
         .band              (band),
         .highest_band      (),
@@ -56,12 +61,13 @@ module band_search_tb;
 
     always #(PERIOD / 2) clock = ~clock;
 
-    // Ring frequency of each band in MHz, falling as the band rises
+    // Ring frequency of each band in MHz, falling as the band rises. A choice window of 64 cycles counts
+    // 50 MHz a count, so the neighbour is nearer with counts of 66 and 63, and 65 and 63 tie.
     function automatic real frequency(input int which);
         case (PROFILE)
             0: return 4000.0 - 20.0 * which;
-            1: return 3250.0 - 70.0 * (which - 21);
-            2: return 3225.0 - 50.0 * (which - 10);
+            1: return 3310.0 - 140.0 * (which - 21);
+            2: return 3260.0 - 80.0 * (which - 10);
             3: return 5000.0 - 10.0 * which;
             default: return 3000.0 - 10.0 * which;
         endcase
@@ -117,7 +123,7 @@ module band_search_tb;
             3: expected = 63;
             default: expected = 0;
         endcase
-        expected_edges = (expected == 63) ? 6 * 36 : 6 * 36 + 2 * 132;
+        expected_edges = (expected == 63) ? 6 * 36 : 6 * 36 + 2 * 68;
 
         reset_n = 1'b0;
         #100 reset_n = 1'b1;
@@ -139,7 +145,7 @@ module band_search_tb;
             $display("FAIL search took %0d edges, expected %0d", done_edge - start_edge, expected_edges);
             failures++;
         end
-        if (high_cycles != ((expected == 63) ? 6 * 32 : 6 * 32 + 2 * 128)) begin
+        if (high_cycles != ((expected == 63) ? 6 * 32 : 6 * 32 + 2 * 64)) begin
             $display("FAIL presc_en was high for %0d cycles", high_cycles);
             failures++;
         end

@@ -8,10 +8,12 @@ module filter_controls_tb;
     logic               clock = 1'b0;
     logic               reset_n;
     logic signed [6:0]  code = 7'sd0;
+    logic [5:0]         count = 6'd16;
     logic [3:0]         proportional_shift = 4'd3;
     logic [3:0]         second_shift = 4'd0;
     logic [1:0]         gear_request = 2'd2;
     logic               hold = 1'b0;
+    logic               freeze = 1'b0;
     logic               load = 1'b0;
     logic [16:0]        load_word = 17'h00000;
     logic [1:0]         load_gear = 2'd2;
@@ -26,7 +28,8 @@ module filter_controls_tb;
         .clock                                 (clock),
         .reset_n                               (reset_n),
         .code                                  (code),
-        .code_held                             (1'b0),
+        .count                                 (count),
+        .count_readable                        (1'b1),
         .iir_shift_first                       (3'd1),
         .iir_shift_second                      (3'd1),
         .frequency_shift                       (4'd1),
@@ -38,6 +41,7 @@ module filter_controls_tb;
         .tracking_integral_shift               (4'd10),
         .gear_request                          (gear_request),
         .hold                                  (hold),
+        .freeze                                (freeze),
         .load                                  (load),
         .load_word                             (load_word),
         .load_gear                             (load_gear),
@@ -69,6 +73,14 @@ module filter_controls_tb;
         code = 7'sd0;
         @(negedge clock);
         load = 1'b0;
+    endtask
+
+    // Apply one count for one edge and return the change of the word
+    task automatic step_count(input int value, output real change);
+        word_before = fine_word / UNIT;
+        count = 6'(value);
+        @(negedge clock);
+        change = fine_word / UNIT - word_before;
     endtask
 
     // Apply one code for one edge and return the change of the word
@@ -146,6 +158,30 @@ module filter_controls_tb;
         expect_near("edge the code enters after a hold", change, 0.0);
         step_code(-8, change);
         expect_near("next edge after a hold", change, 0.25);
+
+        // Freeze the frequency gear while the count rises by 2 an edge, a step of -1 unit an edge at
+        // shift 1. The word holds, and the steps pending at the release are dropped, so the first step
+        // comes on the third edge after it.
+        load_at(17'h10000, 2'd0);
+        freeze = 1'b1;
+        for (int value = 4; value <= 12; value += 2) begin
+            step_count(value, change);
+            if (fine_word_next != fine_word) begin
+                $display("FAIL next word %h moves while frozen", fine_word_next);
+                failures++;
+            end
+        end
+        expect_near("word frozen", fine_word / UNIT, 16.0);
+        freeze = 1'b0;
+        step_count(14, change);
+        expect_near("first edge after a freeze", change, 0.0);
+        step_count(16, change);
+        expect_near("second edge after a freeze", change, 0.0);
+        step_count(18, change);
+        expect_near("third edge after a freeze, one frequency step", change, -1.0);
+        step_count(20, change);
+        expect_near("fourth edge after a freeze", change, -1.0);
+        count = 6'd16;
 
         $display("failures = %0d", failures);
         $finish;

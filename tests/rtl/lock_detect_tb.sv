@@ -15,6 +15,7 @@ module lock_detect_tb;
     logic              tracking = 1'b0;
     logic              locked = 1'b0;
     logic              failed = 1'b0;
+    logic              forget = 1'b0;
     logic signed [6:0] code = 7'sd0;
     logic              code_held = 1'b0;
     logic              band_step_pending = 1'b0;
@@ -62,6 +63,7 @@ module lock_detect_tb;
         .clock             (clock),
         .reset_n           (reset_n),
         .restart           (1'b0),
+        .forget            (forget),
         .tracking          (tracking),
         .locked            (locked),
         .skip_ratio        (PRESET),
@@ -90,7 +92,12 @@ module lock_detect_tb;
         .load_band         (6'd0),
         .step_up_request   (1'b0),
         .step_down_request (1'b0),
+        .measure_up        (1'b0),
+        .measure_down      (1'b0),
         .rail_enable       (1'b0),
+        .choice_up         (1'b0),
+        .choice_down       (1'b0),
+        .clear_steps       (1'b0),
         .fine_word         (17'h10000),
         .band              (band),
         .highest_band      (),
@@ -129,7 +136,7 @@ module lock_detect_tb;
         count_clk = 1'b0;
     end
 
-    // Act as the sequencer
+    // Act as the sequencer, which passes through the frequency gear for one edge after a loss
     always @(posedge clock) begin
         edges <= edges + 1;
         if (presc_en)
@@ -143,9 +150,13 @@ module lock_detect_tb;
             tracking <= 1'b0;
             locked <= 1'b1;
         end
+        if (forget) begin
+            forget <= 1'b0;
+            tracking <= 1'b1;
+        end
         if (drop) begin
             drop_edge <= edges;
-            tracking <= 1'b1;
+            forget <= 1'b1;
             locked <= 1'b0;
         end
         if (ratio_fail) begin
@@ -267,15 +278,24 @@ module lock_detect_tb;
             apply(1);
             expect_equal("loss on the 4th outside code", drop_edge, last);
 
-            // Relock on the 16th in-window code, the first being the one above, with no new count
+            // Relock on the 16th in-window code after the frequency gear, which forgets the ratio check,
+            // so a new count comes first unless started from a preset
             declare_edge = -1;
-            for (int cycle = 0; cycle < 15; cycle++)
+            check_edge = -1;
+            for (int cycle = 0; cycle < 16; cycle++)
                 apply(1);
             last = applied_edge;
             apply(1);
             @(negedge clock);
-            expect_equal("relock on the 16th in-window code", declare_edge, last);
-            expect_equal("presc_en cycles after relock", high_cycles, PRESET ? 0 : 32);
+            if (PRESET) begin
+                expect_equal("relock on the 16th in-window code", declare_edge, last);
+            end else begin
+                expect_equal("check again on the 16th in-window code", check_edge, last);
+                wait (declare_edge >= 0 || fail_edge >= 0);
+                @(negedge clock);
+                expect_equal("relock after a new count", declare_edge - check_edge, 36);
+            end
+            expect_equal("presc_en cycles after relock", high_cycles, PRESET ? 0 : 64);
 
             // Keep lock through three raw patterns, lose it on the fourth
             repeat (3) apply_raw(16);

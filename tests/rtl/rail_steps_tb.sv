@@ -15,6 +15,11 @@ module rail_steps_tb;
     logic        rail_enable = 1'b0;
     logic        step_up_request = 1'b0;
     logic        step_down_request = 1'b0;
+    logic        measure_up = 1'b0;
+    logic        measure_down = 1'b0;
+    logic        choice_up = 1'b0;
+    logic        choice_down = 1'b0;
+    logic        clear_steps = 1'b0;
     logic [16:0] fine_word = MIDDLE;
     logic [5:0]  band;
     logic        presc_en, search_done, check_done;
@@ -34,7 +39,12 @@ module rail_steps_tb;
         .load_band         (load_band),
         .step_up_request   (step_up_request),
         .step_down_request (step_down_request),
+        .measure_up        (measure_up),
+        .measure_down      (measure_down),
         .rail_enable       (rail_enable),
+        .choice_up         (choice_up),
+        .choice_down       (choice_down),
+        .clear_steps       (clear_steps),
         .fine_word         (fine_word),
         .band              (band),
         .highest_band      (),
@@ -78,6 +88,18 @@ module rail_steps_tb;
                 failed = cycle;
             @(negedge clock);
         end
+    endtask
+
+    // Take a choice step on one edge and return whether it stepped or failed
+    task automatic choose(input logic up, output int stepped, output int failed);
+        choice_up = up;
+        choice_down = !up;
+        #1;
+        stepped = band_up || band_down;
+        failed = rail_fail;
+        @(negedge clock);
+        choice_up = 1'b0;
+        choice_down = 1'b0;
     endtask
 
     task automatic expect_equal(input string what, input int value, input int expected);
@@ -146,6 +168,33 @@ module rail_steps_tb;
         expect_equal("failure cycle at band 0", failed, 64);
         expect_equal("step at band 0", stepped, 0);
 
+        // Count a choice step with the rail steps, so the fourth step of either kind fails
+        start_at(6'd20);
+        choose(1'b1, stepped, failed);
+        expect_equal("choice step up", stepped, 1);
+        expect_equal("band after a choice step up", band, 21);
+        hold_word(TOP, 16, stepped, failed);
+        choose(1'b0, stepped, failed);
+        expect_equal("band after a choice step down", band, 21);
+        choose(1'b1, stepped, failed);
+        expect_equal("fourth step as a choice", stepped, 0);
+        expect_equal("choice failure", failed, 1);
+        expect_equal("band after the choice failure", band, 21);
+
+        // Clear the count while locked, so three more steps follow
+        start_at(6'd10);
+        repeat (3) hold_word(TOP, 16, stepped, failed);
+        expect_equal("band after three steps before the lock", band, 13);
+        fine_word = MIDDLE;
+        clear_steps = 1'b1;
+        @(negedge clock);
+        clear_steps = 1'b0;
+        repeat (3) hold_word(TOP, 16, stepped, failed);
+        expect_equal("band after three steps after the lock", band, 16);
+        expect_equal("failure after three steps after the lock", failed, 0);
+        hold_word(TOP, 16, stepped, failed);
+        expect_equal("failure cycle of the fourth step after the lock", failed, 16);
+
         // Step on a request while locked
         start_at(6'd40);
         rail_enable = 1'b0;
@@ -158,6 +207,19 @@ module rail_steps_tb;
         repeat (2) @(negedge clock);
         step_down_request = 1'b0;
         expect_equal("band after one step up and two down", band, 39);
+
+        // Step for the pair measure, which moves the band but reports no band step to the integrator
+        measure_up = 1'b1;
+        #1;
+        expect_equal("band_up on a measure step", band_up, 0);
+        @(negedge clock);
+        measure_up = 1'b0;
+        measure_down = 1'b1;
+        #1;
+        expect_equal("band_down on a measure step", band_down, 0);
+        repeat (2) @(negedge clock);
+        measure_down = 1'b0;
+        expect_equal("band after one measure step up and two down", band, 38);
 
         $display("failures = %0d", failures);
         $finish;

@@ -49,6 +49,11 @@ module registers_tb;
         .state                                 (3'd5),
         .band                                  (6'h2a),
         .fine_now                              (16'h1234),
+        .step_up                               (7'h35),
+        .step_down                             (7'h4a),
+        .measured_band                         (6'h1b),
+        .up_valid                              (1'b1),
+        .down_valid                            (1'b0),
         .restart                               (restart),
         .preset_mode                           (preset_mode),
         .start_gear                            (start_gear),
@@ -139,7 +144,9 @@ module registers_tb;
             expect_read("reset value", 4'(index), reset_of(index));
         expect_read("status", 4'h9, 16'h2a51);
         expect_read("fine_now", 4'ha, 16'h1234);
-        for (int index = 11; index < 16; index++)
+        expect_read("pair steps", 4'hb, 16'h4a35);
+        expect_read("pair band", 4'hc, 16'h011b);
+        for (int index = 13; index < 16; index++)
             expect_read("unmapped", 4'(index), 16'h0000);
         if ({preset_mode, start_gear, dither_enable} !== 4'b1100 || band_preset !== 6'h15
                 || fine_preset !== 16'h6c00 || tdc_offset !== 6'd14 || iir_shift_first !== 3'd2
@@ -159,6 +166,8 @@ module registers_tb;
         refuse("start gear 3", 4'h0, 16'h0006);
         refuse("band bit outside the field", 4'h1, 16'h0040);
         refuse("TDCos 0", 4'h3, 16'h0000);
+        refuse("TDCos 3", 4'h3, 16'h0003);
+        refuse("TDCos 21", 4'h3, 16'h0015);
         refuse("TDCos 32", 4'h3, 16'h0020);
         refuse("TDCos bit outside the field", 4'h3, 16'h0041);
         refuse("first IIR shift 5", 4'h4, 16'h0015);
@@ -168,10 +177,13 @@ module registers_tb;
         refuse("tracking bit outside the fields", 4'h6, 16'h1a03);
         refuse("lock window 0", 4'h7, 16'h0000);
         refuse("lock window bit outside the field", 4'h7, 16'h0013);
+        refuse("band_step under 8 units", 4'h8, 16'h3fff);
+        refuse("band_step over 24 units", 4'h8, 16'hc001);
         refuse("status read-only bit", 4'h9, 16'h0001);
         refuse("status read-only bit with the clear", 4'h9, 16'h0104);
         refuse("read-only fine_now", 4'ha, 16'h0000);
-        refuse("unmapped address", 4'hb, 16'h0001);
+        refuse("read-only pair steps", 4'hb, 16'h0001);
+        refuse("read-only pair band", 4'hc, 16'h0020);
         refuse("unmapped address", 4'hf, 16'h0000);
 
         // Accept writes at the edges of each range
@@ -181,10 +193,10 @@ module registers_tb;
         expect_read("band", 4'h1, 16'h003f);
         write(4'h2, 16'hffff);
         expect_read("fine", 4'h2, 16'hffff);
-        write(4'h3, 16'h001f);
-        expect_read("TDCos 31", 4'h3, 16'h001f);
-        write(4'h3, 16'h0001);
-        expect_read("TDCos 1", 4'h3, 16'h0001);
+        write(4'h3, 16'h0014);
+        expect_read("TDCos 20", 4'h3, 16'h0014);
+        write(4'h3, 16'h0004);
+        expect_read("TDCos 4", 4'h3, 16'h0004);
         write(4'h4, 16'h0044);
         expect_read("IIR shifts 4", 4'h4, 16'h0044);
         write(4'h5, 16'hffff);
@@ -193,8 +205,10 @@ module registers_tb;
         expect_read("tracking", 4'h6, 16'h0fff);
         write(4'h7, 16'h000f);
         expect_read("lock window 15", 4'h7, 16'h000f);
-        write(4'h8, 16'h0001);
-        expect_read("band_step", 4'h8, 16'h0001);
+        write(4'h8, 16'h4000);
+        expect_read("band_step 8 units", 4'h8, 16'h4000);
+        write(4'h8, 16'hc000);
+        expect_read("band_step 24 units", 4'h8, 16'hc000);
         write(4'h9, 16'h0000);
         expect_read("status after a plain write", 4'h9, 16'h2a51);
         if (restarts != 1) begin

@@ -10,6 +10,7 @@ module sequencer_tb;
     logic [15:0] cfg_wdata = 16'h0000;
     logic [15:0] cfg_rdata;
     logic [31:0] tdc_q = 32'h00ff_ffff;
+    logic        steady = 1'b0;
     logic        lock, band_fail, presc_en;
     logic [5:0]  band;
     logic [31:0] fine;
@@ -37,9 +38,10 @@ module sequencer_tb;
     always @(posedge ref_clk)
         edges <= edges + 1;
 
-    // Alternate codes of +8 and -8, which neither lock nor rail
+    // Alternate codes of +8 and -8, which neither lock nor rail, or hold a code of -10, which drives the
+    // word to its top rail
     always @(posedge ref_clk)
-        #100 tdc_q = (edges % 2 == 1) ? 32'h00ff_ffff : 32'h0000_00ff;
+        #100 tdc_q = steady ? 32'h0000_003f : (edges % 2 == 1) ? 32'h00ff_ffff : 32'h0000_00ff;
 
     // Write one register and return the index of the edge that takes the write
     task automatic write(input logic [3:0] where, input logic [15:0] data, output int write_edge);
@@ -101,11 +103,23 @@ module sequencer_tb;
         wait_state(3'd4, 100, seen);
         expect_equal("edges in acquisition", seen - restart_edge - 1, 64);
 
-        // Time out with no lock 1,024 cycles after the start
-        wait_state(3'd6, 1200, seen);
+        // Go back to the frequency gear with no lock 1,024 cycles after the start
+        wait_state(3'd2, 1200, seen);
         expect_equal("edges before the timeout", seen - restart_edge - 1, 1024);
-        expect_equal("band_fail", band_fail, 1);
-        expect_equal("status", cfg_rdata, 16'h1962);
+        expect_equal("state after the timeout", dut.state, 2);
+        expect_equal("band_fail after the timeout", band_fail, 0);
+        expect_equal("status after the timeout", cfg_rdata, 16'h1920);
+
+        // Press the word against its top rail in band 63, which fails after 64 cycles
+        write(4'h1, 16'h003f, seen);
+        write(4'h2, 16'hf000, seen);
+        write(4'h6, 16'h0203, seen);
+        steady = 1'b1;
+        write(4'h0, 16'h000d, restart_edge);
+        wait_state(3'd6, 200, seen);
+        expect_equal("band_fail after the rail at band 63", band_fail, 1);
+        expect_equal("word at the top rail", dut.fine_word, 17'h1ffff);
+        expect_equal("status", cfg_rdata, 16'h3f62);
         held_band = band;
         held_fine = fine;
         high_cycles = 0;
@@ -126,6 +140,7 @@ module sequencer_tb;
         expect_equal("refused flag", cfg_rdata[2], 1);
 
         // Leave preset mode, restart the search and time its first window
+        steady = 1'b0;
         write(4'h0, 16'h000c, restart_edge);
         @(negedge ref_clk);
         expect_equal("band after the restart", band, 32);

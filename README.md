@@ -274,9 +274,10 @@ The logic is synthesisable SystemVerilog in `rtl/`, clocked by `ref_clk` except 
 | `tdc_decode` | counts the ones of q and subtracts TDCos, keeps the sign of a saturated code until the code crosses TDCos again, and flags a pattern more than one bubble from every thermometer |
 | `loop_filter` | two IIR stages, then proportional (one or two shift terms) and integral paths summed into one accumulator, with frequency, acquisition and tracking gears and bumpless shifts |
 | `dsm` | first-order delta-sigma modulator on the fine fraction, folded into the 32-unit thermometer |
-| `band_search` | binary search over the six coarse bits with 32-cycle count windows, the 128-cycle choice between the result and its neighbour, band steps from a railed fine word, and `band_fail` after three steps or 64 railed cycles in an end band |
-| `lock_detect` | lock after 16 cycles inside TDCos plus or minus the window with no band step pending (a flagged pattern counts as outside), loss after 4 outside, and a 32-cycle ratio count before the first lock |
-| `sequencer` | reset, search, frequency, acquisition, tracking, locked and failed states, preset mode, the acquisition timeout and band steps in tracking and while locked |
+| `band_search` | binary search over the six coarse bits with 32-cycle count windows, the 64-cycle choice between the result and its neighbour, band steps from a railed fine word or on request, and `band_fail` after three rail or choice steps without a lock or 64 railed cycles in an end band |
+| `pair_measure` | the fine-unit steps of the two band pairs beside the chosen band and the band's lock point, from the code's drift with the fine word held, by a serial division |
+| `lock_detect` | lock after 16 cycles inside TDCos plus or minus the window with no band step pending (a flagged pattern counts as outside), loss after 4 outside, and a 32-cycle ratio count before every lock |
+| `sequencer` | reset, search, frequency, pair measure, acquisition, tracking, locked and failed states, preset mode, the band choice, band steps in tracking and while locked, and the relock after a lost lock or a timeout |
 | `registers` | the configuration and status registers below |
 | `jujube_strobe` | the top |
 
@@ -291,7 +292,15 @@ The TDC outputs are captured on the falling edge of the reference clock, while L
 
 The bank code therefore follows a TDC sample by 3.5 reference cycles on the proportional path and by 5.5 on the integral path, against 1.5 before the pipeline. The model's z-domain transfer and its twin of the logic carry the same latency, and the twin runs bit-exact with the RTL in the lockstep tests. The filter is written in velocity form: one accumulator holds the output and takes, on each edge, the integral update of two edges back, the proportional gain times the error's change (each shift rounded up, so the change's last one is carried in) and the band step. Away from the rails this is the same sum as an integrator plus a proportional term, so the transfer is unchanged, and a gear shift only changes the gain of the next change, so the word does not step. It needs one adder and three wide shifters, where an integrator with a separate output needed two adders and five shifters (two for the hand-off of the proportional term at a gear shift). The filter takes the sequencer's gear one cycle late.
 
-After reset the sequencer searches for the band with the fine word held at 16 units, runs the frequency gear for 40 cycles, the acquisition gear for 64 and then tracks. Each count window opens three cycles after the band changes, holds `presc_en` high for exactly 32 (or 128) reference cycles and is read one cycle after it closes, so a window takes 36 (or 132) cycles and the whole search 480. The counter is cleared and read from `ref_clk` only while the prescaler is stopped. In tracking and while locked, a fine word above 28 units steps the band up and one below 4 units steps it down, and the accumulator moves by the `band_step` register in the same cycle. Lock is declared after 16 cycles in the window with no such step pending, and a ratio count of 31 to 33, which rejects a lock on the seventh or ninth multiple of the reference (28 or 36). The count takes 36 cycles, so lock follows it only if the code is still inside the window and no band step is pending, and otherwise the count is taken again after the next 16 in-window cycles. Without lock 1,024 cycles after the search, `band_fail` is raised. In preset mode the search and the ratio count are skipped, and the loop starts from the band and fine registers in the gear that `control` names. This is how the transistor loop starts.
+After reset the sequencer searches for the band with the fine word held at 16 units and runs the frequency gear for 40 cycles. Each count window opens three cycles after the band changes, holds `presc_en` high for exactly 32 (or 64) reference cycles and is read one cycle after it closes, so a window takes 36 (or 68) cycles and the whole search 352. The counter is cleared and read from `ref_clk` only while the prescaler is stopped. A fine word left outside 5 to 27 units by the frequency gear steps the band toward it by the `band_step` register, and the frequency gear runs again.
+
+The pair measure then finds the steps of the two band pairs beside the chosen band b. With the fine word held at w in band b, the code drifts by P(b, w) = k (w - L) over 32 readable cycles, where L is the band's lock point and k the drift of one unit. The measure holds the word at lo + 16 in bands b - 1 and b and at lo in bands b and b + 1, with lo 8 units below the frequency gear's word, so no drift aliases a wrap. A cycle counts only if its count and the one before are readable (1 to 31 ones, not garbled) and at most 12 apart. From the four drifts P0 to P3, the up step is 16 (P3 - P2) / (P1 - P2), the down step 16 (P1 - P0) / (P1 - P2) and the lock point lo - 16 P2 / (P1 - P2), each from an 8-bit restoring division and kept in quarter units. A step outside 4 to 23.75 units is not kept, and a step to that pair is then a relock. The integrator is loaded with the lock point in the band whose lock point lies nearest 16 units, which is b or, when L lies more than half a pair's step from 16, its neighbour. The measure takes about 250 cycles, and the integrator stays frozen while the IIR stages and the code difference keep running, so the acquisition gear starts from the code of its first edge.
+
+The acquisition gear runs for 64 cycles and the loop then tracks. A fine word above 27 units steps the band up and one below 5 units steps it down, and lock is declared after 16 cycles in the window with no such step pending and a ratio count of 31 to 33, which rejects a lock on the seventh or ninth multiple of the reference (28 or 36). The count takes 36 cycles, so lock follows it only if the code is still inside the window and no band step is pending, and otherwise the count is taken again after the next 16 in-window cycles. While locked, the band steps up above 28 units and down below 4, and the accumulator moves by the measured step of that pair in the same cycle, so the code stays inside the window. In tracking, a step moves the accumulator in the same way.
+
+A lock that falls, a band step to a pair that was not measured, or 1,024 cycles without lock sends the sequencer back to the frequency gear with band steps allowed. It measures the pairs again and locks without a reset. `band_fail` is raised only by a ratio count outside 31 to 33, an end band whose fine word holds a rail for 64 cycles, or a fourth rail or choice step without a lock between. In preset mode the search, the pair measure and the ratio count are skipped, and the loop starts from the band and fine registers in the gear that `control` names, with the `band_step` register as the step of both pairs beside the preset band. This is how the transistor loop starts. A preset start in the frequency gear runs the pair measure.
+
+`lock` promises that the loop holds the ring at eight times the reference within the lock window. In the model bench, no lock of 64 seeded starts from reset at each of 350, 400 and 450 MHz fell within 1,000 cycles of rising at any corner (row `lock_hold`), a locked band step both ways kept the code within the window (row `band_step_code`), and after reference steps of 0.5 and 2% both ways and a jump of half a ring period, a held lock came back within 3 us with `band_fail` low (row `relock_time`). A disturbance that takes the code out of the window for four cycles drops `lock` until the loop has relocked, so a PHY should restart its training when `lock` falls.
 
 ### Registers
 
@@ -304,7 +313,7 @@ Each register is 16 bits wide on `cfg_addr[3:0]`, `cfg_wdata[15:0]` and `cfg_rda
 | 0x0 | control | [3] dither enable | 1 | 1 | read/write |
 | 0x1 | band | [5:0] preset band | 6 | 32 | read/write |
 | 0x2 | fine | [15:0] preset fine word, units in 5.11 format | 16 | 0x8000 (16.0) | read/write |
-| 0x3 | tdc_offset | [5:0] TDCos, 1 to 31 | 6 | 16 | read/write |
+| 0x3 | tdc_offset | [5:0] TDCos, 4 to 20 | 6 | 16 | read/write |
 | 0x4 | iir | [2:0] first shift, 0 to 4 (0 bypasses the stage) | 3 | 0 | read/write |
 | 0x4 | iir | [6:4] second shift, 0 to 4 | 3 | 1 | read/write |
 | 0x5 | acquisition | [3:0] proportional shift | 4 | 2 | read/write |
@@ -315,10 +324,12 @@ Each register is 16 bits wide on `cfg_addr[3:0]`, `cfg_wdata[15:0]` and `cfg_rda
 | 0x6 | tracking | [7:4] second proportional shift (0 is off) | 4 | 5 | read/write |
 | 0x6 | tracking | [11:8] integral shift | 4 | 9 | read/write |
 | 0x7 | lock_window | [3:0] window in codes, 1 to 15 | 4 | 3 | read/write |
-| 0x8 | band_step | [15:0] fine units one band step is worth, 5.11 format | 16 | 0x9000 (18.0) | read/write |
+| 0x8 | band_step | [15:0] fine units a rail, choice or preset band step is worth, 5.11 format, 8 to 24 units | 16 | 0x9000 (18.0) | read/write |
 | 0x9 | status | [0] lock, [1] band_fail, [6:4] state, [13:8] present band | 11 | 0 | read only |
 | 0x9 | status | [2] write refused, sticky | 1 | 0 | read, write 1 to clear |
 | 0xA | fine_now | [15:0] present fine word, 5.11 format | 16 | preset | read only |
-| 0xB to 0xF | none | | | reads 0 | writes refused |
+| 0xB | pair_steps | [6:0] measured step from the measured band to the band above, [14:8] from the band below to it, quarter units | 14 | 72, 72 (18.0) | read only |
+| 0xC | pair_band | [5:0] measured band, [8] up step kept, [9] down step kept | 10 | band preset, 1, 1 | read only |
+| 0xD to 0xF | none | | | reads 0 | writes refused |
 
-The states in status are 0 reset, 1 search, 2 frequency, 3 acquisition, 4 tracking, 5 locked and 6 failed.
+The states in status are 0 reset, 1 search, 2 frequency, 3 acquisition, 4 tracking, 5 locked, 6 failed and 7 pair measure.
