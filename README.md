@@ -300,7 +300,7 @@ The acquisition gear runs for 64 cycles and the loop then tracks. A fine word ab
 
 A lock that falls, a band step to a pair that was not measured, or 1,024 cycles without lock sends the sequencer back to the frequency gear with band steps allowed. It measures the pairs again and locks without a reset. `band_fail` is raised only by a ratio count outside 31 to 33, an end band whose fine word holds a rail for 64 cycles, or a fourth rail or choice step without a lock between. In preset mode the search, the pair measure and the ratio count are skipped, and the loop starts from the band and fine registers in the gear that `control` names, with the `band_step` register as the step of both pairs beside the preset band. This is how the transistor loop starts. A preset start in the frequency gear runs the pair measure.
 
-`lock` promises that the loop holds the ring at eight times the reference within the lock window. In the model bench, no lock of 64 seeded starts from reset at each of 350, 400 and 450 MHz fell within 1,000 cycles of rising at any corner (row `lock_hold`), a locked band step both ways kept the code within the window (row `band_step_code`), and after reference steps of 0.5 and 2% both ways and a jump of half a ring period, a held lock came back within 3 us with `band_fail` low (row `relock_time`). A disturbance that takes the code out of the window for four cycles drops `lock` until the loop has relocked, so a PHY should restart its training when `lock` falls.
+`lock` promises that the loop holds the ring at eight times the reference within the lock window. In the model bench, no lock of 64 seeded starts from reset at each of 350, 400 and 450 MHz fell within 1,000 cycles of rising at any corner (row `lock_hold`), a locked band step both ways kept the code within 2 codes at tt and ff and in three of four runs at ss, where a lock that the pair measure had moved to a neighbour band met an unmeasured pair and relocked (row `band_step_code`, pending), and after reference steps of 0.5 and 2% both ways and a jump of half a ring period, a held lock came back within 3 us with `band_fail` low (row `relock_time`). A disturbance that takes the code out of the window for four cycles drops `lock` until the loop has relocked, so a PHY should restart its training when `lock` falls.
 
 ### Registers
 
