@@ -257,17 +257,23 @@ is not built yet.
      - high
      - Before lock the logic measures the steps of the two band pairs
        beside the chosen band and the band's lock point from the code's
-       drift with the fine word held (``pair_measure``), and keeps the band
-       whose lock point lies nearest 16 units. A locked band step moves the
-       integrator by its pair's measured step, a step to a pair not
-       measured is a relock, and lock is declared only with the fine word
-       inside 5 to 27 units, clear of the locked thresholds of 4 and 28.
+       drift with the fine word held (``pair_measure``). A lock point more
+       than 10.5 units (half the largest pair step) from 16 moves the band
+       to that neighbour and the measure runs again about it, so both pairs
+       beside the band that locks are measured; before this second measure
+       a band so moved kept its far pair unmeasured and a locked step that
+       way relocked (doc/notes/logic-measure-far-pair.md). A locked band
+       step moves the integrator by its pair's measured step, a step to a
+       pair not measured is a relock, and lock is declared only with the
+       fine word inside 5 to 27 units, clear of the locked thresholds of 4
+       and 28.
      - Model bench rows lock_hold (64 starts at each of 2.8, 3.2 and 3.6
        GHz and 16 at each end of the tdc_offset range, no lock falling
        within 1,000 cycles), band_step_code (locked band steps both ways)
        and lock_time. The logic bench's cases at 2.8 and 3.6 GHz at every
        corner and its locked band steps both ways, and
-       ``tests/test_pair_measure.py``. A 25 C ramp at ff over 125 us was
+       ``tests/test_pair_measure.py``, ``tests/rtl/pair_measure_tb.sv``
+       (moves both ways) and the lockstep case "measure moves". A 25 C ramp at ff over 125 us was
        run once outside CI (model, tests/cases parameters, -1,309 ppm/C):
        each way the first locked band step stayed inside the window, and
        the second, beyond the measured pairs, relocked by design with one
@@ -296,11 +302,17 @@ is not built yet.
        steps allowed, and it measures the pairs and relocks without a
        reset. The step count restarts at every lock, and ``band_fail``
        follows only a ratio count outside 31 to 33, an end band held at
-       its rail, or a fourth band step before a lock.
+       its rail, or a fourth band step before a lock. So that a reference
+       beyond the fast end reaches the rail, the frequency gear drops a
+       count difference that jumps more than 12 from the one before, which
+       is how a wrap reads where a period spans fewer codes than the chain
+       (doc/notes/logic-frequency-gear-wrap-limit.md); a drift of half a
+       period a cycle, and references well below the slow end, are still
+       not detected (pending ``beyond_range_detect``).
      - Model bench row relock_time (reference steps of 0.5 and 2% both
        ways and a jump of half a period, four starts each), the drift
-       ramps of drift_hold, and the logic bench's reference-step and
-       ``phase_jump`` cases.
+       ramps of drift_hold, and the logic bench's reference-step,
+       ``phase_jump`` and beyond-range cases (0.5, 1 and 2% at ff).
    * - F10
      - The layout fault ran only at a release, because the flow took 10.6
        minutes.

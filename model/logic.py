@@ -89,6 +89,10 @@ class LoopFilter:
     FREQUENCY = 0
     ACQUISITION = 1
     TRACKING = 2
+    # A difference is kept no more than half the code range from zero, and no more than JUMP_LIMIT from the
+    # difference before when both are readable
+    DIFFERENCE_LIMIT = CODE_RANGE // 2
+    JUMP_LIMIT = 12
 
     def __init__(self, preset_fine=16 << FINE_FRACTION, start_gear=2):
         self.preset_fine = preset_fine
@@ -109,6 +113,7 @@ class LoopFilter:
         self.previous_readable = 0
         self.difference = 0
         self.difference_valid = 0
+        self.pair_readable = 0
         self.update = 0
         self.update_delayed = 0
         self.accumulator = signed(self.preset_fine << self.align, self.width)
@@ -152,12 +157,20 @@ class LoopFilter:
         self.second_next = signed(self.second + second_step, iir)
         self.change_next = signed(-second_step, iir)
 
-        # Difference consecutive codes, dropping wraps and held codes
-        half_range = CODE_RANGE // 2
-        # Difference consecutive readable counts, dropping wraps, so a held code's count still counts
+        # Difference consecutive readable counts, dropping wraps, so a held code's count still counts. A
+        # wrap moves the count by a period's codes less the drift, which half the range drops only while a
+        # period spans more codes than the chain (the saturated codes between are not readable). Where it
+        # spans fewer, 23 codes at the fast end, a wrap of a drift of 9 codes a cycle reads -14, so a
+        # difference that jumps more than JUMP_LIMIT from a readable one before is dropped too: the drift
+        # moves by a code or two a cycle, a wrap by a period.
         self.difference_next = signed(count - self.previous_count, CODE_WIDTH + 1)
-        self.difference_valid_next = int(bool(self.previous_valid and self.previous_readable and count_readable
-                                              and -half_range <= self.difference_next <= half_range))
+        self.pair_readable_next = int(bool(self.previous_valid and self.previous_readable and count_readable))
+        jump = self.difference_next - self.difference
+        self.difference_valid_next = int(bool(self.pair_readable_next
+                                              and -self.DIFFERENCE_LIMIT <= self.difference_next
+                                              <= self.DIFFERENCE_LIMIT
+                                              and (not self.pair_readable or -self.JUMP_LIMIT <= jump
+                                                   <= self.JUMP_LIMIT)))
 
         # Turn the registered late-positive code and its change into a capacitance error
         error = signed(-(self.second << (ACCUMULATOR_FRACTION - IIR_FRACTION)), width)
@@ -217,6 +230,7 @@ class LoopFilter:
             self.previous_readable = 0
             self.difference = 0
             self.difference_valid = 0
+            self.pair_readable = 0
             self.update = 0
             self.update_delayed = 0
             self.accumulator = self.load_value
@@ -231,6 +245,7 @@ class LoopFilter:
             self.previous_readable = self.count_readable
             self.difference = self.difference_next
             self.difference_valid = self.difference_valid_next
+            self.pair_readable = self.pair_readable_next
             if self.freeze:
                 # Keep the integrator and drop the frequency gear's steps, while the IIR and the
                 # difference follow the code, so the next gear starts from the code of its first edge
@@ -487,11 +502,15 @@ class PairMeasure:
     fast enough to alias a wrap. A drift counts only cycles whose count and the one before are
     readable (1 to 31 ones, not garbled) and no more than DIFF_LIMIT apart, so the wraps drop out.
     Each step is kept in quarter units, and one outside STEP_MIN to STEP_MAX is not kept.
+
+    A lock point more than REACH from 16 units moves the lock to that neighbour, at L - step, and the
+    measure runs once more around the new band, so both pairs of the band that locks are measured. The
+    second measure never moves, and when it cannot read the lock point the moved one serves.
     """
     PARTS = 4
     DIVIDE = 4
     SETTLE_CYCLES = 4
-    DIFFS = 32
+    DIFFS = 24
     TIMEOUT_CYCLES = 255
     DIFF_LIMIT = 12
     HOLD_BELOW = 8
@@ -501,6 +520,8 @@ class PairMeasure:
     STEP_MIN = 16
     STEP_MAX = 95
     MIDDLE = 16 << 2
+    # Half the largest pair step (20.6 units), in quarter units
+    REACH = 42
     SUM_WIDTH = 11
 
     def __init__(self, reset_band=32, reset_step=72):
@@ -511,6 +532,9 @@ class PairMeasure:
     def reset(self):
         self.active = 0
         self.part = 0
+        self.pending = 0
+        self.second = 0
+        self.moved_word = 0
         self.tick = 0
         self.valid = 0
         self.total = 0
@@ -533,7 +557,7 @@ class PairMeasure:
 
     @property
     def holding(self):
-        return int(bool(self.active and self.part < self.PARTS))
+        return int(bool(self.active and (self.part < self.PARTS or self.pending or self.second)))
 
     def hold_word(self):
         """The fine word held during the present part: hi for parts 0 and 1, lo for 2 and 3."""
@@ -559,6 +583,9 @@ class PairMeasure:
 
         self.active_next = self.active
         self.part_next = self.part
+        self.pending_next = 0
+        self.second_next = self.second
+        self.moved_word_next = self.moved_word
         self.tick_next = self.tick
         self.valid_next = self.valid
         self.total_next = self.total
@@ -579,6 +606,7 @@ class PairMeasure:
         self.band_up = 0
         self.band_down = 0
         self.done = 0
+        self.recentre = 0
         self.lock_word = 0
         self.lock_known = 0
 
@@ -592,11 +620,14 @@ class PairMeasure:
             self.step_down_next = load_step
             self.up_valid_next = 1
             self.down_valid_next = 1
-        elif start:
-            # Hold 8 units below and above the frequency gear's word, inside the fine range
-            units = fine_word >> FINE_FRACTION
-            self.low_next = min(max(units - self.HOLD_BELOW, 0), self.LOW_MAX)
-            self.centre_next = band
+        elif start or self.pending:
+            # Hold 8 units below and above the frequency gear's word, or the moved lock point, inside
+            # the fine range
+            if start:
+                units = fine_word >> FINE_FRACTION
+                self.low_next = min(max(units - self.HOLD_BELOW, 0), self.LOW_MAX)
+                self.centre_next = band
+                self.second_next = 0
             self.active_next = 1
             self.tick_next = 0
             self.valid_next = 0
@@ -694,32 +725,47 @@ class PairMeasure:
                 self.step_down_next = step if kept else self.step_down
                 self.down_valid_next = int(kept)
             else:
-                # Start the acquisition from the measured lock point, in the band whose lock point lies
-                # nearest 16 units: a point more than half a pair's step from 16 moves to the neighbour by
-                # that step. The word stays in range.
+                # Start the acquisition from the measured lock point. A first measure whose point lies
+                # more than REACH from 16 units moves to that neighbour by the pair's step and measures
+                # again around it, from the moved point, which serves when the second cannot read its
+                # own. The word stays in range.
                 self.band_next = self.centre
-                self.active_next = 0
-                self.done = 1
                 point = (self.low << 2) - step if self.negative else (self.low << 2) + step
-                if overflow:
+                known = not overflow and not self.missed & 0b0110
+                if not known or self.second:
                     pass
-                elif self.missed & 0b0110:
-                    pass
-                elif 2 * point - (self.MIDDLE << 1) > self.step_up_next and self.up_valid_next:
+                elif point - self.MIDDLE > self.REACH and self.up_valid_next:
                     point -= self.step_up_next
                     self.band_up = 1
-                elif (self.MIDDLE << 1) - 2 * point > self.step_down_next and self.down_valid_next:
+                elif self.MIDDLE - point > self.REACH and self.down_valid_next:
                     point += self.step_down_next
                     self.band_down = 1
                 word = point << (FINE_FRACTION - 2)
                 self.lock_word = min(max(word, 0), (1 << (FINE_INTEGER + FINE_FRACTION)) - 1)
-                self.lock_known = int(not overflow and not self.missed & 0b0110)
+                self.lock_known = int(known)
+                if self.second and not known:
+                    self.lock_word = self.moved_word
+                    self.lock_known = 1
+                if self.band_up or self.band_down:
+                    units = min(max(point >> 2, 0), (1 << FINE_INTEGER) - 1)
+                    self.low_next = min(max(units - self.HOLD_BELOW, 0), self.LOW_MAX)
+                    self.centre_next = self.centre + 1 if self.band_up else self.centre - 1
+                    self.second_next = 1
+                    self.pending_next = 1
+                    self.moved_word_next = self.lock_word
+                    self.recentre = 1
+                else:
+                    self.active_next = 0
+                    self.done = 1
 
     def clock(self):
         self.previous_count = self.count
         self.previous_ok = self.ok_next
         self.active = self.active_next
         self.part = self.part_next
+        self.pending = self.pending_next
+        self.second = self.second_next
+        self.moved_word = self.moved_word_next
         self.tick = self.tick_next
         self.valid = self.valid_next
         self.total = self.total_next
@@ -826,6 +872,10 @@ class Sequencer:
     # which is wider than the largest pair step (20.6 units) and clears the locked thresholds by a unit
     KEEP_ABOVE = 27 << FINE_FRACTION
     KEEP_BELOW = 5 << FINE_FRACTION
+    # The frequency gear keeps a band with its word within 7 to 25 units, so few lock points lie past
+    # the pair measure's reach, and never steps back the way it last stepped
+    CHOICE_ABOVE = 25 << FINE_FRACTION
+    CHOICE_BELOW = 7 << FINE_FRACTION
 
     def __init__(self, frequency_cycles=40, acquisition_cycles=64):
         self.frequency_cycles = frequency_cycles
@@ -836,6 +886,8 @@ class Sequencer:
         self.state = self.RESET
         self.cycles = 0
         self.timer = 0
+        self.chosen_up = 0
+        self.chosen_down = 0
 
     def gear_of(self, which, otherwise):
         if which == self.FREQUENCY:
@@ -891,14 +943,16 @@ class Sequencer:
         self.unknown_step = int(stepping and ((pending_up and not step_up_known)
                                               or (pending_down and not step_down_known)))
 
-        # At the end of the frequency gear keep the band only with the word within 5 to 27 units. An end
-        # band with the word on its outer rail stays in the frequency gear, where the rail count ends in
-        # band_fail.
+        # At the end of the frequency gear keep the band only with the word within 7 to 25 units, or after a
+        # step the other way. An end band with the word on its outer rail stays in the frequency gear, where
+        # the rail count ends in band_fail.
         frequency_end = state == self.FREQUENCY and self.cycles == unsigned(self.frequency_cycles - 1, 8)
         outward = ((fine_word == (1 << (FINE_INTEGER + FINE_FRACTION)) - 1 and band == 63)
                    or (fine_word == 0 and band == 0))
-        self.choice_up = int(frequency_end and fine_word > self.KEEP_ABOVE and band != 63)
-        self.choice_down = int(frequency_end and fine_word < self.KEEP_BELOW and band != 0)
+        self.choice_up = int(frequency_end and fine_word > self.CHOICE_ABOVE and band != 63
+                             and not self.chosen_down)
+        self.choice_down = int(frequency_end and fine_word < self.CHOICE_BELOW and band != 0
+                               and not self.chosen_up)
         self.start_measure = int(frequency_end and not self.choice_up and not self.choice_down and not outward)
         self.stay = int(frequency_end and outward)
         self.preset_mode = preset_mode
@@ -974,6 +1028,13 @@ class Sequencer:
             self.timer = 0
         elif not self.measuring:
             self.timer = unsigned(self.timer + 1, 10)
+        # Remember the frequency gear's choice steps until it ends
+        if self.state_next != self.FREQUENCY:
+            self.chosen_up = 0
+            self.chosen_down = 0
+        elif self.choice_up or self.choice_down:
+            self.chosen_up = self.choice_up
+            self.chosen_down = self.choice_down
         self.state = self.state_next
 
 

@@ -199,6 +199,7 @@ module jujube_strobe #(
         .band_up        (measure_up),
         .band_down      (measure_down),
         .done           (measure_done),
+        .recentre       (),
         .lock_word      (lock_word),
         .lock_known     (lock_known),
         .holding        (holding),

@@ -51,6 +51,7 @@ module loop_filter #(
         (WIDTH'(1) <<< (FINE_INTEGER + ACCUMULATOR_FRACTION)) - 1;
     localparam logic signed [WIDTH-1:0] FINE_PRESET = WIDTH'(PRESET_FINE) <<< ALIGN;
     localparam logic signed [CODE_WIDTH:0] HALF_RANGE = (CODE_WIDTH + 1)'(CODE_RANGE / 2);
+    localparam logic signed [CODE_WIDTH+1:0] JUMP_LIMIT = (CODE_WIDTH + 2)'(12);
 
     // Filter stage
     logic signed [IIR_WIDTH-1:0]  input_scaled;
@@ -65,6 +66,8 @@ module loop_filter #(
     logic                         previous_readable;
     logic signed [CODE_WIDTH:0]   difference, difference_next;
     logic                         difference_valid, difference_valid_next;
+    logic                         pair_readable, pair_readable_next;
+    logic signed [CODE_WIDTH+1:0] jump;
 
     // Update and output stages
     logic [1:0]                   requested_gear;
@@ -169,10 +172,17 @@ module loop_filter #(
     prefix_adder #(.WIDTH(IIR_WIDTH)) second_adder (
         .a(second_negated), .b(second_step), .carry_in(1'b1), .sum(second_negated_next));
 
-    // Difference consecutive readable counts, dropping wraps, so a held code's count still counts
+    // Difference consecutive readable counts, dropping wraps, so a held code's count still counts. A wrap
+    // moves the count by a period's codes less the drift, which half the range drops only while a period
+    // spans more codes than the chain. Where it spans fewer, 23 codes at the fast end, a wrap of a drift of
+    // 9 codes a cycle reads -14, so a difference that jumps more than 12 from a readable one before is
+    // dropped too: the drift moves by a code or two a cycle, a wrap by a period.
     assign difference_next = (CODE_WIDTH + 1)'(count) - (CODE_WIDTH + 1)'(previous_count);
-    assign difference_valid_next = previous_valid && previous_readable && count_readable
-        && (difference_next <= HALF_RANGE) && (difference_next >= -HALF_RANGE);
+    assign pair_readable_next = previous_valid && previous_readable && count_readable;
+    assign jump = (CODE_WIDTH + 2)'(difference_next) - (CODE_WIDTH + 2)'(difference);
+    assign difference_valid_next = pair_readable_next
+        && (difference_next <= HALF_RANGE) && (difference_next >= -HALF_RANGE)
+        && (!pair_readable || ((jump <= JUMP_LIMIT) && (jump >= -JUMP_LIMIT)));
 
     // Turn the late-positive code into a capacitance error. The error changes by the second stage's
     // registered step plus one, so the change less one ulp of the error is that step over a fraction of ones.
@@ -243,6 +253,7 @@ module loop_filter #(
             previous_readable <= 1'b0;
             difference <= '0;
             difference_valid <= 1'b0;
+            pair_readable <= 1'b0;
             update <= '0;
             update_delayed <= '0;
             accumulator <= FINE_PRESET;
@@ -257,6 +268,7 @@ module loop_filter #(
             previous_readable <= 1'b0;
             difference <= '0;
             difference_valid <= 1'b0;
+            pair_readable <= 1'b0;
             update <= '0;
             update_delayed <= '0;
             accumulator <= load_value;
@@ -271,6 +283,7 @@ module loop_filter #(
             previous_readable <= count_readable;
             difference <= difference_next;
             difference_valid <= difference_valid_next;
+            pair_readable <= pair_readable_next;
 
             // Keep the integrator and drop the frequency gear's pending steps while frozen. The IIR and
             // the difference follow the code, so the next gear starts from the code of its first edge.

@@ -22,6 +22,7 @@ module pair_measure #(
     output logic                                  band_up,
     output logic                                  band_down,
     output logic                                  done,
+    output logic                                  recentre,
     output logic [FINE_INTEGER+FINE_FRACTION-1:0] lock_word,
     output logic                                  lock_known,
     output logic                                  holding,
@@ -40,7 +41,7 @@ module pair_measure #(
     localparam int WORD = FINE_INTEGER + FINE_FRACTION;
     localparam int PARTS = 4;
     localparam int SETTLE_CYCLES = 4;
-    localparam int DIFFS = 32;
+    localparam int DIFFS = 24;
     localparam int TIMEOUT_CYCLES = 255;
     localparam int DIFF_LIMIT = 12;
     localparam int HOLD_BELOW = 8;
@@ -48,6 +49,10 @@ module pair_measure #(
     localparam int STEP_MIN = 16;
     localparam int STEP_MAX = 95;
     localparam int MIDDLE = 16 << 2;
+    // Half the largest pair step (20.6 units), in quarter units
+    localparam int REACH = 42;
+    localparam logic signed [9:0] REACH_ABOVE = 10'(MIDDLE + REACH);
+    localparam logic signed [9:0] REACH_BELOW = 10'(MIDDLE - REACH);
     localparam int SUM_WIDTH = 11;
     localparam int LAST_BIT = 23;
 
@@ -60,6 +65,8 @@ module pair_measure #(
 
     // Drift of each part
     logic                             active, active_next;
+    logic                             pending, pending_next;
+    logic                             second, second_next;
     logic [2:0]                       part, part_next;
     logic [7:0]                       tick, tick_next;
     logic [4:0]                       valid, valid_next;
@@ -67,7 +74,7 @@ module pair_measure #(
     logic signed [SUM_WIDTH-1:0]      sums [PARTS];
     logic signed [SUM_WIDTH-1:0]      sums_next [PARTS];
     logic [PARTS-1:0]                 missed, missed_next;
-    logic [3:0]                       low, low_next, hold_low;
+    logic [3:0]                       low, low_next, hold_low, moved_low;
     logic [5:0]                       centre, centre_next;
     logic [5:0]                       previous_count;
     logic                             previous_readable;
@@ -108,9 +115,8 @@ module pair_measure #(
     // Lock point
     logic [QUOTIENT_BITS-1:0]         lock_step;
     logic signed [9:0]                point, point_next, moved;
-    logic signed [10:0]               twice, up_limit, down_limit;
     logic                             point_known, nearer_up, nearer_down;
-    logic [WORD-1:0]                  lock_word_next;
+    logic [WORD-1:0]                  point_word, point_word_next, moved_word, moved_word_next;
     logic                             lock_known_held, lock_up_held, lock_down_held;
 
     // Measured pairs
@@ -120,18 +126,22 @@ module pair_measure #(
     logic                             up_valid_next, down_valid_next;
     logic                             same_band, band_below, band_above;
 
-    // Hold 8 units below and above the frequency gear's word, inside the fine range
-    always_comb begin
-        if (word_units < FINE_INTEGER'(HOLD_BELOW))
-            hold_low = '0;
-        else if (word_units - FINE_INTEGER'(HOLD_BELOW) > FINE_INTEGER'(LOW_MAX))
-            hold_low = 4'(LOW_MAX);
+    // Hold 8 units below and above the frequency gear's word, or the moved lock point, inside the fine range
+    function automatic logic [3:0] low_of(input logic [FINE_INTEGER-1:0] units);
+        if (units < FINE_INTEGER'(HOLD_BELOW))
+            return '0;
+        else if (units - FINE_INTEGER'(HOLD_BELOW) > FINE_INTEGER'(LOW_MAX))
+            return 4'(LOW_MAX);
         else
-            hold_low = 4'(word_units - FINE_INTEGER'(HOLD_BELOW));
-    end
+            return 4'(units - FINE_INTEGER'(HOLD_BELOW));
+    endfunction
 
-    // Hold lo + 16 for parts 0 and 1, and lo for parts 2 and 3
-    assign holding = active && part < 3'(PARTS);
+    assign hold_low = low_of(word_units);
+    assign moved_low = low_of(point_word[WORD-1:FINE_FRACTION]);
+
+    // Hold lo + 16 for parts 0 and 1, and lo for parts 2 and 3, the edge before a second measure and the
+    // second measure's division
+    assign holding = active && (part < 3'(PARTS) || pending || second);
     assign hold_word = {FINE_INTEGER'({part < 3'd2, low}), FINE_FRACTION'(0)};
 
     // Look up the pair that a step from the present band takes. The bands either side of the measured one
@@ -263,18 +273,16 @@ module pair_measure #(
         end
     end
 
-    // Start the acquisition in the band whose lock point lies nearest 16 units. A point more than half a
-    // pair's step from 16 moves to the neighbour by that step, and the word stays in range. Both stages are
-    // registered on every edge, and the second settles after the down step is kept, well before the last bit.
+    // Start the acquisition from the measured lock point. A first measure whose point lies more than REACH
+    // from 16 units moves to that neighbour by the pair's step and measures again around it, and the word
+    // stays in range. Both stages are registered on every edge, and the second settles after the down step
+    // is kept, well before the last bit.
     assign lock_step = QUOTIENT_BITS'((9'(lock_quotient) + 9'd1) >> 1);
     assign point_next = lock_negative ? $signed(10'({low, 2'b00})) - $signed(10'(lock_step))
                                       : $signed(10'({low, 2'b00})) + $signed(10'(lock_step));
-    assign twice = 11'(point) <<< 1;
-    assign up_limit = 11'(2 * MIDDLE) + $signed(11'(step_up));
-    assign down_limit = 11'(2 * MIDDLE) - $signed(11'(step_down));
     assign point_known = !lock_overflow && (missed & 4'b0110) == '0;
-    assign nearer_up = point_known && twice > up_limit && up_valid;
-    assign nearer_down = point_known && !nearer_up && twice < down_limit && down_valid;
+    assign nearer_up = point_known && !second && point > REACH_ABOVE && up_valid;
+    assign nearer_down = point_known && !second && !nearer_up && point < REACH_BELOW && down_valid;
     always_comb begin
         if (nearer_up)
             moved = point - $signed(10'(step_up));
@@ -283,23 +291,26 @@ module pair_measure #(
         else
             moved = point;
         if (moved < 0)
-            lock_word_next = '0;
+            point_word_next = '0;
         else if (moved >= 10'sd1 <<< (WORD - POINT_SHIFT))
-            lock_word_next = '1;
+            point_word_next = '1;
         else
-            lock_word_next = WORD'(moved) << POINT_SHIFT;
+            point_word_next = WORD'(moved) << POINT_SHIFT;
     end
+
+    // A second measure that cannot read its lock point starts from the moved one
+    assign lock_word = (second && !lock_known_held) ? moved_word : point_word;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             point <= '0;
-            lock_word <= '0;
+            point_word <= '0;
             lock_known_held <= 1'b0;
             lock_up_held <= 1'b0;
             lock_down_held <= 1'b0;
         end else begin
             point <= point_next;
-            lock_word <= lock_word_next;
+            point_word <= point_word_next;
             lock_known_held <= point_known;
             lock_up_held <= nearer_up;
             lock_down_held <= nearer_down;
@@ -308,6 +319,9 @@ module pair_measure #(
 
     always_comb begin
         active_next = active;
+        pending_next = 1'b0;
+        second_next = second;
+        moved_word_next = moved_word;
         part_next = part;
         tick_next = tick;
         valid_next = valid;
@@ -329,6 +343,7 @@ module pair_measure #(
         band_up = 1'b0;
         band_down = 1'b0;
         done = 1'b0;
+        recentre = 1'b0;
         lock_known = 1'b0;
         counting = 1'b0;
 
@@ -342,9 +357,13 @@ module pair_measure #(
             step_down_next = load_step;
             up_valid_next = 1'b1;
             down_valid_next = 1'b1;
-        end else if (start) begin
-            low_next = hold_low;
-            centre_next = band;
+        end else if (start || pending) begin
+            // A second measure keeps the low hold and the band that the first one moved to
+            if (start) begin
+                low_next = hold_low;
+                centre_next = band;
+                second_next = 1'b0;
+            end
             active_next = 1'b1;
             tick_next = '0;
             valid_next = '0;
@@ -362,7 +381,7 @@ module pair_measure #(
                 part_next = 3'd1;
             end
         end else if (active && part < 3'(PARTS)) begin
-            // Count the drift of 32 readable cycles, or stop at the timeout with what was taken
+            // Count the drift of 24 readable cycles, or stop at the timeout with what was taken
             counting = 1'b1;
             if (taken) begin
                 total_next = total_sum;
@@ -419,11 +438,21 @@ module pair_measure #(
                 end
             end else if (bit_index == 5'(LAST_BIT)) begin
                 measured_band_next = centre;
-                active_next = 1'b0;
-                done = 1'b1;
                 band_up = lock_up_held;
                 band_down = lock_down_held;
-                lock_known = lock_known_held;
+                lock_known = lock_known_held || second;
+                if (lock_up_held || lock_down_held) begin
+                    // Move to the neighbour and measure again around the moved point, which is kept
+                    low_next = moved_low;
+                    centre_next = lock_up_held ? centre + 6'd1 : centre - 6'd1;
+                    second_next = 1'b1;
+                    pending_next = 1'b1;
+                    moved_word_next = point_word;
+                    recentre = 1'b1;
+                end else begin
+                    active_next = 1'b0;
+                    done = 1'b1;
+                end
             end
         end
     end
@@ -431,6 +460,9 @@ module pair_measure #(
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             active <= 1'b0;
+            pending <= 1'b0;
+            second <= 1'b0;
+            moved_word <= '0;
             part <= '0;
             tick <= '0;
             valid <= '0;
@@ -455,6 +487,9 @@ module pair_measure #(
             down_valid <= 1'b1;
         end else begin
             active <= active_next;
+            pending <= pending_next;
+            second <= second_next;
+            moved_word <= moved_word_next;
             part <= part_next;
             tick <= tick_next;
             valid <= valid_next;

@@ -70,6 +70,10 @@ module sequencer #(
     // wider than the largest pair step (20.6 units) and clears the locked thresholds by a unit
     localparam logic [WORD-1:0] KEEP_ABOVE = WORD'(27) << FINE_FRACTION;
     localparam logic [WORD-1:0] KEEP_BELOW = WORD'(5) << FINE_FRACTION;
+    // The frequency gear keeps a band with its word within 7 to 25 units, so few lock points lie past the
+    // pair measure's reach, and never steps back the way it last stepped
+    localparam logic [WORD-1:0] CHOICE_ABOVE = WORD'(25) << FINE_FRACTION;
+    localparam logic [WORD-1:0] CHOICE_BELOW = WORD'(7) << FINE_FRACTION;
 
     logic [2:0] state_next;
     logic [2:0] start_state;
@@ -79,6 +83,7 @@ module sequencer #(
     logic       timeout, relock, again;
     logic       frequency_end, outward, stay;
     logic       above_keep, below_keep, above_locked, below_locked;
+    logic       above_choice, below_choice, chosen_up, chosen_down;
     logic       pending_up, pending_down, stepping, unknown_step;
 
     function automatic logic [1:0] gear_of(input logic [2:0] which, input logic [1:0] otherwise);
@@ -149,12 +154,15 @@ module sequencer #(
     assign step_down_request = stepping && pending_down && step_down_known;
     assign unknown_step = stepping && ((pending_up && !step_up_known) || (pending_down && !step_down_known));
 
-    // At the end of the frequency gear keep the band only with the word within 5 to 27 units. An end band
-    // with the word on its outer rail stays in the frequency gear, where the rail count ends in band_fail.
+    // At the end of the frequency gear keep the band only with the word within 7 to 25 units, or after a
+    // step the other way. An end band with the word on its outer rail stays in the frequency gear, where
+    // the rail count ends in band_fail.
     assign frequency_end = frequency && cycles == 8'(FREQUENCY_CYCLES - 1);
     assign outward = (fine_word == '1 && highest_band) || (fine_word == '0 && lowest_band);
-    assign choice_up = frequency_end && above_keep && !highest_band;
-    assign choice_down = frequency_end && below_keep && !lowest_band;
+    assign above_choice = fine_word > CHOICE_ABOVE;
+    assign below_choice = fine_word < CHOICE_BELOW;
+    assign choice_up = frequency_end && above_choice && !highest_band && !chosen_down;
+    assign choice_down = frequency_end && below_choice && !lowest_band && !chosen_up;
     assign start_measure = frequency_end && !choice_up && !choice_down && !outward;
     assign stay = frequency_end && outward;
 
@@ -199,6 +207,8 @@ module sequencer #(
             state <= RESET;
             cycles <= '0;
             timer <= '0;
+            chosen_up <= 1'b0;
+            chosen_down <= 1'b0;
         end else begin
             state <= state_next;
             if (state_next != state || again)
@@ -210,6 +220,14 @@ module sequencer #(
                 timer <= '0;
             else if (!measuring)
                 timer <= timer + 10'd1;
+            // Remember the frequency gear's choice steps until it ends
+            if (state_next != FREQUENCY) begin
+                chosen_up <= 1'b0;
+                chosen_down <= 1'b0;
+            end else if (choice_up || choice_down) begin
+                chosen_up <= choice_up;
+                chosen_down <= choice_down;
+            end
         end
     end
 

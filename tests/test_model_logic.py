@@ -249,6 +249,56 @@ def test_frequency_gear_drops_garbled_code():
     assert twin.filter.fine_word != word
 
 
+def frequency_differences(counts):
+    """Differences that the frequency gear keeps over a run of counts, None where it drops one.
+
+    A count of 0 is saturated and so not readable.
+    """
+    loop_filter = logic.LoopFilter(16 << logic.FINE_FRACTION, logic.LoopFilter.FREQUENCY)
+    shifts = dict(iir_first=0, iir_second=0, frequency=4, acquisition_proportional=2,
+                  acquisition_second_proportional=0, acquisition_integral=8, tracking_proportional=3,
+                  tracking_second_proportional=0, tracking_integral=10)
+    kept = []
+    for count in counts:
+        loop_filter.evaluate(0, count, int(1 <= count <= logic.STAGES - 1), shifts, logic.LoopFilter.FREQUENCY, 0,
+                             0, 0, 0, 0)
+        kept.append(loop_filter.difference_next if loop_filter.difference_valid_next else None)
+        loop_filter.clock()
+    return kept[1:]
+
+
+@pytest.mark.parametrize("drift", [9, -9])
+def test_frequency_gear_drops_wraps_of_a_short_period(drift):
+    """A period of 23 codes, shorter than the chain, wraps every few cycles with a readable count 14 the wrong
+    way; the jump from the difference before drops each wrap and the difference after it."""
+    start = 5 if drift > 0 else 15
+    counts = [1 + (start + drift * n) % 23 for n in range(24)]
+    kept = frequency_differences(counts)
+    raw = [after - before for before, after in zip(counts, counts[1:])]
+    print(f"drift {drift:+}: raw {raw}, kept {kept}")
+    assert sorted(set(raw)) == sorted({drift, drift - 23 if drift > 0 else drift + 23})
+    assert all(difference in (None, drift) for difference in kept)
+    assert kept.count(drift) >= 5 and kept[0] == drift
+
+
+def test_frequency_gear_keeps_a_first_wrap_by_its_size():
+    """With no readable difference before it, a wrap of 14 is kept on its size alone; the drift after it
+    jumps from it and is dropped."""
+    assert frequency_differences([6, 20, 11, 2]) == [14, None, -9]
+
+
+def test_frequency_gear_keeps_a_slow_drift():
+    kept = frequency_differences([10 + 2 * n for n in range(8)])
+    assert kept == [2] * 7
+
+
+def test_frequency_gear_judges_a_difference_after_a_saturated_count_by_its_size():
+    """After a saturated count there is no readable difference before, so 15 is kept; 1 then jumps by 14 from
+    it and is dropped, and 2 after that is kept."""
+    assert frequency_differences([10, 0, 5, 20, 21, 23]) == [None, None, 15, None, 2]
+    assert frequency_differences([10, 0, 5, 22]) == [None, None, None]
+
+
 def impulse_words(tracking_proportional=0, tracking_integral=15, edges=8):
     """Fine word change after each edge of a filter in the tracking gear, with a code of -8 entering on edge 0.
 
@@ -628,17 +678,16 @@ def case_rail_steps():
     registers = dict(control=0x09, band=25, fine=0xF000, band_step=0x4000, lock_window=2)
     stimulus = Stimulus(registers)
     # A band is worth 8 fine units on this ring, as band_step says. The lock points lie at 50, 42 and 34
-    # units in bands 25 to 27, so three rail steps reach band 28, whose lock point of 26 units lies more
-    # than half a step above 16. The measure about band 28 therefore starts the acquisition in band 29 at
-    # 18 units.
+    # units in bands 25 to 27, so three rail steps reach band 28, whose lock point of 26 units lies within
+    # 10.5 units of 16, so the loop locks there.
     ring = Ring(base_ps=130.0, band_ps=5.84)
     path = run_path(stimulus, ring, 600, until=lambda out: out["lock"] or out["band_fail"])
     assert stimulus.out["lock"]
     assert [(change.state, change.band) for change in path] == [
-        (2, 25), (2, 26), (2, 27), (2, 28), (7, 27), (7, 28), (7, 29), (7, 28), (3, 29), (4, 29), (5, 29)]
+        (2, 25), (2, 26), (2, 27), (2, 28), (7, 27), (7, 28), (7, 29), (7, 28), (3, 28), (4, 28), (5, 28)]
     assert [change.word for change in path[1:4]] == [0x1FFFF] * 3
-    assert abs(stimulus.out["fine_word"] - (18 << 12)) < 1 << 11
-    print(f"  locked at cycle {len(stimulus.lines)} in band 29 after three rail steps up, word "
+    assert abs(stimulus.out["fine_word"] - (26 << 12)) < 1 << 11
+    print(f"  locked at cycle {len(stimulus.lines)} in band 28 after three rail steps up, word "
           f"{stimulus.out['fine_word'] / 4096:.3f}")
     locked_pairs(stimulus, ring, 32, 28)
 
@@ -649,14 +698,14 @@ def case_rail_steps():
     stimulus.cycle(pattern_of(16), 0, write=(0x2, 0x1000))
     stimulus.cycle(pattern_of(16), 0, write=(0x0, 0x09))
     # Lock points lie at -18, -10 and -2 units in bands 48 to 46, so three rail steps down reach band 45,
-    # whose lock point of 6 units lies more than half a step below 16, and the loop locks in band 44 at 14
+    # whose lock point of 6 units lies within 10.5 units of 16, and the loop locks there
     path = run_path(stimulus, ring, 600, until=lambda out: out["lock"] or out["band_fail"])
     assert stimulus.out["lock"]
     assert [(change.state, change.band) for change in path] == [
-        (2, 48), (2, 47), (2, 46), (2, 45), (7, 44), (7, 45), (7, 46), (7, 45), (3, 44), (4, 44), (5, 44)]
+        (2, 48), (2, 47), (2, 46), (2, 45), (7, 44), (7, 45), (7, 46), (7, 45), (3, 45), (4, 45), (5, 45)]
     assert [change.word for change in path[1:4]] == [0] * 3
-    assert abs(stimulus.out["fine_word"] - (14 << 12)) < 1 << 11
-    print(f"  locked at cycle {len(stimulus.lines)} in band 44 after three rail steps down, word "
+    assert abs(stimulus.out["fine_word"] - (6 << 12)) < 1 << 11
+    print(f"  locked at cycle {len(stimulus.lines)} in band 45 after three rail steps down, word "
           f"{stimulus.out['fine_word'] / 4096:.3f}")
     locked_pairs(stimulus, ring, 32, 45)
 
@@ -692,6 +741,29 @@ def case_rail_steps():
         (2, 30), (2, 31), (7, 30), (7, 31), (7, 32), (7, 31), (3, 31), (4, 31), (5, 31)]
     print(f"  relocked at cycle {len(stimulus.lines)} in band 31")
     locked_pairs(stimulus, ring, 32, 31)
+    run_ring(stimulus, ring, 50)
+    return stimulus
+
+
+def case_measure_moves():
+    """A frequency gear that steps down onto a lock point out of reach keeps the band, and the measure moves
+    back up and measures again there."""
+    # Pairs 21 units apart, as band_step says. The lock point of band 30 lies at 6 units, so the frequency
+    # gear ends below 7 units and steps down to band 29, whose lock point of 27 units it keeps, since it never
+    # steps back. The measure about band 29 finds 27 units, 11 units above 16, and moves to band 30 at 6
+    # units, measures again about band 30 and locks there.
+    registers = dict(control=0x09, band=30, fine=0x3000, band_step=0xA800, lock_window=2)
+    stimulus = Stimulus(registers)
+    ring = Ring(base_ps=-151.78, band_ps=21 * 0.73)
+    path = run_path(stimulus, ring, 1000, until=lambda out: out["lock"] or out["band_fail"])
+    assert stimulus.out["lock"]
+    assert [(change.state, change.band) for change in path] == [
+        (2, 30), (2, 29), (7, 28), (7, 29), (7, 30), (7, 29), (7, 30), (7, 29), (7, 30), (7, 31), (7, 30), (3, 30),
+        (4, 30), (5, 30)]
+    assert abs(stimulus.out["fine_word"] - (6 << 12)) < 1 << 11
+    print(f"  locked at cycle {len(stimulus.lines)} in band 30 after a move and a second measure, word "
+          f"{stimulus.out['fine_word'] / 4096:.3f}")
+    locked_pairs(stimulus, ring, 84, 30)
     run_ring(stimulus, ring, 50)
     return stimulus
 
@@ -888,6 +960,7 @@ def case_garbled_while_locked():
 STRUCTURED_CASES = {
     "search and lock": case_search_and_lock,
     "rail steps": case_rail_steps,
+    "measure moves": case_measure_moves,
     "outside every band": case_outside_every_band,
     "ratio and writes": case_ratio_and_writes,
     "counter limits": case_counter_limits,

@@ -13,6 +13,9 @@ BAND = 20
 UP_UNITS = 12.0
 DOWN_UNITS = 20.5
 LOCK_UNITS = 18.0
+# Pairs beyond the neighbours, which a second measure after a move reads
+FAR_UP_UNITS = 15.0
+FAR_DOWN_UNITS = 11.0
 QUARTER = 0.25
 
 
@@ -25,6 +28,7 @@ class Measured:
     band_down: int
     holds: list
     cycles: int
+    moves: list
 
     @property
     def up_units(self):
@@ -40,11 +44,14 @@ def measure(codes_per_unit, up_units=UP_UNITS, down_units=DOWN_UNITS, lock_units
     """Run the pair measure on a linear ring whose count drifts by codes_per_unit times the word's distance
     from the band's lock point each cycle, from a start at word_units in band.
 
-    The lock point of band + 1 lies up_units below the band's and that of band - 1 down_units above it.
-    Counts of the part numbered unreadable come garbled. holds lists each hold as (band, units, cycles).
+    The lock point of band + 1 lies up_units below the band's and that of band - 1 down_units above it, and
+    those of band + 2 and band - 2 FAR_UP_UNITS and FAR_DOWN_UNITS beyond. Counts of the part numbered
+    unreadable come garbled in the first measure. holds lists each hold as (band, units, cycles), and moves
+    each move to a second measure as (band moved to, units it starts from).
     """
     block = logic.PairMeasure()
-    points = {band - 1: lock_units + down_units, band: lock_units, band + 1: lock_units - up_units}
+    points = {band - 2: lock_units + down_units + FAR_DOWN_UNITS, band - 1: lock_units + down_units,
+              band: lock_units, band + 1: lock_units - up_units, band + 2: lock_units - up_units - FAR_UP_UNITS}
     phase = 16.5
     now = band
 
@@ -55,6 +62,7 @@ def measure(codes_per_unit, up_units=UP_UNITS, down_units=DOWN_UNITS, lock_units
 
     # Hold and divide, moving the band as the block asks
     held = []
+    moves = []
     for cycle in range(limit):
         units = block.hold_word() / UNIT
         if block.holding:
@@ -62,19 +70,21 @@ def measure(codes_per_unit, up_units=UP_UNITS, down_units=DOWN_UNITS, lock_units
             if now not in points:
                 raise AssertionError(f"the measure held band {now}, which has no lock point")
         phase += codes_per_unit * (units - points.get(now, 0.0))
-        garbled = int(block.holding and block.part == unreadable)
+        garbled = int(block.holding and block.part == unreadable and not block.second)
         block.evaluate(0, 0, 1, 0, 0, 0, now, 0, math.floor(phase) % logic.STAGES, garbled)
         done = block.done
         found = dict(lock_units=block.lock_word / UNIT, lock_known=block.lock_known, band_up=block.band_up,
                      band_down=block.band_down)
         now += block.band_up - block.band_down
+        if block.recentre:
+            moves.append((now, block.lock_word / UNIT))
         block.clock()
         if done:
             holds = [(key[0], key[1], len(list(group))) for key, group in itertools.groupby(held)]
             print(f"k {codes_per_unit:+}: sums {block.sums}, up {block.step_up / 4} ({block.up_valid}), "
                   f"down {block.step_down / 4} ({block.down_valid}), lock {found['lock_units']} "
                   f"({found['lock_known']}), holds {holds}")
-            return Measured(block=block, holds=holds, cycles=cycle + 1, **found)
+            return Measured(block=block, holds=holds, cycles=cycle + 1, moves=moves, **found)
     raise AssertionError(f"the measure did not end in {limit} cycles")
 
 
@@ -89,13 +99,33 @@ def test_steps_and_lock_point_of_a_linear_ring(codes_per_unit):
     assert found.block.up_valid and found.block.down_valid
     assert found.lock_known and found.lock_units == pytest.approx(LOCK_UNITS, abs=QUARTER)
     assert (found.band_up, found.band_down, found.block.band) == (0, 0, BAND)
+    assert found.moves == []
 
 
-@pytest.mark.parametrize("lock_units, moves, units", [(26.0, (1, 0), 26.0 - UP_UNITS),
-                                                      (5.0, (0, 1), 5.0 + DOWN_UNITS)])
-def test_lock_point_past_half_a_step_moves_to_the_neighbour(lock_units, moves, units):
+@pytest.mark.parametrize("lock_units", [26.0, 6.0])
+def test_lock_point_within_reach_stays(lock_units):
+    """10 units from 16 lies within the reach of 10.5, so the band stays, however small the pair's step."""
     found = measure(0.4, lock_units=lock_units)
-    assert (found.band_up, found.band_down) == moves
+    assert found.moves == [] and found.block.band == BAND
+    assert found.lock_known and found.lock_units == pytest.approx(lock_units, abs=QUARTER)
+
+
+@pytest.mark.parametrize("lock_units, band, units, holds, up, down", [
+    (27.0, BAND + 1, 27.0 - UP_UNITS, [(20, 23.0), (21, 23.0), (21, 7.0), (22, 7.0), (21, 7.0)], FAR_UP_UNITS,
+     UP_UNITS),
+    (5.0, BAND - 1, 5.0 + DOWN_UNITS, [(18, 31.0), (19, 31.0), (19, 15.0), (20, 15.0), (19, 15.0)], DOWN_UNITS,
+     FAR_DOWN_UNITS)])
+def test_lock_point_out_of_reach_moves_and_measures_again(lock_units, band, units, holds, up, down):
+    found = measure(0.4, lock_units=lock_units)
+    assert [(moved, pytest.approx(start, abs=QUARTER)) for moved, start in found.moves] == [(band, units)]
+
+    # The second measure holds about the band moved to, from the moved point, and holds lo in that band while
+    # it divides, and it never moves again
+    second = [(held_band, held_units) for held_band, held_units, _ in found.holds][5:]
+    assert second == holds
+    assert (found.band_up, found.band_down, found.block.band) == (0, 0, band)
+    assert found.up_units == pytest.approx(up, abs=QUARTER)
+    assert found.down_units == pytest.approx(down, abs=QUARTER)
     assert found.lock_known and found.lock_units == pytest.approx(units, abs=QUARTER)
 
 

@@ -90,18 +90,29 @@ def test_band_search_picks_band(tmp_path, profile, band):
 
 
 def test_pair_measure_known_drifts(tmp_path):
-    """Steps and lock points from drifts of known codes an edge, over both signs of the divisor and a part that
-    times out."""
+    """Steps and lock points from drifts of known codes an edge, over both signs of the divisor, a lock point
+    out of reach either way, which moves and measures again, and a part that times out."""
     output = simulate(tmp_path, "pair_measure_tb", [ROOT / "rtl/pair_measure.sv", ROOT / "rtl/adders.sv"])
     assert "ok positive divisor: up step in quarter units: 48" in output
     assert "ok positive divisor: down step in quarter units: 80" in output
     assert "ok negative divisor: up step in quarter units: 56" in output
     assert "ok negative divisor: down step in quarter units: 40" in output
-    assert "ok negative divisor: lock word: 40960" in output
+    assert "ok negative divisor: lock word: 98304" in output
+    assert "ok negative divisor: band move: 0" in output
+    assert "ok move up: move to the second measure: 1" in output
+    assert "ok move up: up step in quarter units: 64" in output
+    assert "ok move up: down step in quarter units: 48" in output
+    assert "ok move up: measured band: 21" in output
+    assert "ok move down: move to the second measure: -1" in output
+    assert "ok move down: up step in quarter units: 80" in output
+    assert "ok move down: down step in quarter units: 60" in output
+    assert "ok move down: lock word: 98304" in output
+    assert "ok move down: measured band: 19" in output
     assert "ok timeout: part 3 edges: 256" in output
     assert "ok timeout: valid flags: 1" in output
-    assert "ok timeout: lock word: 90112" in output
-    assert output.count("edges off the hold band or word: 0") == 3
+    assert "ok timeout: lock word: 24576" in output
+    assert output.count("measures run again: 1") == 2 and output.count("measures run again: 0") == 3
+    assert output.count("edges off the hold band or word: 0") == 5
 
 
 def test_rail_and_choice_steps_and_band_fail(tmp_path):

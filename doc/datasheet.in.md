@@ -38,7 +38,7 @@ The IP is specified for 0.7 V plus or minus 5% (0.665 to 0.735 V) on `vdd` and `
 
 ## Operation
 
-After reset the sequencer searches the six coarse bits with prescaler counts and runs the frequency gear for 40 reference cycles. It then measures the fine-unit step of the two band pairs beside the chosen band and the band's lock point, from the drift of the TDC code with the fine word held, which takes about 250 cycles. The loop restarts from the measured lock point in the band whose lock point lies nearest 16 units, runs the acquisition gear for 64 cycles and then tracks. `lock` is asserted after 16 cycles with the TDC code inside TDCos plus or minus the lock window and the fine word inside 5 to 27 units, and a 32-cycle count of the prescaler must read 31 to 33 before every lock, which rejects a lock on the seventh or ninth harmonic. `lock` is released after 4 cycles outside the window.
+After reset the sequencer searches the six coarse bits with prescaler counts and runs the frequency gear for 40 reference cycles. It then measures the fine-unit step of the two band pairs beside the chosen band and the band's lock point, from the drift of the TDC code with the fine word held, which takes about 200 cycles. A lock point more than 10.5 units from 16 moves the band to that neighbour, and the measure runs once more about it, so both pairs beside the band that locks are measured. The loop restarts from the measured lock point, runs the acquisition gear for 64 cycles and then tracks. `lock` is asserted after 16 cycles with the TDC code inside TDCos plus or minus the lock window and the fine word inside 5 to 27 units, and a 32-cycle count of the prescaler must read 31 to 33 before every lock, which rejects a lock on the seventh or ninth harmonic. `lock` is released after 4 cycles outside the window.
 
 While locked, a fine word above 28 units steps the band up and one below 4 units steps it down, and the integrator moves by that pair's measured step, so the code stays inside the window. When lock falls, a band step needs a pair that was not measured, or no lock comes within 1,024 cycles, the sequencer goes back to the frequency gear, measures again and relocks without a reset. `band_fail` is asserted, and the sequencer stops in its failed state, only on a count outside 31 to 33, a fine word held at a rail in an end band, or a fourth band step before a lock.
 
