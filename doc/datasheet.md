@@ -56,13 +56,17 @@ The IP is specified for 0.7 V plus or minus 5% (0.665 to 0.735 V) on `vdd` and `
 
 ## Operation
 
-After reset the sequencer searches the six coarse bits with 32-cycle prescaler counts, then runs the frequency gear for 40 reference cycles and the acquisition gear for 64, and then tracks. `lock` is asserted after 16 cycles with the TDC code inside TDCos plus or minus the lock window, and before the first lock a 32-cycle count of the prescaler must read 31 to 33, which rejects a lock on the seventh or ninth harmonic. `lock` is released after 4 cycles outside the window. When the loop cannot lock, `band_fail` is asserted and the sequencer stops in its failed state. That happens with no lock within 1,024 cycles of the search, a count outside 31 to 33, or a fine word held at a rail in an end band or after three band steps.
+After reset the sequencer searches the six coarse bits with prescaler counts and runs the frequency gear for 40 reference cycles. It then measures the fine-unit step of the two band pairs beside the chosen band and the band's lock point, from the drift of the TDC code with the fine word held, which takes about 200 cycles. A lock point more than 10.5 units from 16 moves the band to that neighbour, and the measure runs once more about it, so both pairs beside the band that locks are measured. The loop restarts from the measured lock point, runs the acquisition gear for 64 cycles and then tracks. `lock` is asserted after 16 cycles with the TDC code inside TDCos plus or minus the lock window and the fine word inside 5 to 27 units, and a 32-cycle count of the prescaler must read 31 to 33 before every lock, which rejects a lock on the seventh or ninth harmonic. `lock` is released after 4 cycles outside the window.
+
+While locked, a fine word above 28 units steps the band up and one below 4 units steps it down, and the integrator moves by that pair's measured step, so the code stays inside the window. When lock falls, a band step needs a pair that was not measured, or no lock comes within 1,024 cycles, the sequencer goes back to the frequency gear, measures again and relocks without a reset. `band_fail` is asserted, and the sequencer stops in its failed state, only on a count outside 31 to 33, a fine word held at a rail in an end band, or a fourth band step before a lock.
+
+A rising `lock` means the loop holds the ring at eight times the reference inside the lock window, and it is made to stay high while the reference is steady. In the model no lock from reset fell within 1,000 cycles of rising, over 64 starts at each of 350, 400 and 450 MHz at every corner, and after a reference step or a phase jump a held lock came back within 3 us. You should restart DDR5 training whenever `lock` falls.
 
 In preset mode (`control` bit 0) the search and the ratio count are skipped, and the loop starts from the `band` and `fine` registers in the gear that `control` names. The closed loop on transistors is started this way.
 
 ## Electrical characteristics
 
-Every figure in these tables comes from the whole CI run at commit 708c257, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
+Every figure in these tables comes from the whole .ci/run of commit 827e78b, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
 
 The random jitter is an estimate from the ring's simulated sensitivity and the devices' noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards set no noise parameters, so the default thermal and flicker noise of BSIM-CMG apply. The reference is taken as noiseless.
 
@@ -83,10 +87,13 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 |---|---|---|---|---|---|---|---|
 | Closed-loop bandwidth with the TDC gain untrimmed (`bandwidth`) | 3 to 20 MHz | 5.766 MHz at ff | 8.151 MHz | 9.367 MHz at ss | model, fitted to block benches at this corner | schematic | met on the schematic |
 | Closed-loop peaking with the TDC gain untrimmed (`peaking`) | at most 2 dB | 1.161 dB at ss | 1.231 dB | 1.457 dB at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
-| Lock from reset, band search included (`lock_time`) | at most 3 us | 1.801 us at tt | 1.801 us | 2.193 us at ss | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Lock from reset, band search included (`lock_time`) | at most 3 us | 2.015 us at ss | 2.184 us | 2.428 us at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
 | Delay of the TDC chain over the oscillator period at 3.2 GHz (`tdc_span`) | at least 1 periods | 1.182 periods at ss | row at ss only | 1.182 periods at ss | TDC bench, transistors, schematic | schematic | met on the schematic |
 | Integrated random jitter from 10 kHz to 200 MHz, an estimate from oscillator sensitivity and device noise (`jitter`) | at most 5 ps | 2.781 ps at ss | row at ss only | 2.781 ps at ss | model | schematic | met on the schematic |
 | Largest \|code - TDCos\| from the first lock on while the model, locked at the code nearest 3.2 GHz, follows ramps of the ring's supply by -5% and +5% in 10 us and of its temperature by +20 C and -20 C in 100 us, each followed by a hold, with the ring's supply and temperature sensitivities measured at this corner (`drift_hold`) | at most 3 codes | 16 codes at every corner | 16 codes | 16 codes at every corner | model, fitted to block benches at this corner | schematic | missed on the schematic |
+| Starts whose lock falls within 1,000 cycles of rising, with the reference steady, over 64 seeded start phases from reset at each of 350, 400 and 450 MHz (the ring at 2.8, 3.2 and 3.6 GHz) and 16 at 400 MHz with tdc_offset at each end of its accepted range, 4 and 20 (`lock_hold`) | at most 0 starts | 0 starts at every corner | 0 starts | 0 starts at every corner | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Worst time from a disturbance of a held lock to the rise of a lock that then holds 1,000 cycles, with band_fail never raised, over reference steps of +0.5, -0.5, +2 and -2% and a jump of half a ring period, each from four seeded starts locked in the band nearest 3.2 GHz; a disturbance that never drops lock counts zero (`relock_time`) | at most 3 us | 0.8265 us at ss | 0.9209 us | 1.107 us at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Largest \|code - TDCos\| from lock through a locked band step up and one down, each from two seeded starts locked in the band nearest 3.2 GHz, while the ring's frequency ramps at a thousandth of a fine unit a cycle until its lock point lies 1.5 units past the locked threshold (`band_step_code`) | at most 3 codes | 2 codes at every corner | 2 codes | 2 codes at every corner | model, fitted to block benches at this corner | schematic | met on the schematic |
 
 ### Closed loop on transistors, `loop` bench
 
@@ -108,15 +115,15 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Whole IP while locked: analog blocks as transistors plus the logic's gate-level estimate (`power`) | at most 32 mW | 1.257 mW at tt | 1.257 mW | 1.257 mW at tt | schematic | schematic | met on the schematic |
-| Stretch: the whole IP under 16 mW with the jitter row met (`power_stretch`) | at most 16 mW (stretch) | 1.257 mW at tt | 1.257 mW | 1.257 mW at tt |  | schematic | met on the schematic (stretch) |
+| Whole IP while locked: analog blocks as transistors plus the logic's gate-level estimate (`power`) | at most 32 mW | 1.387 mW at tt | 1.387 mW | 1.387 mW at tt | schematic | schematic | met on the schematic |
+| Stretch: the whole IP under 16 mW with the jitter row met (`power_stretch`) | at most 16 mW (stretch) | 1.387 mW at tt | 1.387 mW | 1.387 mW at tt |  | schematic | met on the schematic (stretch) |
 
 ### Logic, `logic` bench
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
 | Failed cases of the self-checking bench that closes the logic around the model, the reference outside every band included (`logic_bench`) | at most 0 cases | 0 cases at tt | 0 cases | 0 cases at tt |  | configured | met |
-| Cases that the self-checking bench ran to the end (`logic_cases`) | at least 6 cases | 25 cases at tt | 25 cases | 25 cases at tt |  | configured | met |
+| Cases that the self-checking bench ran to the end (`logic_cases`) | at least 6 cases | 42 cases at tt | 42 cases | 42 cases at tt |  | configured | met |
 | Output bits still unknown after reset in the Icarus reset test (`reset_test`) | at most 0 outputs | 0 outputs at tt | 0 outputs | 0 outputs at tt |  | configured | met |
 
 ### Logic layout, `flow` bench
@@ -125,10 +132,10 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 |---|---|---|---|---|---|---|---|
 | Detailed-route violations of the logic through the kit's stock OpenROAD flow (`route_violations`) | at most 0 violations | 0 violations at tt | 0 violations | 0 violations at tt |  | configured | met |
 | On-chip variation derate applied early and late in the flow's timing (`derate`) | at least 5 % | 5 % at tt | 5 % | 5 % at tt |  | configured | met |
-| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | 0.0191 ns at tt | 0.0191 ns | 0.0191 ns at tt |  | configured | met |
-| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | 0.0512 ns at tt | 0.0512 ns | 0.0512 ns at tt |  | configured | met |
-| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | 0.2578 ns at tt | 0.2578 ns | 0.2578 ns at tt |  | configured | met |
-| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | 0.0271 ns at tt | 0.0271 ns | 0.0271 ns at tt |  | configured | met |
+| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | 0.0192 ns at tt | 0.0192 ns | 0.0192 ns at tt |  | configured | met |
+| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | 0.0709 ns at tt | 0.0709 ns | 0.0709 ns at tt |  | configured | met |
+| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | 0.2568 ns at tt | 0.2568 ns | 0.2568 ns at tt |  | configured | met |
+| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | 0.0298 ns at tt | 0.0298 ns | 0.0298 ns at tt |  | configured | met |
 | Period at which the flow times the reference clock domain (`reference_period`) | at most 2.5 ns | 2.5 ns at tt | 2.5 ns | 2.5 ns at tt |  | configured | met |
 
 ### TDC, `tdc` bench
@@ -190,7 +197,7 @@ Each register is 16 bits wide and is written on the rising edge of `ref_clk` whi
 | 0x0 | control | [3] | dither enable | 1 | read/write |
 | 0x1 | band | [5:0] | preset band | 32 | read/write |
 | 0x2 | fine | [15:0] | preset fine word, units in 5.11 format | 0x8000 | read/write |
-| 0x3 | tdc_offset | [5:0] | TDCos, 1 to 31 | 16 | read/write |
+| 0x3 | tdc_offset | [5:0] | TDCos, 4 to 20 | 16 | read/write |
 | 0x4 | iir | [2:0] | first IIR shift, 0 to 4 | 0 | read/write |
 | 0x4 | iir | [6:4] | second IIR shift, 0 to 4 | 1 | read/write |
 | 0x5 | acquisition | [3:0] | proportional shift | 2 | read/write |
@@ -201,14 +208,19 @@ Each register is 16 bits wide and is written on the rising edge of `ref_clk` whi
 | 0x6 | tracking | [7:4] | second proportional shift (0 is off) | 5 | read/write |
 | 0x6 | tracking | [11:8] | integral shift | 9 | read/write |
 | 0x7 | lock_window | [3:0] | lock window in codes, 1 to 15 | 3 | read/write |
-| 0x8 | band_step | [15:0] | fine units that one band step is worth, 5.11 format | 0x9000 | read/write |
+| 0x8 | band_step | [15:0] | fine units of a rail, choice or preset band step, 5.11 format, 8 to 24 units | 0x9000 | read/write |
 | 0x9 | status | [0] | lock | from the loop | read only |
 | 0x9 | status | [1] | band search failed | from the loop | read only |
 | 0x9 | status | [2] | write refused (sticky) | 0 | read, write 1 to clear |
-| 0x9 | status | [6:4] | sequencer state (0 reset, 1 search, 2 frequency, 3 acquisition, 4 tracking, 5 locked, 6 failed) | from the loop | read only |
+| 0x9 | status | [6:4] | sequencer state (0 reset, 1 search, 2 frequency, 3 acquisition, 4 tracking, 5 locked, 6 failed, 7 pair measure) | from the loop | read only |
 | 0x9 | status | [13:8] | present band | from the loop | read only |
 | 0xA | fine_now | [15:0] | present fine word, 5.11 format | from the loop | read only |
-| 0xB to 0xF | none |  | reads 0 |  | writes refused |
+| 0xB | pair_steps | [6:0] | measured step from the measured band to the band above, quarter units | from the loop | read only |
+| 0xB | pair_steps | [14:8] | measured step from the band below to the measured band, quarter units | from the loop | read only |
+| 0xC | pair_band | [5:0] | band whose pairs were measured | from the loop | read only |
+| 0xC | pair_band | [8] | step up kept | from the loop | read only |
+| 0xC | pair_band | [9] | step down kept | from the loop | read only |
+| 0xD to 0xF | none |  | reads 0 |  | writes refused |
 
 ## Plots
 
