@@ -13,13 +13,12 @@ Nkp2 outn outp vdda vdda pmos_rvt l=20n nfin=8
 .ends dco_stage
 
 * Bank slice on one ring node
-* Each switch is a PMOS to vdda, gated low by its driver. An off switch leaves its
-* local net (wire_cap plus 0.0113 fF junction a fin) in series with the capacitor,
+* Each coarse switch is a PMOS to vdda, gated low by its driver. An off switch leaves
+* its local net (wire_cap plus 0.0113 fF junction a fin) in series with the capacitor,
 * so each coarse capacitor is sized for an on/off step of exactly 2^k units of
-* 0.68 fF, counting that net, which keeps every carry binary. The fine unit uses
-* the same divider on purpose: 0.1065 fF over a 0.1726 fF net gives a 0.0406 fF step.
-* Units, switches and drivers scale with the 16-fin ring stages, which keeps the
-* bands where the 8-fin ring had them.
+* 0.68 fF, counting that net, which keeps every carry binary. Units, switches and
+* drivers scale with the 16-fin ring stages, which keeps the bands where the 8-fin
+* ring had them.
 .subckt dco_slice node c0 c1 c2 c3 c4 c5
 + h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15 h16 h17 h18 h19 h20 h21 h22 h23 h24 h25 h26 h27 h28 h29 h30 h31
 + vdda vss
@@ -45,102 +44,42 @@ Nb5 x5 c5 vdda vdda pmos_rvt l=20n nfin=32    $ fins scale with weight for an eq
 Cxb5 x5 vss {wire_cap}
 
 * Fine units
-Cf0 node y0 {0.1065f*cap_scale}
-Nf0 y0 h0 vdda vdda pmos_rvt l=20n nfin=2
-Cxf0 y0 vss {wire_cap}
-Cf1 node y1 {0.1065f*cap_scale}
-Nf1 y1 h1 vdda vdda pmos_rvt l=20n nfin=2
-Cxf1 y1 vss {wire_cap}
-Cf2 node y2 {0.1065f*cap_scale}
-Nf2 y2 h2 vdda vdda pmos_rvt l=20n nfin=2
-Cxf2 y2 vss {wire_cap}
-Cf3 node y3 {0.1065f*cap_scale}
-Nf3 y3 h3 vdda vdda pmos_rvt l=20n nfin=2
-Cxf3 y3 vss {wire_cap}
-Cf4 node y4 {0.1065f*cap_scale}
-Nf4 y4 h4 vdda vdda pmos_rvt l=20n nfin=2
-Cxf4 y4 vss {wire_cap}
-Cf5 node y5 {0.1065f*cap_scale}
-Nf5 y5 h5 vdda vdda pmos_rvt l=20n nfin=2
-Cxf5 y5 vss {wire_cap}
-Cf6 node y6 {0.1065f*cap_scale}
-Nf6 y6 h6 vdda vdda pmos_rvt l=20n nfin=2
-Cxf6 y6 vss {wire_cap}
-Cf7 node y7 {0.1065f*cap_scale}
-Nf7 y7 h7 vdda vdda pmos_rvt l=20n nfin=2
-Cxf7 y7 vss {wire_cap}
-Cf8 node y8 {0.1065f*cap_scale}
-Nf8 y8 h8 vdda vdda pmos_rvt l=20n nfin=2
-Cxf8 y8 vss {wire_cap}
-Cf9 node y9 {0.1065f*cap_scale}
-Nf9 y9 h9 vdda vdda pmos_rvt l=20n nfin=2
-Cxf9 y9 vss {wire_cap}
-Cf10 node y10 {0.1065f*cap_scale}
-Nf10 y10 h10 vdda vdda pmos_rvt l=20n nfin=2
-Cxf10 y10 vss {wire_cap}
-Cf11 node y11 {0.1065f*cap_scale}
-Nf11 y11 h11 vdda vdda pmos_rvt l=20n nfin=2
-Cxf11 y11 vss {wire_cap}
-Cf12 node y12 {0.1065f*cap_scale}
-Nf12 y12 h12 vdda vdda pmos_rvt l=20n nfin=2
-Cxf12 y12 vss {wire_cap}
-Cf13 node y13 {0.1065f*cap_scale}
-Nf13 y13 h13 vdda vdda pmos_rvt l=20n nfin=2
-Cxf13 y13 vss {wire_cap}
-Cf14 node y14 {0.1065f*cap_scale}
-Nf14 y14 h14 vdda vdda pmos_rvt l=20n nfin=2
-Cxf14 y14 vss {wire_cap}
-Cf15 node y15 {0.1065f*cap_scale}
-Nf15 y15 h15 vdda vdda pmos_rvt l=20n nfin=2
-Cxf15 y15 vss {wire_cap}
-Cf16 node y16 {0.1065f*cap_scale}
-Nf16 y16 h16 vdda vdda pmos_rvt l=20n nfin=2
-Cxf16 y16 vss {wire_cap}
-Cf17 node y17 {0.1065f*cap_scale}
-Nf17 y17 h17 vdda vdda pmos_rvt l=20n nfin=2
-Cxf17 y17 vss {wire_cap}
-Cf18 node y18 {0.1065f*cap_scale}
-Nf18 y18 h18 vdda vdda pmos_rvt l=20n nfin=2
-Cxf18 y18 vss {wire_cap}
-Cf19 node y19 {0.1065f*cap_scale}
-Nf19 y19 h19 vdda vdda pmos_rvt l=20n nfin=2
-Cxf19 y19 vss {wire_cap}
-Cf20 node y20 {0.1065f*cap_scale}
-Nf20 y20 h20 vdda vdda pmos_rvt l=20n nfin=2
-Cxf20 y20 vss {wire_cap}
-Cf21 node y21 {0.1065f*cap_scale}
-Nf21 y21 h21 vdda vdda pmos_rvt l=20n nfin=2
-Cxf21 y21 vss {wire_cap}
-Cf22 node y22 {0.1065f*cap_scale}
-Nf22 y22 h22 vdda vdda pmos_rvt l=20n nfin=2
-Cxf22 y22 vss {wire_cap}
-Cf23 node y23 {0.1065f*cap_scale}
-Nf23 y23 h23 vdda vdda pmos_rvt l=20n nfin=2
-Cxf23 y23 vss {wire_cap}
-Cf24 node y24 {0.1065f*cap_scale}
-Nf24 y24 h24 vdda vdda pmos_rvt l=20n nfin=2
-Cxf24 y24 vss {wire_cap}
-Cf25 node y25 {0.1065f*cap_scale}
-Nf25 y25 h25 vdda vdda pmos_rvt l=20n nfin=2
-Cxf25 y25 vss {wire_cap}
-Cf26 node y26 {0.1065f*cap_scale}
-Nf26 y26 h26 vdda vdda pmos_rvt l=20n nfin=2
-Cxf26 y26 vss {wire_cap}
-Cf27 node y27 {0.1065f*cap_scale}
-Nf27 y27 h27 vdda vdda pmos_rvt l=20n nfin=2
-Cxf27 y27 vss {wire_cap}
-Cf28 node y28 {0.1065f*cap_scale}
-Nf28 y28 h28 vdda vdda pmos_rvt l=20n nfin=2
-Cxf28 y28 vss {wire_cap}
-Cf29 node y29 {0.1065f*cap_scale}
-Nf29 y29 h29 vdda vdda pmos_rvt l=20n nfin=2
-Cxf29 y29 vss {wire_cap}
-Cf30 node y30 {0.1065f*cap_scale}
-Nf30 y30 h30 vdda vdda pmos_rvt l=20n nfin=2
-Cxf30 y30 vss {wire_cap}
-Cf31 node y31 {0.1065f*cap_scale}
-Nf31 y31 h31 vdda vdda pmos_rvt l=20n nfin=2
-Cxf31 y31 vss {wire_cap}
+* Each unit is an NMOS capacitor with its gate on the ring node and its source and drain on
+* the unit's driver. With the driver low the channel inverts over the top of the node's swing,
+* and with it high the device keeps only its overlap, so the step is the device's own and no
+* net of the unit floats.
+Nf0 h0 node h0 vss nmos_rvt l=20n nfin=3    $ 2 fins leave ss 15% overlap with doubled wire, 4 put its step over 8 MHz
+Nf1 h1 node h1 vss nmos_rvt l=20n nfin=3
+Nf2 h2 node h2 vss nmos_rvt l=20n nfin=3
+Nf3 h3 node h3 vss nmos_rvt l=20n nfin=3
+Nf4 h4 node h4 vss nmos_rvt l=20n nfin=3
+Nf5 h5 node h5 vss nmos_rvt l=20n nfin=3
+Nf6 h6 node h6 vss nmos_rvt l=20n nfin=3
+Nf7 h7 node h7 vss nmos_rvt l=20n nfin=3
+Nf8 h8 node h8 vss nmos_rvt l=20n nfin=3
+Nf9 h9 node h9 vss nmos_rvt l=20n nfin=3
+Nf10 h10 node h10 vss nmos_rvt l=20n nfin=3
+Nf11 h11 node h11 vss nmos_rvt l=20n nfin=3
+Nf12 h12 node h12 vss nmos_rvt l=20n nfin=3
+Nf13 h13 node h13 vss nmos_rvt l=20n nfin=3
+Nf14 h14 node h14 vss nmos_rvt l=20n nfin=3
+Nf15 h15 node h15 vss nmos_rvt l=20n nfin=3
+Nf16 h16 node h16 vss nmos_rvt l=20n nfin=3
+Nf17 h17 node h17 vss nmos_rvt l=20n nfin=3
+Nf18 h18 node h18 vss nmos_rvt l=20n nfin=3
+Nf19 h19 node h19 vss nmos_rvt l=20n nfin=3
+Nf20 h20 node h20 vss nmos_rvt l=20n nfin=3
+Nf21 h21 node h21 vss nmos_rvt l=20n nfin=3
+Nf22 h22 node h22 vss nmos_rvt l=20n nfin=3
+Nf23 h23 node h23 vss nmos_rvt l=20n nfin=3
+Nf24 h24 node h24 vss nmos_rvt l=20n nfin=3
+Nf25 h25 node h25 vss nmos_rvt l=20n nfin=3
+Nf26 h26 node h26 vss nmos_rvt l=20n nfin=3
+Nf27 h27 node h27 vss nmos_rvt l=20n nfin=3
+Nf28 h28 node h28 vss nmos_rvt l=20n nfin=3
+Nf29 h29 node h29 vss nmos_rvt l=20n nfin=3
+Nf30 h30 node h30 vss nmos_rvt l=20n nfin=3
+Nf31 h31 node h31 vss nmos_rvt l=20n nfin=3
 
 * Floor
 Cfix node vss {7.6f*cap_scale}    $ holds band 0 under 10 GHz and band 63 under 2.7 GHz at ff
@@ -148,7 +87,7 @@ Cfix node vss {7.6f*cap_scale}    $ holds band 0 under 10 GHz and band 63 under 
 
 * Bank drivers
 .subckt dco_driver4 a y vdda vss
-Nn y a vss vss nmos_rvt l=20n nfin=4    $ eight 2-fin gates, toggled at the reference rate by the DSM
+Nn y a vss vss nmos_rvt l=20n nfin=4    $ eight 3-fin capacitor channels, toggled at the reference rate by the DSM
 Np y a vdda vdda pmos_rvt l=20n nfin=4
 Cw y vss {wire_cap}
 .ends dco_driver4
@@ -183,7 +122,7 @@ Cw6 ph6 vss {wire_cap}
 Cw7 ph7 vss {wire_cap}
 
 * Drivers
-* Their outputs are active low, so a code bit at vdd turns its switches on.
+* Their outputs are active low, so a code bit at vdd turns its switches or capacitors on.
 Xdb0 band0 bn0 vdda vss dco_driver4
 Xdb1 band1 bn1 vdda vss dco_driver4
 Xdb2 band2 bn2 vdda vss dco_driver4

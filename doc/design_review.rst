@@ -246,9 +246,15 @@ is not built yet.
        with doubled wire loads the least overlap falls to -18, 13 and -36%
        at tt, ss and ff.
      - high
-     - Not fixed yet. A fine unit must be a difference between two states
-       of devices tied to the ring node, with its control side driven.
-     - Pending, ``dco_wireload_overlap``.
+     - Each fine unit is now a 3-fin NMOS capacitor with its gate on the
+       ring node and its source and drain on the unit's driver, so no net
+       of the unit floats (doc/notes/dco-fine-mos-unit.md). Its step at
+       3.2 GHz moved by -0.13, -0.26 and -0.01% at tt, ss and ff when
+       ``wire_cap`` doubled, and the least overlap with doubled loads is
+       46, 41 and 62% (dco bench, schematic, runs outside CI).
+     - Project row ``fine_step_wire`` (dco bench, every corner), the dco
+       rows with doubled loads in ``doc/wireload.md``, and
+       ``tests/test_dco_wire.py``.
    * - F7
      - In the twin at ff, lock was declared with the fine word at 31 of 32
        units, and the locked band step that followed moved the integrator
@@ -306,9 +312,10 @@ is not built yet.
        beyond the fast end reaches the rail, the frequency gear drops a
        count difference that jumps more than 12 from the one before, which
        is how a wrap reads where a period spans fewer codes than the chain
-       (doc/notes/logic-frequency-gear-wrap-limit.md); a drift of half a
-       period a cycle, and references well below the slow end, are still
-       not detected (pending ``beyond_range_detect``).
+       (doc/notes/logic-frequency-gear-wrap-limit.md), and after a search
+       that ends in an end band on the outer side of the target it starts
+       from that band's outer rail, so a reference beyond either end holds
+       the word on the rail (doc/notes/logic-end-band-rail-start.md).
      - Model bench row relock_time (reference steps of 0.5 and 2% both
        ways and a jump of half a period, four starts each), the drift
        ramps of drift_hold, and the logic bench's reference-step,

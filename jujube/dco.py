@@ -1,6 +1,7 @@
 """Ring oscillator runs and band measurements"""
 
 import concurrent.futures
+import re
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ BANDS = 64
 FINE_UNITS = 32
 PHASES = 8
 WINDOW_HZ = (2.8e9, 3.6e9)
+TARGET_HZ = 3.2e9
 LOAD_FARAD = 20e-15
 
 # Ring snapshot that sets the oscillation mode: ph2..ph5 high, ph6, ph7, ph0 and ph1 low
@@ -447,3 +449,64 @@ def span_max_of(rows, window=WINDOW_HZ):
     if not reaching:
         raise MeasurementError("no band reaches into the window")
     return float(max(abs(rows[band][0] - rows[band][1]) for band in reaching))
+
+
+# Fine step against the wire load
+
+WIRE_CAP_LINE = re.compile(r"^\.param\s+wire_cap\s*=\s*\S+\s*$", re.IGNORECASE)
+
+
+def nearest_band(rows, target_hz=TARGET_HZ):
+    """Band of {band: (fine-0 Hz, fine-32 Hz)} whose fine span has its middle nearest the target."""
+    if not rows:
+        raise MeasurementError("no band was run at both fine ends")
+    for band, row in rows.items():
+        if len(row) != 2 or not all(np.isfinite(value) and value > 0 for value in row):
+            raise MeasurementError(f"band {band}: fine ends {row!r}")
+    return min(sorted(rows), key=lambda band: abs(sum(rows[band]) / 2 - target_hz))
+
+
+def unit_step_hz(f_fine0, f_fine32, target_hz=TARGET_HZ):
+    """Fine step at the target: the target squared times the band's mean period of one unit.
+
+    A step in Hz goes with the square of the band's frequency, so a band that a heavier
+    node slows reads a smaller step in Hz for the same units. Taken at the target, the step
+    follows the units alone, and it is the step that the loop sees when it locks there.
+    """
+    values = np.array([f_fine0, f_fine32, target_hz], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError(f"fine ends {f_fine0!r} and {f_fine32!r} Hz at a target of {target_hz!r} Hz")
+    if f_fine0 <= f_fine32:
+        raise MeasurementError(f"fine 0 at {f_fine0:.6g} Hz is not above fine 32 at {f_fine32:.6g} Hz")
+    return target_hz**2 * (1 / f_fine32 - 1 / f_fine0) / FINE_UNITS
+
+
+def move_pct(estimated, doubled):
+    """Signed move of a positive figure from the estimated to the doubled wire load, in percent."""
+    for name, value in (("estimated", estimated), ("doubled", doubled)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not np.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{name} value {value!r} is not a positive number")
+    return 100 * (doubled / estimated - 1)
+
+
+def header_with_wire_cap(text, wire_cap):
+    """Corner header text with its one wire_cap parameter set to another value."""
+    if isinstance(wire_cap, bool) or not isinstance(wire_cap, (int, float, np.floating)) \
+            or not np.isfinite(wire_cap) or wire_cap <= 0:
+        raise MeasurementError(f"wire_cap {wire_cap!r} is not a positive number")
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if WIRE_CAP_LINE.match(line.strip())]
+    if len(found) != 1:
+        raise MeasurementError(f"the header sets wire_cap on {len(found)} lines, not one")
+    lines[found[0]] = f".param wire_cap={wire_cap:.6g}"
+    return "\n".join(lines) + "\n"
+
+
+def wire_environment(env, folder, wire_cap):
+    """Copy of a bench environment whose header, written in folder, sets another wire_cap."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_with_wire_cap(Path(env["header"]).read_text(), wire_cap))
+    return dict(env, header=header, wire_cap=wire_cap, folder=folder)

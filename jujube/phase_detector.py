@@ -13,6 +13,10 @@ WRAP_OPENINGS = ((0.0, -0.125), (-0.25, -0.375))
 WRAP_ROUNDS = 2
 MARGIN_CODES = 2
 FIT_READ_AFTER = 0.2e-9
+BANDS = 64
+BAND_BITS = 6
+FINE_UNITS = 32
+STAND_IN_FINE = 16
 
 # Stop each run 10 ps after its read. The fixed 1 ps step makes every point up to the read the same
 # whatever the stop, so a longer tail only costs time.
@@ -36,14 +40,52 @@ def reference_source(first_edge_s):
     ])
 
 
-def phase_detector_deck(env, delta_s, read_after_s=None):
-    """Reference path and TDC, clocked by a 3.2 GHz stand-in for ring phase 0.
+def bank_levels(band, fine=STAND_IN_FINE):
+    """Driver outputs of the dco's bank at a band and fine count, active low as the dco's drivers leave them."""
+    if not 0 <= band < BANDS:
+        raise PhaseDetectorError(f"band {band} outside 0 to {BANDS - 1}")
+    if not 0 <= fine <= FINE_UNITS:
+        raise PhaseDetectorError(f"fine count {fine} outside 0 to {FINE_UNITS}")
+    coarse = ["0" if band >> bit & 1 else "{vdd}" for bit in range(BAND_BITS)]
+    units = ["0" if unit < fine else "{vdd}" for unit in range(FINE_UNITS)]
+    return coarse, units
+
+
+def stand_in(band):
+    """One ring stage driven by complementary pulses, with the loads of a ring node at the band."""
+    coarse, units = bank_levels(band)
+    controls = [f"bn{bit}" for bit in range(BAND_BITS)] + [f"fn{unit}" for unit in range(FINE_UNITS)]
+    lines = ["* Bank levels of the band, fine at the middle of its span"]
+    lines += [f"V{name} {name} 0 {level}" for name, level in zip(controls, coarse + units)]
+    lines += [
+        "* The stage's own devices drive phases 0 and 4, each loaded by the next stage, its bank slice, its",
+        "* wire and its buffer, as in the ring",
+        "Xstage clock clockb ph0 ph4 vdda 0 dco_stage",
+        "Xnext ph0 ph4 next5 next1 vdda 0 dco_stage",
+        f"Xbank0 ph0 {' '.join(controls)} vdda 0 dco_slice",
+        f"Xbank4 ph4 {' '.join(controls)} vdda 0 dco_slice",
+        "Cw0 ph0 0 {wire_cap}",
+        "Cw4 ph4 0 {wire_cap}",
+        "Cw5 next5 0 {wire_cap}",
+        "Cw1 next1 0 {wire_cap}",
+        "Xbuf0 ph0 clk0 vdda 0 clkbuf",
+        f"Cload clk0 0 {LOAD}",
+        "Xbuf4 ph4 clk4 vdda 0 clkbuf",
+        f"Cload4 clk4 0 {LOAD}",
+    ]
+    return lines
+
+
+def phase_detector_deck(env, delta_s, read_after_s=None, band=None):
+    """Reference path and TDC, clocked by a 3.2 GHz stand-in for ring phase 0 at a band of the bank.
 
     delta_s is the time from the reference source's rising edge to the next
     rising edge of the stand-in phase. The taps are read where the logic reads
     them, half a reference period after the edge, or read_after_s after the
     stand-in edge, which ends the run sooner.
     """
+    if band is None:
+        raise PhaseDetectorError("the stand-in needs the band that its bank holds")
     first_edge = 0.6e-9
     clock_edge = first_edge + delta_s
     period = REFERENCE_PERIOD / RATIO
@@ -66,12 +108,10 @@ def phase_detector_deck(env, delta_s, read_after_s=None):
         "Xresampler ref_clk clk0 late vdd 0 resampler",
         "Xreplica ref_clk early vdd 0 early_replica",
         f"Xtdc early late {q} vdd 0 tdc",
-        "* Ring phase stand-in and its clock buffer",
+        "* Ring phase stand-in",
         f"Vclock clock 0 pulse({{vdd}} 0 {delay:.6e} {rise:.3e} {rise:.3e} {period / 2 - rise:.6e} {period:.6e})",
-        "Nmdn ph0 clock 0 0 nmos_rvt l=20n nfin=8",
-        "Nmdp ph0 clock vdd vdd pmos_rvt l=20n nfin=8",
-        "Xbuf0 ph0 clk0 vdda 0 clkbuf",
-        f"Cload clk0 0 {LOAD}",
+        f"Vclockb clockb 0 pulse(0 {{vdd}} {delay:.6e} {rise:.3e} {rise:.3e} {period / 2 - rise:.6e} {period:.6e})",
+        *stand_in(band),
         ".control",
         "set num_threads=1",
         "option method=trap",
@@ -88,9 +128,9 @@ def phase_detector_deck(env, delta_s, read_after_s=None):
     return "\n".join(lines)
 
 
-def run_points(env, folder, deltas, prefix="pd", read_after_s=None):
-    """Measured phase offset in s and decoded code of each requested offset."""
-    decks = {f"{prefix}{k}": phase_detector_deck(env, delta, read_after_s) for k, delta in enumerate(deltas)}
+def run_points(env, folder, deltas, band, prefix="pd", read_after_s=None):
+    """Measured phase offset in s and decoded code of each requested offset, the stand-in at a band."""
+    decks = {f"{prefix}{k}": phase_detector_deck(env, delta, read_after_s, band) for k, delta in enumerate(deltas)}
     results = spice.run_decks(decks, folder, expect=["delta"] + [f"tap{k}" for k in range(TAPS)])
     offsets, codes = [], []
     for name in decks:
@@ -102,9 +142,9 @@ def run_points(env, folder, deltas, prefix="pd", read_after_s=None):
     return offsets, codes
 
 
-def fit_phase_detector(env, folder):
-    """Code against phase offset: returns (offset of code 0 in s, stage delay in s)."""
-    offsets, codes = run_points(env, folder, np.array(FIT_DELTAS), read_after_s=FIT_READ_AFTER)
+def fit_phase_detector(env, folder, band):
+    """Code against phase offset with the stand-in at a band: returns (offset of code 0 in s, stage delay in s)."""
+    offsets, codes = run_points(env, folder, np.array(FIT_DELTAS), band, read_after_s=FIT_READ_AFTER)
     stage, zero = tdc.fit_stage_delay(offsets, codes)
     return zero, stage
 

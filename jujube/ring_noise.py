@@ -52,13 +52,16 @@ DEVICES = {
     "keeper_p": ("pmos_rvt", "nkp1", "ph4"),
 }
 SWITCH_MODEL = "pmos_rvt"
+CONTROL_NET = re.compile(r"h[0-9]+")
+VACUUM_F_M = 8.8541878128e-12
 
 NOTE = (
     "Estimate, not a noise simulation: ngspice's devices are silent in transient and it has no periodic "
     "noise analysis. The ISF comes from {kicks} charge kicks in one transient of the ring with its clkbuf "
     "loads, and the device noise from .noise at {points} bias points of the same cycle. The kit's model "
-    "cards set no noise parameters, so BSIM-CMG's default thermal and flicker noise apply. The bank "
-    "switches that are on add {switch_pct:.2f}% of the white term through their capacitors. Schematic."
+    "cards set no noise parameters, so BSIM-CMG's default thermal and flicker noise apply. The coarse "
+    "switches and fine MOS capacitors that are on add {switch_pct:.2f}% of the white term through their "
+    "capacitance. Schematic."
 )
 
 
@@ -357,8 +360,72 @@ def _capacitance(text, env):
     return value
 
 
+def _length(text):
+    """Value of an instance's l= field, such as 20n."""
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(n|u|p)?", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"cannot read length {text}")
+    return float(match.group(1)) * {None: 1.0, "n": 1e-9, "u": 1e-6, "p": 1e-12}[match.group(2)]
+
+
+def model_card(env, model):
+    """Numeric parameters of one .model card, from the files that the corner header includes."""
+    header = Path(env.get("header", ""))
+    if not header.is_file():
+        raise MeasurementError(f"missing corner header {header}")
+    for line in header.read_text().splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".include":
+            continue
+        path = Path(words[1].strip("'\""))
+        path = path if path.is_absolute() else header.parent / path
+        if not path.is_file():
+            raise MeasurementError(f"missing model file {path}")
+
+        # Gather the card's own lines, up to the next card
+        card, inside = [], False
+        for text in path.read_text(errors="replace").splitlines():
+            head = text.strip().lower()
+            if head.startswith(".model"):
+                inside = head.split()[1:2] == [model.lower()]
+            if inside and not head.startswith("*"):
+                card.append(text.lstrip("+"))
+        if card:
+            return {key.lower(): float(value) for key, value in
+                    re.findall(r"([A-Za-z_]\w*)\s*=\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)", " ".join(card))}
+    raise MeasurementError(f"no model card {model} in the files that {header} includes")
+
+
+def inverted_capacitance(card, length):
+    """Gate capacitance of one fin in strong inversion, Cox over the gate's CV area, from a BSIM-CMG card.
+
+    The kit's triple-gate cards (geomod 1) give the width as 2 hfin + tfin and
+    the CV length as l + xl - 2 dlc, and Cox as epsrox e0 / eot. The tt card
+    reads eot 1 nm, hfin 32 nm, tfin 6.5 nm, xl 1 nm, dlc 0 and epsrox 3.9, so a
+    20 nm fin holds 0.0511 fF, and the ss and ff cards give 0.0410 and
+    0.0673 fF. Cox is an upper bound, since the inversion layer's own
+    capacitance is left out.
+    """
+    missing = [key for key in ("geomod", "eot", "epsrox", "hfin", "tfin", "xl", "dlc") if key not in card]
+    if missing:
+        raise MeasurementError(f"model card lacks {', '.join(missing)}")
+    if card["geomod"] != 1:
+        raise MeasurementError(f"model card has geomod {card['geomod']:g}, not the triple gate")
+    width = 2 * card["hfin"] + card["tfin"] - card.get("deltawcv", 0.0)
+    gate = length + card["xl"] - 2 * card["dlc"]
+    if not (card["eot"] > 0 and width > 0 and gate > 0):
+        raise MeasurementError("model card gives no positive gate area or oxide")
+    return card["epsrox"] * VACUUM_F_M / card["eot"] * width * gate
+
+
 def bank_switches(env, band, units):
-    """On switches of one ring node's bank slice as (fins, series capacitance, local-net capacitance)."""
+    """On noise sources of one ring node's bank slice as (fins, series capacitance, local-net capacitance).
+
+    A coarse bit is a PMOS switch that ties its capacitor's far side to vdda.
+    A fine unit is an NMOS capacitor, gate on the node and source and drain on
+    its driver output, which couples its own channel into the node through its
+    gate capacitance and leaves no local net, since the driver holds that net.
+    """
     bodies = netlist.subcircuits(Path(env["netlist"]).read_text())
     body = bodies.get("dco_slice")
     if not body:
@@ -372,16 +439,37 @@ def bank_switches(env, band, units):
                 capacitors[nets[1 - nets.index("node")]] = _capacitance(words[3], env)
             elif "vss" in nets:
                 grounded[nets[1 - nets.index("vss")]] = _capacitance(words[3], env)
-    on_gates = {f"c{k}" for k in range(6) if band >> k & 1} | {f"h{k}" for k in range(units)}
+    on_bits = {f"c{k}" for k in range(6) if band >> k & 1}
+    on_units = {f"h{k}" for k in range(units)}
+    card = None
     found = []
     for words in body:
-        if words[0][0].lower() != "n" or len(words) < 6 or words[2].lower() not in on_gates:
+        if words[0][0].lower() != "n" or len(words) < 6:
             continue
+        drain, gate, source = (word.lower() for word in words[1:4])
         fins = [int(word.split("=")[1]) for word in words if word.lower().startswith("nfin=")]
-        drain = words[1].lower()
-        if not fins or drain not in capacitors:
-            raise MeasurementError(f"switch {words[0]} has no fin count or bank capacitor")
-        found.append((fins[0], capacitors[drain], grounded.get(drain, 0.0)))
+
+        # Count switched capacitors
+        if gate in on_bits | on_units:
+            if not fins or drain not in capacitors:
+                raise MeasurementError(f"switch {words[0]} has no fin count or bank capacitor")
+            found.append((fins[0], capacitors[drain], grounded.get(drain, 0.0)))
+            continue
+
+        # Count fine MOS capacitors
+        if gate != "node" and not CONTROL_NET.fullmatch(drain) and not CONTROL_NET.fullmatch(source):
+            continue
+        if gate != "node" or drain != source or not CONTROL_NET.fullmatch(drain):
+            raise MeasurementError(f"fine unit {words[0]} is not a capacitor from node to one control net")
+        if drain not in on_units:
+            continue
+        lengths = [word.split("=")[1] for word in words if word.lower().startswith("l=")]
+        if not fins or len(lengths) != 1:
+            raise MeasurementError(f"fine unit {words[0]} has no fin count or length")
+        if card is None:
+            card = model_card(env, words[5])
+        found.append((fins[0], fins[0] * inverted_capacitance(card, _length(lengths[0])), 0.0))
+
     expected = bin(band).count("1") + units
     if len(found) != expected:
         raise MeasurementError(f"found {len(found)} on switches, expected {expected}")
@@ -394,6 +482,9 @@ def switch_density(frequency, switches, white_a2_hz, resistance_ohm):
     Each switch is a resistor R/nfin with its white noise, in series with its
     capacitor to the node and with its local net to ground, so the node sees
     i_n jwR(Cb+Cx)/(1+jwR(Cb+Cx)) Cb/(Cb+Cx).
+
+    A fine MOS capacitor's channel is taken with the same measured resistance
+    per fin as a switch, behind its gate capacitance and with Cx = 0.
     """
     frequency = np.asarray(frequency, dtype=float)
     total = np.zeros_like(frequency)

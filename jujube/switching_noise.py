@@ -241,8 +241,8 @@ def transient_nodes(chain_stages):
             + ["xresampler.ckn", "xresampler.ckp", "xbuf0.n1", "xbuf0.n2", "xbuf0.n3", "clk0"])
 
 
-def transient_deck(env, chain_stages):
-    deck = phase_detector.phase_detector_deck(env, DELTA)
+def transient_deck(env, chain_stages, band):
+    deck = phase_detector.phase_detector_deck(env, DELTA, band=band)
     head = deck.split(".control")[0]
     vectors = " ".join(f"v({node})" for node in transient_nodes(chain_stages))
     return head + "\n".join([
@@ -297,7 +297,7 @@ def block_jitter(rates, edge_slopes, vdd, chain=None):
     return math.sqrt(total)
 
 
-def measure(env, folder, chain_stages):
+def measure(env, folder, chain_stages, band):
     """Per-edge timing error in s of the TDC (chain to the lock point), resampler, Early replica,
     reference buffer and clock buffer."""
     folder = Path(folder)
@@ -308,7 +308,7 @@ def measure(env, folder, chain_stages):
 
     # Find each node's switching point on a coarse sweep
     decks = {name: coarse_deck(env, name, *spec) for name, spec in circuits.items()}
-    decks["transient"] = transient_deck(env, chain_stages)
+    decks["transient"] = transient_deck(env, chain_stages, band)
     spice.run_decks(decks, folder)
     centres = {}
     for name, (_, _, nodes) in circuits.items():

@@ -316,6 +316,7 @@ class BandSearch:
         self.rail_count = 0
         self.rail_top = 0
         self.steps = 0
+        self.beyond_end = 0
 
     def count_edges(self, edges):
         # Count the prescaler output, held at zero while the clear is high
@@ -359,6 +360,7 @@ class BandSearch:
         rail_count_next = 0
         rail_top_next = self.rail_top
         steps_next = self.steps
+        beyond_end_next = self.beyond_end
         search_done = 0
         check_done = 0
         band_up = 0
@@ -392,9 +394,12 @@ class BandSearch:
                     band_next = result | (trial_bit >> 1)
                 elif self.phase == self.LAST_BIT:
                     band_next = result
+                    beyond_end_next = 0
                     if result == 63:
+                        # Band 63 is kept only with the ring at 16 units faster than the target
                         busy_next = 0
                         search_done = 1
+                        beyond_end_next = 1
                     else:
                         phase_next = self.CHOICE_FIRST
                 elif self.phase == self.CHOICE_FIRST:
@@ -406,6 +411,8 @@ class BandSearch:
                     search_done = 1
                     if second_distance >= first_distance:
                         band_next = unsigned(band - 1, 6)
+                        # Band 0 counted under the target is slower than it at 16 units
+                        beyond_end_next = int(band_next == 0 and self.first_count < self.CHOICE_CYCLES)
                 else:
                     busy_next = 0
                     check_done = 1
@@ -467,6 +474,7 @@ class BandSearch:
         self.rail_count_next = rail_count_next
         self.rail_top_next = rail_top_next
         self.steps_next = steps_next
+        self.beyond_end_next = beyond_end_next
         self.search_done = search_done
         self.check_done = check_done
         self.band_up = band_up
@@ -484,6 +492,7 @@ class BandSearch:
         self.rail_count = self.rail_count_next
         self.rail_top = self.rail_top_next
         self.steps = self.steps_next
+        self.beyond_end = self.beyond_end_next
         if self.count_clear:
             self.count = 0
 
@@ -888,6 +897,7 @@ class Sequencer:
         self.timer = 0
         self.chosen_up = 0
         self.chosen_down = 0
+        self.searched = 0
 
     def gear_of(self, which, otherwise):
         if which == self.FREQUENCY:
@@ -902,7 +912,7 @@ class Sequencer:
         return which in (self.FREQUENCY, self.MEASURE, self.ACQUISITION, self.TRACKING)
 
     def evaluate(self, preset_mode, start_gear, fine_preset, band, fine_word, step_up_known=1,
-                 step_down_known=1):
+                 step_down_known=1, steps_spent=0, beyond_end=0):
         state = self.state
 
         # Decode the state
@@ -923,6 +933,15 @@ class Sequencer:
         self.filter_load = int(state == self.RESET)
         self.filter_load_word = fine_preset << 1 if preset_mode else self.SEARCH_FINE
         self.filter_load_gear = self.gear_of(self.start_state, 2) if preset_mode else 0
+
+        # Start the frequency gear from the outer rail of an end band that the search left with the ring at
+        # 16 units on the outer side of the target. A reference beyond the range then holds the word on the
+        # rail, where the rail count raises band_fail, while one inside the band's span pulls it back. From
+        # 16 units a reference far beyond can drift the count too fast to read.
+        if state == self.FREQUENCY and self.searched and beyond_end:
+            self.filter_load = 1
+            self.filter_load_word = (1 << (FINE_INTEGER + FINE_FRACTION)) - 1 if band == 63 else 0
+            self.filter_load_gear = 0
 
         self.filter_hold = int(self.searching or self.failed)
         self.filter_freeze = self.measuring
@@ -949,10 +968,11 @@ class Sequencer:
         frequency_end = state == self.FREQUENCY and self.cycles == unsigned(self.frequency_cycles - 1, 8)
         outward = ((fine_word == (1 << (FINE_INTEGER + FINE_FRACTION)) - 1 and band == 63)
                    or (fine_word == 0 and band == 0))
+        # With every step before a lock spent, a word inside 5 to 27 units skips the choice, which would fail
         self.choice_up = int(frequency_end and fine_word > self.CHOICE_ABOVE and band != 63
-                             and not self.chosen_down)
+                             and not self.chosen_down and not (steps_spent and fine_word <= self.KEEP_ABOVE))
         self.choice_down = int(frequency_end and fine_word < self.CHOICE_BELOW and band != 0
-                               and not self.chosen_up)
+                               and not self.chosen_up and not (steps_spent and fine_word >= self.KEEP_BELOW))
         self.start_measure = int(frequency_end and not self.choice_up and not self.choice_down and not outward)
         self.stay = int(frequency_end and outward)
         self.preset_mode = preset_mode
@@ -1028,7 +1048,8 @@ class Sequencer:
             self.timer = 0
         elif not self.measuring:
             self.timer = unsigned(self.timer + 1, 10)
-        # Remember the frequency gear's choice steps until it ends
+        # Note the first edge in the frequency gear after the search, and remember its choice steps until it ends
+        self.searched = int(self.state_next == self.FREQUENCY and self.state == self.SEARCH)
         if self.state_next != self.FREQUENCY:
             self.chosen_up = 0
             self.chosen_down = 0
@@ -1063,8 +1084,8 @@ class Registers:
     TDC_OFFSET_LOW = 4
     TDC_OFFSET_HIGH = 20
 
-    RESET_VALUES = dict(control=0x000C, band=0x0020, fine=0x8000, tdc_offset=0x0010, iir=0x0010,
-                        acquisition=0x1902, tracking=0x0953, lock_window=0x0003, band_step=0x9000)
+    RESET_VALUES = dict(control=0x000C, band=0x0020, fine=0x8000, tdc_offset=0x0010, iir=0x0000,
+                        acquisition=0x2843, tracking=0x0903, lock_window=0x0003, band_step=0x9000)
 
     def __init__(self, reset_values=None):
         self.reset_values = dict(self.RESET_VALUES)
@@ -1253,7 +1274,8 @@ class JujubeStrobe:
         self.bus = (0, 0, 0)
         control.evaluate(registers.preset_mode, registers.start_gear, registers.fine_preset, band,
                          self.filter.fine_word, pairs.pair_step(band, True) is not None,
-                         pairs.pair_step(band, False) is not None)
+                         pairs.pair_step(band, False) is not None, search.steps == BandSearch.STEP_LIMIT,
+                         search.beyond_end)
         self.decode.evaluate(self.captured_q, registers.tdc_offset)
         code = self.tdc_code
         held = self.tdc_held

@@ -33,7 +33,9 @@ module band_search #(
     output logic [COUNT_WIDTH-1:0] window_count,
     output logic                   band_up,
     output logic                   band_down,
-    output logic                   rail_fail
+    output logic                   rail_fail,
+    output logic                   steps_spent,
+    output logic                   beyond_end
 );
 
     localparam int SEARCH_CYCLES = 32;
@@ -57,6 +59,7 @@ module band_search #(
     logic [5:0]             trial_bit;
     logic [5:0]             result;
     logic [COUNT_WIDTH-1:0] first_count, first_count_next;
+    logic                   beyond_end_next;
     logic [COUNT_WIDTH:0]   first_distance, second_distance;
     logic                   presc_en_next;
     logic                   count_clear, count_clear_next;
@@ -122,6 +125,7 @@ module band_search #(
     assign rail_step = rail_enable && (at_top || at_bottom) && !outward && rail_top == at_top
         && rail_count == 7'(RAIL_CYCLES - 1) && steps != 2'(STEP_LIMIT);
     assign choice_step = (choice_up || choice_down) && steps != 2'(STEP_LIMIT);
+    assign steps_spent = steps == 2'(STEP_LIMIT);
 
     always_comb begin
         busy_next = busy;
@@ -132,6 +136,7 @@ module band_search #(
         rail_count_next = '0;
         rail_top_next = rail_top;
         steps_next = steps;
+        beyond_end_next = beyond_end;
         search_done = 1'b0;
         check_done = 1'b0;
         band_up = 1'b0;
@@ -165,9 +170,12 @@ module band_search #(
                     band_next = result | (trial_bit >> 1);
                 end else if (phase == LAST_BIT) begin
                     band_next = result;
+                    beyond_end_next = 1'b0;
                     if (result == 6'd63) begin
+                        // Band 63 is kept only with the ring at 16 units faster than the target
                         busy_next = 1'b0;
                         search_done = 1'b1;
+                        beyond_end_next = 1'b1;
                     end else begin
                         phase_next = CHOICE_FIRST;
                     end
@@ -178,8 +186,11 @@ module band_search #(
                 end else if (phase == CHOICE_SECOND) begin
                     busy_next = 1'b0;
                     search_done = 1'b1;
-                    if (second_distance >= first_distance)
+                    if (second_distance >= first_distance) begin
                         band_next = band_below;
+                        // Band 0 counted under the target is slower than it at 16 units
+                        beyond_end_next = band == 6'd1 && first_count < COUNT_WIDTH'(CHOICE_CYCLES);
+                    end
                 end else begin
                     busy_next = 1'b0;
                     check_done = 1'b1;
@@ -256,6 +267,7 @@ module band_search #(
             rail_count <= '0;
             rail_top <= 1'b0;
             steps <= '0;
+            beyond_end <= 1'b0;
         end else begin
             busy <= busy_next;
             phase <= phase_next;
@@ -269,6 +281,7 @@ module band_search #(
             rail_count <= rail_count_next;
             rail_top <= rail_top_next;
             steps <= steps_next;
+            beyond_end <= beyond_end_next;
         end
     end
 

@@ -8,11 +8,11 @@ module jujube_strobe #(
     parameter logic [15:0] RESET_FINE = 16'h8000,
     parameter logic [15:0] RESET_TDC_OFFSET = 16'h0010,
     // IIR: first stage bypassed, second at shift 1, because the pipeline's latency took the first's phase
-    parameter logic [15:0] RESET_IIR = 16'h0010,
+    parameter logic [15:0] RESET_IIR = 16'h0000,
     // Acquisition: frequency shift 1, integral 9, second proportional off, proportional 2
-    parameter logic [15:0] RESET_ACQUISITION = 16'h1902,
+    parameter logic [15:0] RESET_ACQUISITION = 16'h2843,
     // Tracking: integral 9, second proportional 5, proportional 3
-    parameter logic [15:0] RESET_TRACKING = 16'h0953,
+    parameter logic [15:0] RESET_TRACKING = 16'h0903,
     parameter logic [15:0] RESET_LOCK_WINDOW = 16'h0003,
     parameter logic [15:0] RESET_BAND_STEP = 16'h9000,
     parameter int FREQUENCY_CYCLES = 40,
@@ -84,7 +84,7 @@ module jujube_strobe #(
     logic [1:0]             filter_load_gear, gear_request;
     logic                   step_up_request, step_down_request, band_step_pending;
     logic                   choice_up, choice_down;
-    logic                   search_done, check_done, band_up, band_down, rail_fail;
+    logic                   search_done, check_done, band_up, band_down, rail_fail, steps_spent, beyond_end;
     logic [COUNT_WIDTH-1:0] window_count;
     logic                   start_check, declare, drop, ratio_fail;
 
@@ -323,7 +323,9 @@ module jujube_strobe #(
         .window_count      (window_count),
         .band_up           (band_up),
         .band_down         (band_down),
-        .rail_fail         (rail_fail)
+        .rail_fail         (rail_fail),
+        .steps_spent       (steps_spent),
+        .beyond_end        (beyond_end)
     );
 
     lock_detect #(
@@ -366,6 +368,8 @@ module jujube_strobe #(
         .fine_word         (fine_word),
         .step_up_known     (up_known),
         .step_down_known   (down_known),
+        .steps_spent       (steps_spent),
+        .beyond_end        (beyond_end),
         .search_done       (search_done),
         .declare           (declare),
         .drop              (drop),

@@ -18,6 +18,8 @@ module sequencer #(
     input  logic [FINE_INTEGER+FINE_FRACTION-1:0] fine_word,
     input  logic                                  step_up_known,
     input  logic                                  step_down_known,
+    input  logic                                  steps_spent,
+    input  logic                                  beyond_end,
     input  logic                                  search_done,
     input  logic                                  declare,
     input  logic                                  drop,
@@ -84,6 +86,7 @@ module sequencer #(
     logic       frequency_end, outward, stay;
     logic       above_keep, below_keep, above_locked, below_locked;
     logic       above_choice, below_choice, chosen_up, chosen_down;
+    logic       searched, rail_start;
     logic       pending_up, pending_down, stepping, unknown_step;
 
     function automatic logic [1:0] gear_of(input logic [2:0] which, input logic [1:0] otherwise);
@@ -125,10 +128,17 @@ module sequencer #(
     assign filter_freeze = measuring;
 
     // Load the preset or the search word from reset, and the measured lock point in the acquisition gear
-    // as the measure ends
-    assign filter_load = (state == RESET) || (measuring && measure_done && lock_known);
+    // as the measure ends. Start the frequency gear from the outer rail of an end band that the search left
+    // with the ring at 16 units on the outer side of the target: a reference beyond the range then holds the
+    // word on the rail, where the rail count raises band_fail, while one inside the band's span pulls it
+    // back. From 16 units a reference far beyond can drift the count too fast to read.
+    assign rail_start = frequency && searched && beyond_end;
+    assign filter_load = (state == RESET) || (measuring && measure_done && lock_known) || rail_start;
     always_comb begin
-        if (measuring) begin
+        if (rail_start) begin
+            filter_load_word = highest_band ? '1 : '0;
+            filter_load_gear = 2'd0;
+        end else if (measuring) begin
             filter_load_word = lock_word;
             filter_load_gear = 2'd1;
         end else begin
@@ -161,8 +171,11 @@ module sequencer #(
     assign outward = (fine_word == '1 && highest_band) || (fine_word == '0 && lowest_band);
     assign above_choice = fine_word > CHOICE_ABOVE;
     assign below_choice = fine_word < CHOICE_BELOW;
-    assign choice_up = frequency_end && above_choice && !highest_band && !chosen_down;
-    assign choice_down = frequency_end && below_choice && !lowest_band && !chosen_up;
+    // With every step before a lock spent, a word inside 5 to 27 units skips the choice, which would fail
+    assign choice_up = frequency_end && above_choice && !highest_band && !chosen_down
+        && !(steps_spent && !above_keep);
+    assign choice_down = frequency_end && below_choice && !lowest_band && !chosen_up
+        && !(steps_spent && !below_keep);
     assign start_measure = frequency_end && !choice_up && !choice_down && !outward;
     assign stay = frequency_end && outward;
 
@@ -209,6 +222,7 @@ module sequencer #(
             timer <= '0;
             chosen_up <= 1'b0;
             chosen_down <= 1'b0;
+            searched <= 1'b0;
         end else begin
             state <= state_next;
             if (state_next != state || again)
@@ -220,7 +234,9 @@ module sequencer #(
                 timer <= '0;
             else if (!measuring)
                 timer <= timer + 10'd1;
-            // Remember the frequency gear's choice steps until it ends
+            // Note the first edge in the frequency gear after the search, and remember its choice steps until
+            // it ends
+            searched <= state_next == FREQUENCY && state == SEARCH;
             if (state_next != FREQUENCY) begin
                 chosen_up <= 1'b0;
                 chosen_down <= 1'b0;

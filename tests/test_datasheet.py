@@ -68,7 +68,7 @@ def test_register_map_from_the_rtl():
     assert registers["fine"].fields[0].reset == 0x8000
     assert registers["band_step"].fields[0].reset == 0x9000
     tracking = {field.name: field.reset for field in registers["tracking"].fields}
-    assert tracking == {"tracking_proportional_shift": 3, "tracking_second_proportional_shift": 5,
+    assert tracking == {"tracking_proportional_shift": 3, "tracking_second_proportional_shift": 0,
                         "tracking_integral_shift": 9}
     status = {field.name: field for field in registers["status"].fields}
     assert registers["status"].address == 9

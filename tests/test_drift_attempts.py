@@ -90,7 +90,9 @@ def test_pair_step_refuses_an_end_band():
 
 
 def test_matched_step_holds_a_locked_band_step():
-    corner = "tt_0p70v_25c"
+    # Ramp at ff, where +20 C moves the word about 14 fine units and across a band step. At tt it moves about 9,
+    # which stays inside the band.
+    corner = "ff_0p735v_m40c"
     plain = drift_attempts.ramps(corner, names=("temperature_up",))["temperature_up"]
     matched = drift_attempts.ramps(corner, names=("temperature_up",), matched_step=True)["temperature_up"]
     print(f"measured pair steps: {plain}, matched: {matched}")

@@ -111,15 +111,20 @@ def test_quantization_moves_with_its_cause():
 
 # Shape of the loop
 
+def filtered_loop():
+    # Fix the gains of the shape tests, the second IIR stage at a shift of 1, so that they do not follow the registers
+    return jitter.Loop(0.52, transfer.Gains(3, 9, 5, 0, 1), 4e8)
+
+
 def test_tracking_is_a_low_pass():
-    _, loop = slow_loop()
+    loop = filtered_loop()
     low, high = loop.response(np.array([1e4, 2e8]), jitter.THROUGH_T)
     assert low == pytest.approx(1, abs=1e-3)
     assert high < 1e-3
 
 
 def test_error_is_a_high_pass():
-    _, loop = slow_loop()
+    loop = filtered_loop()
     low, high = loop.response(np.array([1e4, 2e8]), jitter.THROUGH_ONE_MINUS_T)
     assert low < 1e-6
     assert high == pytest.approx(1, abs=0.05)

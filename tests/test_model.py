@@ -14,8 +14,8 @@ CASES = Path(__file__).parent / "cases"
 EXAMPLE = CASES / "model_example.json"
 CORNER_GAINS = {corner.split("_")[0]: parameters.load(CASES / f"model_{corner}.json").gain
                 for corner in ("tt_0p70v_25c", "ss_0p665v_105c", "ff_0p735v_m40c")}
-TRACKING = transfer.Gains(3, 9, 5, 0, 0)
-ACQUISITION = transfer.Gains(2, 8, 0, 0, 0)
+TRACKING = transfer.Gains(3, 9, 0, 0, 0)
+ACQUISITION = transfer.Gains(3, 8, 4, 0, 0)
 
 
 def delay_free(gain):
@@ -93,7 +93,7 @@ def test_swapped_latency_costs_margin():
     # two taken off the integral path give little back
     gain = CORNER_GAINS["tt"]
     normal = transfer.figures(gain, TRACKING)
-    swapped = transfer.figures(gain, transfer.Gains(3, 9, 5, 0, 0, 4, 2))
+    swapped = transfer.figures(gain, transfer.Gains(3, 9, 0, 0, 0, 4, 2))
     crossing = normal["crossover_mhz"] * 1e6 / transfer.REFERENCE_HZ * 2 * math.pi
     drop = normal["margin_deg"] - swapped["margin_deg"]
     print(f"margin {normal['margin_deg']:.2f} deg at 2 and 4 cycles, {swapped['margin_deg']:.2f} deg at 4 and 2; "
@@ -188,13 +188,15 @@ def test_tracking_choice_meets_its_rules():
             assert table[corner, scale]["peaking_db"] < 2.0
             assert table[corner, scale]["margin_deg"] >= 55.0
     assert 4.0 <= table["tt", 1.0]["zero_ratio"] <= 6.0
-    assert abs(table["tt", 1.0]["bandwidth_mhz"] - 7.7) < 0.5
+
+    # The nearest setting that meets every rule lies 1.64 MHz above the plan's 7.7 MHz at tt
+    assert table["tt", 1.0]["bandwidth_mhz"] == pytest.approx(9.34, abs=0.05)
 
 
 def test_todays_tracking_gains_miss_with_the_added_latency():
-    # Both IIR stages at a shift of 1 leave G moved up 20% under 55 degrees at tt and ss
-    assert transfer.meets_tracking(transfer.Gains(3, 9, 5, 1, 1), CORNER_GAINS, "tt") is None
-    assert transfer.meets_tracking(transfer.Gains(3, 9, 5, 1, 1, 0, 0), CORNER_GAINS, "tt") is not None
+    # Both IIR stages at a shift of 1 leave tt and ff under 55 degrees at their own G
+    assert transfer.meets_tracking(transfer.Gains(3, 9, 0, 1, 1), CORNER_GAINS, "tt") is None
+    assert transfer.meets_tracking(transfer.Gains(3, 9, 0, 1, 1, 0, 0), CORNER_GAINS, "tt") is not None
 
 
 def test_acquisition_keeps_its_shifts():

@@ -301,7 +301,7 @@ def test_find_wrap_refuses_missing_results():
 
 def test_phase_detector_deck_holds_the_stand_in_and_taps():
     env = {"header": Path("header.spice"), "netlist": Path("cells.spice")}
-    deck = phase_detector.phase_detector_deck(env, 80e-12)
+    deck = phase_detector.phase_detector_deck(env, 80e-12, band=21)
     assert "Xbuf0 ph0 clk0 vdda 0 clkbuf" in deck
     assert sum(1 for line in deck.splitlines() if line.startswith("meas tran tap")) == 32
     assert "set num_threads=1" in deck

@@ -669,7 +669,8 @@ def locked_pairs(stimulus, ring, step, band):
     pairs = stimulus.twin.read(0xC)
     print(f"  pair steps {steps >> 8} and {steps & 0xFF} quarter units about band {pairs & 0x3F}, "
           f"valid {pairs >> 8:02b}")
-    assert steps == step << 8 | step
+    # A part sums 24 readable code differences, so a step can read one quarter unit either side of the ring's
+    assert abs((steps >> 8) - step) <= 1 and abs((steps & 0xFF) - step) <= 1
     assert pairs == 0x300 | band
 
 
@@ -679,7 +680,8 @@ def case_rail_steps():
     stimulus = Stimulus(registers)
     # A band is worth 8 fine units on this ring, as band_step says. The lock points lie at 50, 42 and 34
     # units in bands 25 to 27, so three rail steps reach band 28, whose lock point of 26 units lies within
-    # 10.5 units of 16, so the loop locks there.
+    # 10.5 units of 16, so the loop locks there. The frequency gear ends above the choice window of 7 to 25
+    # units, but with all three steps spent and the word inside 5 to 27 it skips the choice, which would fail.
     ring = Ring(base_ps=130.0, band_ps=5.84)
     path = run_path(stimulus, ring, 600, until=lambda out: out["lock"] or out["band_fail"])
     assert stimulus.out["lock"]

@@ -229,14 +229,14 @@ def test_lock_from_reset_notes_a_fall():
     assert not logic_twin.Registers().allowed(logic_twin.Registers.IIR, 0x07)
     corner = parameters.load(TYPICAL)
 
-    # From the first start the lagging loop never declares lock, so no fall is noted
-    run = loop.lock_from_reset(corner, loop.lock_starts()[0], registers={"iir": 0x07}, hold=loop.HOLD_CHECK_CYCLES)
-    print(f"iir 0x07, start 0: lock at edge {run.lock_edge}, fall {run.fall_edge}, band_fail {run.band_fail}")
+    # From the fourth start the lagging loop never declares lock, so no fall is noted
+    run = loop.lock_from_reset(corner, loop.lock_starts()[3], registers={"iir": 0x07}, hold=loop.HOLD_CHECK_CYCLES)
+    print(f"iir 0x07, start 3: lock at edge {run.lock_edge}, fall {run.fall_edge}, band_fail {run.band_fail}")
     assert run.lock_edge is None and not run.fell and not run.band_fail
 
-    # From the sixth it locks, and lock falls within the held cycles
-    run = loop.lock_from_reset(corner, loop.lock_starts()[5], registers={"iir": 0x07}, hold=loop.HOLD_CHECK_CYCLES)
-    print(f"iir 0x07, start 5: lock at edge {run.lock_edge}, fall {run.fall_edge}, band_fail {run.band_fail}")
+    # From the first it locks, and lock falls within the held cycles
+    run = loop.lock_from_reset(corner, loop.lock_starts()[0], registers={"iir": 0x07}, hold=loop.HOLD_CHECK_CYCLES)
+    print(f"iir 0x07, start 0: lock at edge {run.lock_edge}, fall {run.fall_edge}, band_fail {run.band_fail}")
     assert run.lock_edge is not None and not run.band_fail
     assert run.fell and run.lock_edge < run.fall_edge < run.lock_edge + loop.HOLD_CHECK_CYCLES
     assert run.cycles[-1].edge == run.fall_edge and not run.cycles[-1].lock
@@ -298,7 +298,7 @@ def test_corner_figures_of_the_example():
 def test_register_gains_follow_the_registers():
     gears = figures.register_gains({"tracking": 0x0953, "iir": 0x0011})
     assert gears["tracking"] == Gains(3, 9, 5, 1, 1)
-    assert gears["acquisition"].proportional_shift == 2
+    assert gears["acquisition"] == Gains(3, 8, 4, 1, 1)
 
 
 # Disturbances from lock

@@ -8,6 +8,7 @@ import pytest
 from jujube import phase_detector
 
 ENV = {"vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
+BAND = 21
 
 
 def timing(deck):
@@ -20,7 +21,7 @@ def timing(deck):
 
 def test_default_deck_reads_where_the_logic_reads():
     print("taps read half a reference period after a source edge at 0.6 ns, and the run stops 10 ps later")
-    edge, read, stop = timing(phase_detector.phase_detector_deck(ENV, 110e-12))
+    edge, read, stop = timing(phase_detector.phase_detector_deck(ENV, 110e-12, band=BAND))
     assert edge == pytest.approx(0.6e-9)
     assert read == pytest.approx(0.6e-9 + 1.25e-9)
     assert stop == pytest.approx(read + 0.01e-9, abs=0.1e-12)
@@ -29,7 +30,7 @@ def test_default_deck_reads_where_the_logic_reads():
 @pytest.mark.parametrize("delta", [50e-12, 170e-12])
 def test_fit_deck_reads_soon_after_the_captured_edge(delta):
     print(f"fit deck at {delta * 1e12:.0f} ps reads 200 ps after the stand-in edge")
-    deck = phase_detector.phase_detector_deck(ENV, delta, phase_detector.FIT_READ_AFTER)
+    deck = phase_detector.phase_detector_deck(ENV, delta, phase_detector.FIT_READ_AFTER, BAND)
     edge, read, stop = timing(deck)
     assert edge == pytest.approx(0.6e-9)
     assert read == pytest.approx(0.6e-9 + delta + 0.2e-9)
@@ -39,7 +40,7 @@ def test_fit_deck_reads_soon_after_the_captured_edge(delta):
 @pytest.mark.parametrize("read_after", [None, 0.2e-9])
 def test_stand_in_edge_follows_the_delta(read_after):
     print("the stand-in's falling source edge sits delta after the reference edge, less the inverter allowance")
-    deck = phase_detector.phase_detector_deck(ENV, 80e-12, read_after)
+    deck = phase_detector.phase_detector_deck(ENV, 80e-12, read_after, BAND)
     fields = re.search(r"^Vclock clock 0 pulse\(\{vdd\} 0 (\S+) (\S+)", deck, re.M)
     delay, rise = float(fields.group(1)), float(fields.group(2))
     period = 2.5e-9 / 8
@@ -47,18 +48,36 @@ def test_stand_in_edge_follows_the_delta(read_after):
     assert np.min(np.abs(edges - (0.6e-9 + 80e-12 - 3e-12))) == pytest.approx(0.0, abs=1e-15)
 
 
+def test_stand_in_holds_the_band_on_both_phases():
+    """Band 21 (010101) turns on coarse bits 0, 2 and 4, whose active-low driver outputs sit at 0, and the
+    lower 16 fine units."""
+    deck = phase_detector.phase_detector_deck(ENV, 80e-12, band=BAND)
+    levels = dict(re.findall(r"^V(bn\d+|fn\d+) \S+ 0 (\S+)$", deck, re.M))
+    assert [levels[f"bn{bit}"] for bit in range(6)] == ["0", "{vdd}", "0", "{vdd}", "0", "{vdd}"]
+    assert [levels[f"fn{unit}"] for unit in range(32)] == ["0"] * 16 + ["{vdd}"] * 16
+    assert re.search(r"^Xbank0 ph0 bn0 .* fn31 vdda 0 dco_slice$", deck, re.M)
+    assert re.search(r"^Xbank4 ph4 bn0 .* fn31 vdda 0 dco_slice$", deck, re.M)
+    assert "Xstage clock clockb ph0 ph4 vdda 0 dco_stage" in deck
+
+
+@pytest.mark.parametrize("band", [None, -1, 64])
+def test_stand_in_refuses_a_missing_or_impossible_band(band):
+    with pytest.raises(phase_detector.PhaseDetectorError):
+        phase_detector.phase_detector_deck(ENV, 80e-12, band=band)
+
+
 def test_fit_uses_the_short_decks(monkeypatch):
     print("the fit runs the five deltas with the short decks and fits their codes")
     asked = {}
 
-    def run_points(env, folder, deltas, prefix="pd", read_after_s=None):
-        asked.update(deltas=list(deltas), read_after=read_after_s)
+    def run_points(env, folder, deltas, band, prefix="pd", read_after_s=None):
+        asked.update(deltas=list(deltas), read_after=read_after_s, band=band)
         offsets = [delta + 3.7e-12 for delta in deltas]
         return offsets, [int(np.floor((offset - 8.4e-12) / 5.45e-12)) + 1 for offset in offsets]
 
     monkeypatch.setattr(phase_detector, "run_points", run_points)
-    zero, stage = phase_detector.fit_phase_detector(ENV, "unused")
-    assert asked == {"deltas": list(phase_detector.FIT_DELTAS), "read_after": 0.2e-9}
+    zero, stage = phase_detector.fit_phase_detector(ENV, "unused", BAND)
+    assert asked == {"deltas": list(phase_detector.FIT_DELTAS), "read_after": 0.2e-9, "band": BAND}
     assert stage == pytest.approx(5.45e-12, rel=0.03)
     assert zero == pytest.approx(8.4e-12, abs=2e-12)
 

@@ -276,14 +276,120 @@ def test_device_noise_fails_on_an_aborted_sweep(tmp_path, monkeypatch):
 
 # Bank switches
 
-def test_on_switches_of_the_project_bank():
-    print("band 5 with 3 fine units turns on bits 0 and 2 and three 2-fin units")
-    env = {"netlist": ROOT / "circuits/dco.sp", "cap_scale": 1.1, "wire_cap": 0.15e-15}
+SLICE = """
+.subckt dco_slice node c0 c1 c2 h0 h1 h2 h3 vdda vss
+Cb0 node x0 {1f*cap_scale}
+Nb0 x0 c0 vdda vdda pmos_rvt l=20n nfin=2
+Cxb0 x0 vss {wire_cap}
+Cb1 node x1 {2f*cap_scale}
+Nb1 x1 c1 vdda vdda pmos_rvt l=20n nfin=4
+Cxb1 x1 vss {wire_cap}
+Cb2 node x2 {4f*cap_scale}
+Nb2 x2 c2 vdda vdda pmos_rvt l=20n nfin=8
+Cxb2 x2 vss {wire_cap}
+Nf0 h0 node h0 vss nmos_rvt l=20n nfin=2
+Nf1 h1 node h1 vss nmos_rvt l=20n nfin=2
+Nf2 h2 node h2 vss nmos_rvt l=20n nfin=2
+Nf3 h3 node h3 vss nmos_rvt l=20n nfin=2
+Cfix node vss {7.6f*cap_scale}
+.ends dco_slice
+"""
+
+CARD = """* card for tests
+.model nmos_rvt bsimcmg_va type = 1
++geomod  = 1               eot     = 2e-009          epsrox  = 3.9
+* capacitance
++hfin    = 4e-008          tfin    = 1e-008          xl      = 0               dlc     = 0
+.model pmos_rvt bsimcmg_va type = -1
++geomod  = 1               eot     = 9e-009          epsrox  = 3.9
++hfin    = 4e-008          tfin    = 1e-008          xl      = 0               dlc     = 0
+"""
+
+
+def bank_env(tmp_path, slice_text=SLICE, card=CARD, cap_scale=1.0):
+    (tmp_path / "card.pm").write_text(card)
+    (tmp_path / "header.spice").write_text("* test corner\n.include card.pm\n.param vdd=0.7\n")
+    (tmp_path / "dco.sp").write_text(slice_text)
+    return {"netlist": tmp_path / "dco.sp", "header": tmp_path / "header.spice", "cap_scale": cap_scale,
+            "wire_cap": 0.15e-15}
+
+
+def test_on_switches_of_the_project_bank(tmp_path):
+    print("band 5 with 3 fine units turns on bits 0 and 2 and three 3-fin capacitors of the tt card")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {spice.PDK_ROOT / 'asap7/models/ngspice/7nm_TT.pm'}\n")
+    env = {"netlist": ROOT / "circuits/dco.sp", "header": header, "cap_scale": 1.1, "wire_cap": 0.15e-15}
     switches = ring_noise.bank_switches(env, 5, 3)
-    assert sorted(fins for fins, _, _ in switches) == [2, 2, 2, 2, 4]
-    series = sorted(capacitance for _, capacitance, _ in switches)
-    assert series[-1] == pytest.approx(2.9029e-15 * 1.1)
-    assert all(local == pytest.approx(0.15e-15) for _, _, local in switches)
+    assert sorted(fins for fins, _, _ in switches) == [2, 3, 3, 3, 4]
+    coarse = sorted(switch for switch in switches if switch[0] != 3)
+    assert [series for _, series, _ in coarse] == pytest.approx([0.8227e-15 * 1.1, 2.9029e-15 * 1.1], abs=0)
+    assert all(local == pytest.approx(0.15e-15, abs=0) for _, _, local in coarse)
+
+    # Take 3 fins of 3.9 e0 / 1 nm over (2 x 32 + 6.5) nm by (20 + 1) nm
+    fine = [switch for switch in switches if switch[0] == 3]
+    assert [series for _, series, _ in fine] == pytest.approx([0.15337e-15] * 3, rel=1e-4, abs=0)
+    assert [local for _, _, local in fine] == [0.0] * 3
+
+
+def test_both_kinds_of_switch_in_one_slice(tmp_path):
+    print("band 5 and 3 units count bits 0 and 2 and units 0 to 2, each unit 2 fins of 0.0311 fF")
+    switches = ring_noise.bank_switches(bank_env(tmp_path, cap_scale=1.1), 5, 3)
+    assert len(switches) == 5
+    assert [fins for fins, _, _ in switches] == [2, 8, 2, 2, 2]
+    assert [series for _, series, _ in switches] == pytest.approx([1.1e-15, 4.4e-15] + [6.21564e-17] * 3,
+                                                                  rel=1e-5, abs=0)
+    assert [local for _, _, local in switches] == pytest.approx([0.15e-15] * 2 + [0.0] * 3, rel=1e-9, abs=0)
+    assert len(ring_noise.bank_switches(bank_env(tmp_path), 2, 0)) == 1
+    assert len(ring_noise.bank_switches(bank_env(tmp_path), 0, 4)) == 4
+
+
+def test_fine_capacitance_follows_the_card_and_the_length(tmp_path):
+    print("doubled eot halves the unit and 40 nm doubles it")
+    thick = CARD.replace("eot     = 2e-009", "eot     = 4e-009", 1)
+    thin = ring_noise.bank_switches(bank_env(tmp_path, card=thick), 0, 1)[0][1]
+    assert thin == pytest.approx(3.10782e-17, rel=1e-5, abs=0)
+    long = SLICE.replace("Nf0 h0 node h0 vss nmos_rvt l=20n", "Nf0 h0 node h0 vss nmos_rvt l=40n")
+    wide = ring_noise.bank_switches(bank_env(tmp_path, long), 0, 1)[0][1]
+    assert wide == pytest.approx(1.243128e-16, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Nf1 h1 node h1 vss", "Nf1 h1 node vss vss"),
+    ("Nf1 h1 node h1 vss", "Nf1 vss node h1 vss"),
+    ("Nf1 h1 node h1 vss", "Nf1 h1 x0 h1 vss"),
+    ("Nf3 h3 node h3 vss", "Nf3 h3 node h2 vss"),
+    ("Nf1 h1 node h1 vss nmos_rvt l=20n nfin=2", "Nf1 h1 node h1 vss nmos_rvt nfin=2"),
+    ("Nf1 h1 node h1 vss nmos_rvt l=20n nfin=2", "Nf1 h1 node h1 vss nmos_rvt l=20n"),
+    ("Nf2 h2 node h2 vss nmos_rvt l=20n nfin=2", ""),
+    ("Nb2 x2 c2 vdda vdda pmos_rvt l=20n nfin=8", ""),
+])
+def test_a_garbled_fine_unit_is_refused(tmp_path, old, new):
+    print(f"a slice with {old!r} changed to {new!r} is refused at band 5 and 3 units")
+    assert old in SLICE
+    with pytest.raises(MeasurementError):
+        ring_noise.bank_switches(bank_env(tmp_path, SLICE.replace(old, new)), 5, 3)
+
+
+@pytest.mark.parametrize("card", [
+    CARD.replace("eot     = 2e-009", ""),
+    CARD.replace("geomod  = 1", "geomod  = 0", 1),
+    CARD.replace(".model nmos_rvt", ".model nmos_lvt"),
+    CARD.replace("eot     = 2e-009", "eot     = 0", 1),
+])
+def test_a_garbled_card_is_refused(tmp_path, card):
+    print("a card without eot, of another geometry, of another model or with no oxide is refused")
+    with pytest.raises(MeasurementError):
+        ring_noise.bank_switches(bank_env(tmp_path, card=card), 5, 3)
+
+
+def test_a_missing_header_or_model_file_fails(tmp_path):
+    print("a unit that is on needs the corner header and the model file that it includes")
+    env = bank_env(tmp_path)
+    (tmp_path / "card.pm").unlink()
+    with pytest.raises(MeasurementError):
+        ring_noise.bank_switches(env, 5, 3)
+    with pytest.raises(MeasurementError):
+        ring_noise.bank_switches(dict(env, header=tmp_path / "none.spice"), 5, 3)
 
 
 def test_stage_fins_of_the_project_ring():

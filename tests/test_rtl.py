@@ -188,7 +188,7 @@ def test_top_register_reset_values(tmp_path):
              "RESET_ACQUISITION", "RESET_TRACKING", "RESET_LOCK_WINDOW", "RESET_BAND_STEP"]
     for address, name in enumerate(names):
         assert reads[address] == values[name], name
-    fixed = {0: 0x000C, 1: 32, 2: 16 << 11, 3: 16, 4: 0x0010, 7: 3, 8: 18 << 11}
+    fixed = {0: 0x000C, 1: 32, 2: 16 << 11, 3: 16, 4: 0x0000, 7: 3, 8: 18 << 11}
     for address, value in fixed.items():
         assert reads[address] == value, address
     # Status in reset: state 0, band 32, and fine_now 16.0

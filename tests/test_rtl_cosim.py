@@ -124,6 +124,6 @@ meas tran fine15_end find v(fine15) at=10.9n
     assert np.all(cycles["code"] == cycles["count"] - 16)
     assert np.all(cycles["state"] == 4) and np.all(cycles["lock"] == 0)
     assert np.allclose(cycles["rise_ps"], 1011 + 2500 * np.arange(5), atol=2)
-    # A late code lowers the word, so the ring speeds up, from the third edge after the first code
-    assert np.all(cycles["fine_word"][:3] == 16.25)
-    assert np.all(np.diff(cycles["fine_word"][2:]) < 0)
+    # A late code lowers the word, so the ring speeds up, from the third edge after the first code. The
+    # proportional path moves it by 4 >> 3, half a unit, and the integral path has not reached it by the fifth edge.
+    assert list(cycles["fine_word"]) == [16.25, 16.25, 16.25, 15.75, 15.75]

@@ -24,6 +24,9 @@ PLAN_ROUNDS = 6
 # window by prediction is run at both ends from the start.
 NEAR = 1.05
 
+# Fine span in band steps, about 2 at ss, 2.7 at tt and 3.9 at ff. It only plans the runs.
+FINE_SPAN_BANDS = 2.7
+
 # Stop margins on the predicted period. The end runs' periods are guesses for every corner, and a longer run
 # averages over more periods, so they keep their margin. A band run measures one period after the start-up
 # edge either way, and stop_for leaves 0.3 of a period past its last crossing.
@@ -96,12 +99,12 @@ def main():
     print(f"band 0 fine 0 at {ends[(0, 0)] / 1e9:.4f} GHz, "
           f"band 63 fine 32 at {ends[(dco.BANDS - 1, dco.FINE_UNITS)] / 1e9:.4f} GHz", flush=True)
 
-    # Predict each period from the capacitance, linear in LSB units, with the fine span near 1.9 LSB
+    # Predict each period from the capacitance, linear in LSB units
     periods = {}
     for band in range(dco.BANDS):
         for fine in dco.FINE_ENDS:
-            units = band + 1.9 * fine / dco.FINE_UNITS
-            periods[(band, fine)] = fastest + (slowest - fastest) * units / (dco.BANDS - 1 + 1.9)
+            units = band + FINE_SPAN_BANDS * fine / dco.FINE_UNITS
+            periods[(band, fine)] = fastest + (slowest - fastest) * units / (dco.BANDS - 1 + FINE_SPAN_BANDS)
     predicted = {setting: 1 / period for setting, period in periods.items()}
 
     # Run the bands near the window, then whatever the window rows still need
@@ -131,6 +134,23 @@ def main():
             writer.writerow([band] + [f"{found[(band, fine)]:.6e}" if (band, fine) in found else "nan"
                                       for fine in dco.FINE_ENDS])
 
+    # Rerun the band nearest 3.2 GHz at both fine ends with the bench's wire load and with twice it
+    band = dco.nearest_band(rows)
+    doubled = dco.wire_environment(env, folder / "fine_step" / "doubled", 2 * env["wire_cap"])
+    period = 2 / sum(rows[band])
+    ends_by_load = {}
+    for name, load in (("single", env), ("doubled", doubled)):
+        print(f"fine step: band {band} at both fine ends with wire_cap {load['wire_cap']:.3g} F", flush=True)
+        ends_by_load[name] = run_batch(load, folder / "fine_step" / name,
+                                       {(band, fine): period for fine in dco.FINE_ENDS}, periods=2)
+        fine0, fine32 = (ends_by_load[name][(band, fine)] for fine in dco.FINE_ENDS)
+        print(f"fine step: wire_cap {load['wire_cap']:.3g} F, band {band} from {fine0 / 1e9:.5f} to "
+              f"{fine32 / 1e9:.5f} GHz, {dco.unit_step_hz(fine0, fine32) / 1e6:.4f} MHz a unit at 3.2 GHz",
+              flush=True)
+    steps = {name: dco.unit_step_hz(ends[(band, 0)], ends[(band, dco.FINE_UNITS)])
+             for name, ends in ends_by_load.items()}
+    spans_by_load = {name: ends[(band, 0)] - ends[(band, dco.FINE_UNITS)] for name, ends in ends_by_load.items()}
+
     # Report
     spans = [abs(fine0 - fine32) for fine0, fine32 in rows.values()]
     figures = {
@@ -142,6 +162,11 @@ def main():
     }
     for carry in CARRIES:
         figures[f"overlap_{carry}_{carry + 1}_pct"] = 100 * dco.overlap(np.array([rows[carry], rows[carry + 1]]), 0)
+    figures["fine_step_band"] = band
+    figures["fine_step_mhz"] = steps["single"] / 1e6
+    figures["fine_step_doubled_mhz"] = steps["doubled"] / 1e6
+    figures["fine_step_wire_move_pct"] = dco.move_pct(steps["single"], steps["doubled"])
+    figures["fine_span_wire_move_pct"] = dco.move_pct(spans_by_load["single"], spans_by_load["doubled"])
     figures["settings_run"] = len(found)
     figures["mosfets"] = count
     for name, value in figures.items():

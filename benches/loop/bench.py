@@ -347,7 +347,7 @@ def main():
     fit = refine(env, folder / "refine", searched, RATIO / REFERENCE_PERIOD)
 
     # Fit the phase detector's code against phase offset
-    zero, stage = fit_phase_detector(env, folder / "phase_detector")
+    zero, stage = fit_phase_detector(env, folder / "phase_detector", fit["band"])
     print(f"phase detector: code 0 at {zero * 1e12:.1f} ps, {stage * 1e12:.2f} ps a code", flush=True)
 
     # Preset the ring from the refine run

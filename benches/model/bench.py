@@ -113,12 +113,12 @@ def fit_bands(env, folder):
             "spread_mhz": fit.residual_hz(set(SPREAD) - window) / 1e6}
 
 
-def fit_tdc(env, folder):
-    """Stage delay, code-0 offset and wrap from the phase detector runs."""
+def fit_tdc(env, folder, band):
+    """Stage delay, code-0 offset and wrap from the phase detector runs, the ring's stand-in at a band."""
     period = 1 / TARGET_HZ
 
     # Read the fit's taps soon after the edge, as the loop bench does
-    offsets, codes = phase_detector.run_points(env, folder / "fit", phase_detector.FIT_DELTAS,
+    offsets, codes = phase_detector.run_points(env, folder / "fit", phase_detector.FIT_DELTAS, band,
                                                read_after_s=phase_detector.FIT_READ_AFTER)
     stage, zero = tdc.fit_stage_delay(offsets, codes)
     print(f"phase detector: code 0 at {zero * 1e12:.2f} ps, {stage * 1e12:.3f} ps a stage", flush=True)
@@ -130,7 +130,7 @@ def fit_tdc(env, folder):
     read_after = period + phase_detector.FIT_READ_AFTER
 
     def probe(deltas):
-        measured, read = phase_detector.run_points(env, folder / f"wrap{next(rounds)}", deltas, prefix="w",
+        measured, read = phase_detector.run_points(env, folder / f"wrap{next(rounds)}", deltas, band, prefix="w",
                                                    read_after_s=read_after)
         return list(zip(measured, read))
 
@@ -158,7 +158,7 @@ def main():
     # Measure the blocks
     ring = fit_bands(env, folder / "ring")
     fit, check, kf = ring["fit"], ring["check"], ring["kf_hz"]
-    stage, zero, wrap, wrap_width = fit_tdc(env, folder / "phase_detector")
+    stage, zero, wrap, wrap_width = fit_tdc(env, folder / "phase_detector", ring["centre"])
 
     # Write the parameter file
     made_by = (f"model bench (benches/model/bench.py) at {env['corner']}, schematic, "

@@ -53,7 +53,7 @@ def figures(env, folder, corner, ring):
 
     # Measure the reference path and the clock buffer
     stages = chain_stages()
-    gates = switching_noise.measure(env, folder / "switching", stages)
+    gates = switching_noise.measure(env, folder / "switching", stages, band)
     print(f"jitter: switching noise from {gates['note']}", flush=True)
 
     # Apply the loop

@@ -108,7 +108,7 @@ def analog(env, folder):
     fit = dco.nearest(env, folder / "fit", target_hz=RATIO / REFERENCE_PERIOD, step_ps=loop_bench.MAX_STEP_PS)
     print(f"fit: band {fit['band']}, fine {fit['fine']} + {fit['fraction']:.3f}", flush=True)
     fit = loop_bench.refine(env, folder / "refine", fit, RATIO / REFERENCE_PERIOD)
-    zero, stage = fit_phase_detector(env, folder / "phase_detector")
+    zero, stage = fit_phase_detector(env, folder / "phase_detector", fit["band"])
     print(f"phase detector: code 0 at {zero * 1e12:.1f} ps, {stage * 1e12:.2f} ps a code", flush=True)
 
     # Preset the ring from the refine run, as the loop bench does

@@ -43,9 +43,10 @@ STOP_PERIODS = 3.3
 # to leave no code within half a fine step after its four runs
 SEARCH_STOP_PERIODS = 3.4
 
-# Bank units: a fine unit is about 1.9/32 of a band step, and the node's fixed capacitance
-# is 25 to 27 band steps at every corner (first loop's band searches), which only sets the first guess.
-FINE_UNIT = 1.9 / 32
+# Bank units: a fine unit is 2.0/32 to 3.9/32 of a band step over the corners (dco bench with the
+# MOS-capacitor unit), and the node's fixed capacitance is 25 to 27 band steps at every corner (first
+# loop's band searches). Both only set the first guess and the step in band units.
+FINE_UNIT = 2.7 / 32
 FIXED_UNITS = 25.5
 SEARCH_START = (16, 16)
 SEARCH_START_PERIOD = 0.45e-9

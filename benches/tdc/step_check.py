@@ -219,7 +219,7 @@ def loop_check(env, folder, steps=STEPS_PS, xtrtol=None, code=None):
     # Fit and preset the ring as the loop bench does, at its own step
     fit = loop_fit(env, folder, code)
     voltages, period = loop.preset_snapshot(env, folder / "preset", fit["band"], fit["fine"])
-    zero, stage = fit_phase_detector(env, folder / "phase_detector")
+    zero, stage = fit_phase_detector(env, folder / "phase_detector", fit["band"])
     parameters = loop.preset_parameters(fit)
     print(f"loop deck: band {fit['band']}, fine {fit['fine']}, ring period {period * 1e12:.2f} ps, phase detector "
           f"code 0 at {zero * 1e12:.1f} ps, {stage * 1e12:.2f} ps a code", flush=True)

@@ -295,7 +295,7 @@ The TDC outputs are captured on the falling edge of the reference clock, while L
 
 The bank code therefore follows a TDC sample by 3.5 reference cycles on the proportional path and by 5.5 on the integral path, against 1.5 before the pipeline. The model's z-domain transfer and its twin of the logic carry the same latency, and the twin runs bit-exact with the RTL in the lockstep tests. The filter is written in velocity form: one accumulator holds the output and takes, on each edge, the integral update of two edges back, the proportional gain times the error's change (each shift rounded up, so the change's last one is carried in) and the band step. Away from the rails this is the same sum as an integrator plus a proportional term, so the transfer is unchanged, and a gear shift only changes the gain of the next change, so the word does not step. It needs one adder and three wide shifters, where an integrator with a separate output needed two adders and five shifters (two for the hand-off of the proportional term at a gear shift). The filter takes the sequencer's gear one cycle late.
 
-After reset the sequencer searches for the band with the fine word held at 16 units and runs the frequency gear for 40 cycles. The frequency gear steps the integrator by the difference of consecutive readable counts (1 to 31 ones, not garbled), kept only within 16 of zero and, when the difference before was readable too, within 12 of it. A wrap moves the count by a period's codes less the drift: where a period spans more codes than the chain (at 3.2 GHz) the saturated codes between already drop it, and where it spans fewer (23 codes at the fast end of the range at ff) the jump from the difference before drops it, since the drift itself moves by a code or two a cycle. Each count window opens three cycles after the band changes, holds `presc_en` high for exactly 32 (or 64) reference cycles and is read one cycle after it closes, so a window takes 36 (or 68) cycles and the whole search 352. The counter is cleared and read from `ref_clk` only while the prescaler is stopped. A fine word left outside 7 to 25 units by the frequency gear steps the band toward it by the `band_step` register, and the frequency gear runs again, but it never steps back the way it last stepped, so a band whose pair step is wider than that window does not make it step back and forth.
+After reset the sequencer searches for the band with the fine word held at 16 units and runs the frequency gear for 40 cycles. The frequency gear steps the integrator by the difference of consecutive readable counts (1 to 31 ones, not garbled), kept only within 16 of zero and, when the difference before was readable too, within 12 of it. A wrap moves the count by a period's codes less the drift: where a period spans more codes than the chain (at 3.2 GHz) the saturated codes between already drop it, and where it spans fewer (23 codes at the fast end of the range at ff) the jump from the difference before drops it, since the drift itself moves by a code or two a cycle. Each count window opens three cycles after the band changes, holds `presc_en` high for exactly 32 (or 64) reference cycles and is read one cycle after it closes, so a window takes 36 (or 68) cycles and the whole search 352. The counter is cleared and read from `ref_clk` only while the prescaler is stopped. A fine word left outside 7 to 25 units by the frequency gear steps the band toward it by the `band_step` register, and the frequency gear runs again, but it never steps back the way it last stepped, so a band whose pair step is wider than that window does not make it step back and forth. Once the three band steps allowed before a lock are spent, a word inside 5 to 27 units keeps the band rather than take a fourth step, which would raise `band_fail`. When the search ends in band 63 (kept only with the ring faster than the target at 16 units) or in band 0 with its choice count under 64, the frequency gear starts from that band's outer rail, so a reference beyond the range holds the word on the rail and the end band's rail count raises `band_fail`.
 
 The pair measure then finds the steps of the two band pairs beside the chosen band b. With the fine word held at w in band b, the code drifts by P(b, w) = k (w - L) over 24 readable cycles, where L is the band's lock point and k the drift of one unit. The measure holds the word at lo + 16 in bands b - 1 and b and at lo in bands b and b + 1, with lo 8 units below the frequency gear's word, so no drift aliases a wrap. A cycle counts only if its count and the one before are readable (1 to 31 ones, not garbled) and at most 12 apart. From the four drifts P0 to P3, the up step is 16 (P3 - P2) / (P1 - P2), the down step 16 (P1 - P0) / (P1 - P2) and the lock point lo - 16 P2 / (P1 - P2), each from an 8-bit restoring division and kept in quarter units. A step outside 4 to 23.75 units is not kept, and a step to that pair is then a relock. When L lies within 10.5 units of 16 (half the largest pair step, 20.6 units), the integrator is loaded with it in band b. Otherwise the band moves to that neighbour, the integrator takes L less the pair's step, and the measure runs once more about the new band from that point, so that both pairs beside the band that locks are measured; the second measure never moves. One measure takes about 200 cycles, and the integrator stays frozen while the IIR stages and the code difference keep running, so the acquisition gear starts from the code of its first edge.
 
@@ -318,13 +318,13 @@ Each register is 16 bits wide on `cfg_addr[3:0]`, `cfg_wdata[15:0]` and `cfg_rda
 | 0x2 | fine | [15:0] preset fine word, units in 5.11 format | 16 | 0x8000 (16.0) | read/write |
 | 0x3 | tdc_offset | [5:0] TDCos, 4 to 20 | 6 | 16 | read/write |
 | 0x4 | iir | [2:0] first shift, 0 to 4 (0 bypasses the stage) | 3 | 0 | read/write |
-| 0x4 | iir | [6:4] second shift, 0 to 4 | 3 | 1 | read/write |
-| 0x5 | acquisition | [3:0] proportional shift | 4 | 2 | read/write |
-| 0x5 | acquisition | [7:4] second proportional shift (0 is off) | 4 | 0 | read/write |
-| 0x5 | acquisition | [11:8] integral shift | 4 | 9 | read/write |
-| 0x5 | acquisition | [15:12] frequency-gear shift | 4 | 1 | read/write |
+| 0x4 | iir | [6:4] second shift, 0 to 4 | 3 | 0 | read/write |
+| 0x5 | acquisition | [3:0] proportional shift | 4 | 3 | read/write |
+| 0x5 | acquisition | [7:4] second proportional shift (0 is off) | 4 | 4 | read/write |
+| 0x5 | acquisition | [11:8] integral shift | 4 | 8 | read/write |
+| 0x5 | acquisition | [15:12] frequency-gear shift | 4 | 2 | read/write |
 | 0x6 | tracking | [3:0] proportional shift | 4 | 3 | read/write |
-| 0x6 | tracking | [7:4] second proportional shift (0 is off) | 4 | 5 | read/write |
+| 0x6 | tracking | [7:4] second proportional shift (0 is off) | 4 | 0 | read/write |
 | 0x6 | tracking | [11:8] integral shift | 4 | 9 | read/write |
 | 0x7 | lock_window | [3:0] window in codes, 1 to 15 | 4 | 3 | read/write |
 | 0x8 | band_step | [15:0] fine units a rail, choice or preset band step is worth, 5.11 format, 8 to 24 units | 16 | 0x9000 (18.0) | read/write |

@@ -16,7 +16,7 @@ An off switch leaves its local net in series with its capacitor, and the slice i
 
 ## Fix
 
-Not made. The fine step must not hang on the wire load: a fine unit much larger than its net with the step taken as a difference of two such units, or a unit whose switch sits at the ring node so that the off state leaves only the switch's own drain, would hold the step within a few percent of its value for either load. The ring's bands and the loop's fitted gain would then be rerun at every corner. The row stands in `signoff/pending` as `dco_wireload_overlap` with these figures.
+Each fine unit is now a 3-fin NMOS capacitor whose gate sits on the ring node and whose source and drain are driven by the unit's driver, so no net of the unit floats (see the note "DCO fine unit as a switched MOS capacitor"). With `wire_cap` doubled its step at 3.2 GHz moved by -0.13, -0.26 and -0.01% at tt, ss and ff, and the least overlap held 45.9, 41.5 and 61.9% (schematic, dco bench with `--at wire_cap=3e-16`). The project's row `fine_step_wire` holds the step's move within 5%. The model, loop, quadrature and power benches have not yet been rerun with the new unit, and the loop's fitted gain changes with it.
 
 ## Effect on the loop
 

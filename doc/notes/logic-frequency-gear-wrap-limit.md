@@ -12,4 +12,4 @@ A limit of 12 instead of 16 drops those wraps, and every start of the same set r
 
 The limit stays at 16, and a difference is also dropped when it moves more than 12 from the difference before while both are readable. The drift moves by a code or two a cycle as the word moves, and a wrap by a whole period less twice the drift, so the wrap and the difference after it drop out wherever a period spans fewer codes than the chain; where it spans more, the saturated codes between already stop a wrap being read. Over 12 start phases at each of 0.5, 1, 2, 3 and 5% above the fast end at tt, ss and ff, all but one start raise band_fail, within 440 to 1,918 cycles, and the preset pull-in is that of the limit of 16 at every corner. Lock from reset and relock are unchanged in the twin's surveys (model, twin, tests/cases parameters, run outside CI).
 
-The start left over, at ss 1% above the range, reaches band 0 with a drift of half a period a cycle (counts alternating near 0 and 12 with a period of 24 codes), which no difference of counts can sign. It and references 3% and 5% below the slow end (half the design frequency, where most counts saturate), which neither lock nor raise band_fail within 4,000 cycles from 6 to 12 of 12 start phases with this logic and with that of commit c2f0674, stay open in the pending list (`beyond_range_detect`).
+The start left over, at ss 1% above the range, reached band 0 with a drift of half a period a cycle (counts alternating near 0 and 12 with a period of 24 codes), which no difference of counts can sign, and references 3% and 5% below the slow end, where most counts saturate, neither locked nor raised band_fail within 4,000 cycles. Both are now caught by starting the frequency gear from an end band's outer rail (logic-end-band-rail-start.md).
