@@ -529,7 +529,7 @@ class PairMeasure:
     STEP_MIN = 16
     STEP_MAX = 95
     MIDDLE = 16 << 2
-    # Half the largest pair step (20.6 units), in quarter units
+    # Half the largest pair step that the coarse bank has given (20.6 units), in quarter units
     REACH = 42
     SUM_WIDTH = 11
 

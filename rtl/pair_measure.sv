@@ -49,7 +49,7 @@ module pair_measure #(
     localparam int STEP_MIN = 16;
     localparam int STEP_MAX = 95;
     localparam int MIDDLE = 16 << 2;
-    // Half the largest pair step (20.6 units), in quarter units
+    // Half the largest pair step that the coarse bank has given (20.6 units), in quarter units
     localparam int REACH = 42;
     localparam logic signed [9:0] REACH_ABOVE = 10'(MIDDLE + REACH);
     localparam logic signed [9:0] REACH_BELOW = 10'(MIDDLE - REACH);

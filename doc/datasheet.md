@@ -66,7 +66,7 @@ In preset mode (`control` bit 0) the search and the ratio count are skipped, and
 
 ## Electrical characteristics
 
-Every figure in these tables comes from the whole .ci/run of commit 827e78b, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
+Every figure in these tables comes from the whole .ci/run of commit f14e8c3, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
 
 The random jitter is an estimate from the ring's simulated sensitivity and the devices' noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards set no noise parameters, so the default thermal and flicker noise of BSIM-CMG apply. The reference is taken as noiseless.
 
@@ -76,47 +76,48 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency that the bands reach (`band_low`) | at most 2.8 GHz | 1.023 GHz at ss | 1.638 GHz | 2.659 GHz at ff | oscillator bench, transistors, schematic | schematic | met on the schematic |
-| Highest frequency that the bands reach (`band_high`) | at least 3.6 GHz | 3.984 GHz at ss | 6.04 GHz | 9.107 GHz at ff | oscillator bench, transistors, schematic | schematic | met on the schematic |
-| Least overlap of adjacent fine spans between 2.8 and 3.6 GHz, as a share of the wider span (`fine_overlap`) | at least 25 % | 40.57 % at ff | 47.33 % | 51.28 % at ss | oscillator bench, transistors, schematic | schematic | met on the schematic |
-| Widest fine span of the bands that reach into 2.8 to 3.6 GHz (`fine_span`) | at most 360 MHz | 103.5 MHz at ff | 185.6 MHz | 311.5 MHz at ss | oscillator bench, transistors, schematic | schematic | met on the schematic |
+| Lowest frequency that the bands reach (`band_low`) | at most 2.8 GHz | 1.027 GHz at ss | 1.62 GHz | 2.569 GHz at ff | oscillator bench, transistors, schematic | schematic | met on the schematic |
+| Highest frequency that the bands reach (`band_high`) | at least 3.6 GHz | 4.033 GHz at ss | 6.018 GHz | 8.922 GHz at ff | oscillator bench, transistors, schematic | schematic | met on the schematic |
+| Least overlap of adjacent fine spans between 2.8 and 3.6 GHz, as a share of the wider span (`fine_overlap`) | at least 25 % | 50.81 % at ss | 63.28 % | 74.24 % at ff | oscillator bench, transistors, schematic | schematic | met on the schematic |
+| Widest fine span of the bands that reach into 2.8 to 3.6 GHz (`fine_span`) | at most 360 MHz | 256.4 MHz at ff | 279.9 MHz | 317.4 MHz at ss | oscillator bench, transistors, schematic | schematic | met on the schematic |
+| Move of the fine step when every wire load is doubled, from the band nearest 3.2 GHz run at both fine ends with wire_cap at the corner's value and at twice it, each step taken at 3.2 GHz as the target squared times the band's mean period of one unit (`fine_step_wire`) | -5 to 5 % | -0.2619 % at ss | -0.1341 % | -0.0149 % at ff | oscillator bench, transistors, schematic | schematic | met on the schematic |
 
 ### Loop dynamics, jitter and drift, `model` bench
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Closed-loop bandwidth with the TDC gain untrimmed (`bandwidth`) | 3 to 20 MHz | 5.766 MHz at ff | 8.151 MHz | 9.367 MHz at ss | model, fitted to block benches at this corner | schematic | met on the schematic |
-| Closed-loop peaking with the TDC gain untrimmed (`peaking`) | at most 2 dB | 1.161 dB at ss | 1.231 dB | 1.457 dB at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
-| Lock from reset, band search included (`lock_time`) | at most 3 us | 2.015 us at ss | 2.184 us | 2.428 us at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
-| Delay of the TDC chain over the oscillator period at 3.2 GHz (`tdc_span`) | at least 1 periods | 1.182 periods at ss | row at ss only | 1.182 periods at ss | TDC bench, transistors, schematic | schematic | met on the schematic |
-| Integrated random jitter from 10 kHz to 200 MHz, an estimate from oscillator sensitivity and device noise (`jitter`) | at most 5 ps | 2.781 ps at ss | row at ss only | 2.781 ps at ss | model | schematic | met on the schematic |
+| Closed-loop bandwidth with the TDC gain untrimmed (`bandwidth`) | 3 to 20 MHz | 7.385 MHz at ss | 9.339 MHz | 12.56 MHz at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Closed-loop peaking with the TDC gain untrimmed (`peaking`) | at most 2 dB | 1.13 dB at ff | 1.277 dB | 1.434 dB at ss | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Lock from reset, band search included (`lock_time`) | at most 3 us | 2.044 us at ss | 2.169 us | 2.818 us at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Delay of the TDC chain over the oscillator period at 3.2 GHz (`tdc_span`) | at least 1 periods | 1.059 periods at ss | row at ss only | 1.059 periods at ss | TDC bench, transistors, schematic | schematic | met on the schematic |
+| Integrated random jitter from 10 kHz to 200 MHz, an estimate from oscillator sensitivity and device noise (`jitter`) | at most 5 ps | 2.767 ps at ss | row at ss only | 2.767 ps at ss | model | schematic | met on the schematic |
 | Largest \|code - TDCos\| from the first lock on while the model, locked at the code nearest 3.2 GHz, follows ramps of the ring's supply by -5% and +5% in 10 us and of its temperature by +20 C and -20 C in 100 us, each followed by a hold, with the ring's supply and temperature sensitivities measured at this corner (`drift_hold`) | at most 3 codes | 16 codes at every corner | 16 codes | 16 codes at every corner | model, fitted to block benches at this corner | schematic | missed on the schematic |
 | Starts whose lock falls within 1,000 cycles of rising, with the reference steady, over 64 seeded start phases from reset at each of 350, 400 and 450 MHz (the ring at 2.8, 3.2 and 3.6 GHz) and 16 at 400 MHz with tdc_offset at each end of its accepted range, 4 and 20 (`lock_hold`) | at most 0 starts | 0 starts at every corner | 0 starts | 0 starts at every corner | model, fitted to block benches at this corner | schematic | met on the schematic |
-| Worst time from a disturbance of a held lock to the rise of a lock that then holds 1,000 cycles, with band_fail never raised, over reference steps of +0.5, -0.5, +2 and -2% and a jump of half a ring period, each from four seeded starts locked in the band nearest 3.2 GHz; a disturbance that never drops lock counts zero (`relock_time`) | at most 3 us | 0.8265 us at ss | 0.9209 us | 1.107 us at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
-| Largest \|code - TDCos\| from lock through a locked band step up and one down, each from two seeded starts locked in the band nearest 3.2 GHz, while the ring's frequency ramps at a thousandth of a fine unit a cycle until its lock point lies 1.5 units past the locked threshold (`band_step_code`) | at most 3 codes | 2 codes at every corner | 2 codes | 2 codes at every corner | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Worst time from a disturbance of a held lock to the rise of a lock that then holds 1,000 cycles, with band_fail never raised, over reference steps of +0.5, -0.5, +2 and -2% and a jump of half a ring period, each from four seeded starts locked in the band nearest 3.2 GHz; a disturbance that never drops lock counts zero (`relock_time`) | at most 3 us | 0.8162 us at ss | 0.9158 us | 1.236 us at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Largest \|code - TDCos\| from lock through a locked band step up and one down, each from two seeded starts locked in the band nearest 3.2 GHz, while the ring's frequency ramps at a thousandth of a fine unit a cycle until its lock point lies 1.5 units past the locked threshold (`band_step_code`) | at most 3 codes | 1 codes at tt and ss | 1 codes | 2 codes at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
 
 ### Closed loop on transistors, `loop` bench
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock_typical`) | at least 20 cycles | 23 cycles at tt | 23 cycles | 23 cycles at tt | transistors, schematic | schematic | met on the schematic |
-| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock`) | at least 20 cycles | 23 cycles at every corner | 23 cycles | 23 cycles at every corner | transistors, schematic | schematic | met on the schematic |
-| Reference spur at the 0 degree output while locked (`spur`) | at most -32 dBc | -49.82 dBc at ff | -46.37 dBc | -42.62 dBc at ss | transistors, schematic | schematic | met on the schematic |
-| Model against transistors on the response to the same phase step at this corner (`model_agreement`) | at most 20 % | 4.1 % at tt | 4.1 % | 6.7 % at ff | model and transistors, schematic | schematic | met on the schematic |
+| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock_typical`) | at least 20 cycles | 24 cycles at tt | 24 cycles | 24 cycles at tt | transistors, schematic | schematic | met on the schematic |
+| Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock`) | at least 20 cycles | 23 cycles at ss and ff | 24 cycles | 24 cycles at tt | transistors, schematic | schematic | met on the schematic |
+| Reference spur at the 0 degree output while locked (`spur`) | at most -32 dBc | -50.26 dBc at ff | -46.67 dBc | -43.28 dBc at ss | transistors, schematic | schematic | met on the schematic |
+| Model against transistors on the response to the same phase step at this corner (`model_agreement`) | at most 20 % | 3.4 % at ff | 6 % | 6.4 % at ss | model and transistors, schematic | schematic | met on the schematic |
 
 ### Quadrature, `quadrature` bench
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Worst 0 to 90 degree error of rising and falling edges, absolute mean plus three sigma over seeded threshold mismatch, before trim (`quadrature`) | at most 5 deg | 3.687 deg at ff | 4.092 deg | 4.225 deg at ss | ring and buffers, transistors, schematic | schematic | met on the schematic |
+| Worst 0 to 90 degree error of rising and falling edges, absolute mean plus three sigma over seeded threshold mismatch, before trim (`quadrature`) | at most 5 deg | 3.606 deg at ff | 4.016 deg | 4.202 deg at ss | ring and buffers, transistors, schematic | schematic | met on the schematic |
 | Seeded mismatch samples behind the quadrature row (`quadrature_samples`) | at least 40 samples | 40 samples at every corner | 40 samples | 40 samples at every corner |  | schematic | met on the schematic |
 
 ### Power, `power` bench
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Whole IP while locked: analog blocks as transistors plus the logic's gate-level estimate (`power`) | at most 32 mW | 1.387 mW at tt | 1.387 mW | 1.387 mW at tt | schematic | schematic | met on the schematic |
-| Stretch: the whole IP under 16 mW with the jitter row met (`power_stretch`) | at most 16 mW (stretch) | 1.387 mW at tt | 1.387 mW | 1.387 mW at tt |  | schematic | met on the schematic (stretch) |
+| Whole IP while locked: analog blocks as transistors plus the logic's gate-level estimate (`power`) | at most 32 mW | 1.331 mW at tt | 1.331 mW | 1.331 mW at tt | schematic | schematic | met on the schematic |
+| Stretch: the whole IP under 16 mW with the jitter row met (`power_stretch`) | at most 16 mW (stretch) | 1.331 mW at tt | 1.331 mW | 1.331 mW at tt |  | schematic | met on the schematic (stretch) |
 
 ### Logic, `logic` bench
 
@@ -132,10 +133,10 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 |---|---|---|---|---|---|---|---|
 | Detailed-route violations of the logic through the kit's stock OpenROAD flow (`route_violations`) | at most 0 violations | 0 violations at tt | 0 violations | 0 violations at tt |  | configured | met |
 | On-chip variation derate applied early and late in the flow's timing (`derate`) | at least 5 % | 5 % at tt | 5 % | 5 % at tt |  | configured | met |
-| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | 0.0192 ns at tt | 0.0192 ns | 0.0192 ns at tt |  | configured | met |
-| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | 0.0709 ns at tt | 0.0709 ns | 0.0709 ns at tt |  | configured | met |
-| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | 0.2568 ns at tt | 0.2568 ns | 0.2568 ns at tt |  | configured | met |
-| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | 0.0298 ns at tt | 0.0298 ns | 0.0298 ns at tt |  | configured | met |
+| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | 0.014 ns at tt | 0.014 ns | 0.014 ns at tt |  | configured | met |
+| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | 0.0645 ns at tt | 0.0645 ns | 0.0645 ns at tt |  | configured | met |
+| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | 0.2509 ns at tt | 0.2509 ns | 0.2509 ns at tt |  | configured | met |
+| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | 0.0243 ns at tt | 0.0243 ns | 0.0243 ns at tt |  | configured | met |
 | Period at which the flow times the reference clock domain (`reference_period`) | at most 2.5 ns | 2.5 ns at tt | 2.5 ns | 2.5 ns at tt |  | configured | met |
 
 ### TDC, `tdc` bench
@@ -199,13 +200,13 @@ Each register is 16 bits wide and is written on the rising edge of `ref_clk` whi
 | 0x2 | fine | [15:0] | preset fine word, units in 5.11 format | 0x8000 | read/write |
 | 0x3 | tdc_offset | [5:0] | TDCos, 4 to 20 | 16 | read/write |
 | 0x4 | iir | [2:0] | first IIR shift, 0 to 4 | 0 | read/write |
-| 0x4 | iir | [6:4] | second IIR shift, 0 to 4 | 1 | read/write |
-| 0x5 | acquisition | [3:0] | proportional shift | 2 | read/write |
-| 0x5 | acquisition | [7:4] | second proportional shift (0 is off) | 0 | read/write |
-| 0x5 | acquisition | [11:8] | integral shift | 9 | read/write |
-| 0x5 | acquisition | [15:12] | frequency-gear shift | 1 | read/write |
+| 0x4 | iir | [6:4] | second IIR shift, 0 to 4 | 0 | read/write |
+| 0x5 | acquisition | [3:0] | proportional shift | 3 | read/write |
+| 0x5 | acquisition | [7:4] | second proportional shift (0 is off) | 4 | read/write |
+| 0x5 | acquisition | [11:8] | integral shift | 8 | read/write |
+| 0x5 | acquisition | [15:12] | frequency-gear shift | 2 | read/write |
 | 0x6 | tracking | [3:0] | proportional shift | 3 | read/write |
-| 0x6 | tracking | [7:4] | second proportional shift (0 is off) | 5 | read/write |
+| 0x6 | tracking | [7:4] | second proportional shift (0 is off) | 0 | read/write |
 | 0x6 | tracking | [11:8] | integral shift | 9 | read/write |
 | 0x7 | lock_window | [3:0] | lock window in codes, 1 to 15 | 3 | read/write |
 | 0x8 | band_step | [15:0] | fine units of a rail, choice or preset band step, 5.11 format, 8 to 24 units | 0x9000 | read/write |

@@ -74,3 +74,15 @@ A band step is now about 12 fine units at tt, 16 at ss and 8 at ff, against 11 t
 The ring noise estimate in `jujube/ring_noise.py` still reads every fine unit as a capacitor behind a switch whose gate is the unit's driver net. With the MOS capacitor it finds no such switch, so it refuses any setting with a fine unit on ("found 2 on switches, expected 5" at band 5 with 3 units). The model bench's jitter estimate and the test of the project bank's switches in `tests/test_ring_noise.py` fail until that estimate counts the capacitor's channel as the unit's noise source.
 
 The capacitor loads only the top of the node's swing. At tt the duty of ph0 in band 21 reads 49.29% at fine 0 and 49.80% at fine 32, from the waveforms of the fine-step runs above.
+
+## Loop with both loads
+
+The whole CI run of commit f14e8c3 gives the estimated loads and `make wireload` on the same commit the doubled ones (`doc/wireload.md`), both on the schematic.
+
+| corner | hold cycles, estimated | doubled | spur, estimated | doubled | least overlap, estimated | doubled |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 24 | 24 | -46.67 dBc | -46.32 dBc | 63.3% | 45.9% |
+| ss_0p665v_105c | 23 | 21 | -43.28 dBc | -40.80 dBc | 50.8% | 41.5% |
+| ff_0p735v_m40c | 23 | 22 | -50.26 dBc | -48.81 dBc | 74.2% | 61.9% |
+
+The 1 ps against 2 ps step check (`benches/dco/step_check.py`) on the new ring at tt, band 21 and fine 15, read 3.198680 GHz at 1 ps, with the 2, 3 and 4 ps runs 0.0186, 0.0493 and 0.0923% slow, as on the earlier ring, so the benches keep their 2 ps step. It was not run at ss or ff.
