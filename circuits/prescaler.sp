@@ -16,9 +16,9 @@ Nheld_nmid   held       latch_mid  vss        vss  nmos_rvt l=20n nfin=2   $ min
 * Clock gate
 Ngate_pin    gated_bar  in         vdd        vdd  pmos_rvt l=20n nfin=2   $ rising gated clock is the counted edge
 Ngate_pheld  gated_bar  held       vdd        vdd  pmos_rvt l=20n nfin=2   $ static only
-Ngate_nin    gated_bar  in         gate_low   vss  nmos_rvt l=20n nfin=3   $ stack of two, one fin more
-Ngate_nheld  gate_low   held       vss        vss  nmos_rvt l=20n nfin=3   $ stack of two, one fin more
-Ngated_p     gated      gated_bar  vdd        vdd  pmos_rvt l=20n nfin=3   $ drives four clock gates of stage 1 at 10 GHz
+Ngate_nin    gated_bar  in         gate_low   vss  nmos_rvt l=20n nfin=4   $ stack of two, fast fall of gated_bar on the counted edge
+Ngate_nheld  gate_low   held       vss        vss  nmos_rvt l=20n nfin=4   $ stack of two, fast fall of gated_bar on the counted edge
+Ngated_p     gated      gated_bar  vdd        vdd  pmos_rvt l=20n nfin=5   $ counted edge drives eleven fins of stage 1 and a wire
 Ngated_n     gated      gated_bar  vss        vss  nmos_rvt l=20n nfin=3   $ drives four clock gates of stage 1 at 10 GHz
 
 * Reset from the held enable
@@ -43,9 +43,9 @@ Ns1_reset    q1         reset      vss        vss  nmos_rvt l=20n nfin=1   $ hol
 * Clock of stages 2 to 4
 * Stages 2 to 4 are clocked on the falling edge of the stage before, which makes an up counter. Their clocks
 * idle high in reset, so the first edge of in does not ripple through the chain.
-Nq1_bar_p    q1_bar     q1         vdd        vdd  pmos_rvt l=20n nfin=2   $ 5 GHz clock of one stage
+Nq1_bar_p    q1_bar     q1         vdd        vdd  pmos_rvt l=20n nfin=4   $ rising q1_bar clocks stage 2 on the eighth edge
 Nq1_bar_n    q1_bar     q1         vss        vss  nmos_rvt l=20n nfin=2   $ 5 GHz clock of one stage
-Nq2_bar_p    q2_bar     q2         vdd        vdd  pmos_rvt l=20n nfin=2   $ clock of stages 3 and 4
+Nq2_bar_p    q2_bar     q2         vdd        vdd  pmos_rvt l=20n nfin=5   $ rising q2_bar clocks stages 3 and 4, sixteen fins
 Nq2_bar_n    q2_bar     q2         vss        vss  nmos_rvt l=20n nfin=2   $ clock of stages 3 and 4
 
 * Stage 2, toggle on q1 falling
@@ -56,8 +56,8 @@ Ns2_pre      b2         q1_bar     vdd        vdd  pmos_rvt l=20n nfin=2   $ 5 G
 Ns2_na       b2         a2         s2_mid     vss  nmos_rvt l=20n nfin=2   $ 5 GHz at most
 Ns2_nc       s2_mid     q1_bar     vss        vss  nmos_rvt l=20n nfin=2   $ 5 GHz at most
 Ns2_pb       q2         b2         vdd        vdd  pmos_rvt l=20n nfin=2   $ 5 GHz at most
-Ns2_nc2      q2         q1_bar     s2_low     vss  nmos_rvt l=20n nfin=2   $ 5 GHz at most
-Ns2_nb       s2_low     b2         vss        vss  nmos_rvt l=20n nfin=2   $ 5 GHz at most
+Ns2_nc2      q2         q1_bar     s2_low     vss  nmos_rvt l=20n nfin=3   $ stacked pull-down, q2 falls on the eighth edge
+Ns2_nb       s2_low     b2         vss        vss  nmos_rvt l=20n nfin=3   $ stacked pull-down, q2 falls on the eighth edge
 * The clock idles high in reset, so the latch node is pulled low and the precharge node high, and the
 * stage drives its own output low.
 Ns2_reset    a2         reset      vss        vss  nmos_rvt l=20n nfin=2   $ outweighs the data pull-up while the clock falls
@@ -81,15 +81,18 @@ Ns3_run      b3         run        vdd        vdd  pmos_rvt l=20n nfin=1   $ kee
 * fourth. Its data is the complement of q3 because a TSPC stage inverts. Edge 1 is the first rising edge
 * of in that comes at least the latch setup time after en crosses half supply, and out rises on edges 8,
 * 16, 24 and so on, each time before the next edge of in at 10 GHz.
+* That edge ripples from in through the gate, stages 1, 2 and 4 and the output buffer, so the rising
+* devices on that path are sized to reach out within one 10 GHz period at the slow corner with every
+* wire load doubled.
 Nq3_bar_p    q3_bar     q3         vdd        vdd  pmos_rvt l=20n nfin=1   $ weak on purpose, widens the hold margin of stage 4
 Nq3_bar_n    q3_bar     q3         vss        vss  nmos_rvt l=20n nfin=1   $ weak on purpose, widens the hold margin of stage 4
 Ns4_pd       s4_up      q3_bar     vdd        vdd  pmos_rvt l=20n nfin=2   $ 2.5 GHz at most
 Ns4_pc       a4         q2_bar     s4_up      vdd  pmos_rvt l=20n nfin=2   $ 2.5 GHz at most
 Ns4_nd       a4         q3_bar     vss        vss  nmos_rvt l=20n nfin=2   $ 2.5 GHz at most
 Ns4_pre      b4         q2_bar     vdd        vdd  pmos_rvt l=20n nfin=2   $ 2.5 GHz at most
-Ns4_na       b4         a4         s4_mid     vss  nmos_rvt l=20n nfin=2   $ evaluates before stage 3 moves the data
-Ns4_nc       s4_mid     q2_bar     vss        vss  nmos_rvt l=20n nfin=2   $ evaluates before stage 3 moves the data
-Ns4_pb       q4         b4         vdd        vdd  pmos_rvt l=20n nfin=2   $ drives the output buffer
+Ns4_na       b4         a4         s4_mid     vss  nmos_rvt l=20n nfin=3   $ evaluates before stage 3 moves the data, and fast on the eighth edge
+Ns4_nc       s4_mid     q2_bar     vss        vss  nmos_rvt l=20n nfin=3   $ evaluates before stage 3 moves the data, and fast on the eighth edge
+Ns4_pb       q4         b4         vdd        vdd  pmos_rvt l=20n nfin=4   $ rising q4 is on the eighth edge path
 Ns4_nc2      q4         q2_bar     s4_low     vss  nmos_rvt l=20n nfin=2   $ drives the output buffer
 Ns4_nb       s4_low     b4         vss        vss  nmos_rvt l=20n nfin=2   $ drives the output buffer
 Ns4_reset    a4         reset      vss        vss  nmos_rvt l=20n nfin=2   $ outweighs the data pull-up while the clock falls
@@ -97,8 +100,8 @@ Ns4_run      b4         run        vdd        vdd  pmos_rvt l=20n nfin=1   $ kee
 
 * Output buffer
 Nout_bar_p   out_bar    q4         vdd        vdd  pmos_rvt l=20n nfin=2   $ keeps the dynamic q4 lightly loaded
-Nout_bar_n   out_bar    q4         vss        vss  nmos_rvt l=20n nfin=2   $ keeps the dynamic q4 lightly loaded
-Nout_p       out        out_bar    vdd        vdd  pmos_rvt l=20n nfin=3   $ drives the counter clock and its wire
+Nout_bar_n   out_bar    q4         vss        vss  nmos_rvt l=20n nfin=3   $ falling out_bar is on the eighth edge path
+Nout_p       out        out_bar    vdd        vdd  pmos_rvt l=20n nfin=5   $ rising out drives the counter clock and its wire within one input period
 Nout_n       out        out_bar    vss        vss  nmos_rvt l=20n nfin=3   $ drives the counter clock and its wire
 
 * Wire load of each local net

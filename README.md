@@ -181,7 +181,7 @@ These runs are long, so they are make targets whose documents are committed with
 
 The committed `doc/ring_noise_check.md` comes from one run of the check on 2026-12-22 at ss_0p665v_105c on the present 16-fin ring (schematic), with the ISF measured by the model bench's own kick schedule (32 kicks, a stride of 13 of 24 phase points, 0.54 to 0.88 periods apart). Each seed's timing error followed the ISF applied to that seed's drawn samples within 3% (1.030 and 0.984 in variance, correlation 0.9998 or better), and the growth measured over both seeds' 300 cycles was 0.729 of the growth predicted from the sources' spectrum, as was the ISF's own prediction from the same samples, so the difference comes from the length of the record and not from the ISF. The check covers the white part only.
 
-At the crossings every row of every block bench was met (88 row results, schematic). With every wire load doubled (`make wireload` on commit f14e8c3, whose only uncommitted changes were documents and comments, `doc/wireload.md`), every row met with the estimated loads stayed met except the prescaler's first edge at 10 GHz at the slow corner, which comes one input edge late where the slow corner's ring tops out at 3.8 GHz (pending `prescaler_wireload_first_edge`). Each fine unit is now a MOS capacitor with no floating net, and its step at 3.2 GHz moved by -0.29, -0.46 and -0.03% at tt, ss and ff when the doubled loads doubled again (-0.13, -0.26 and -0.01% from the estimated loads, row `fine_step_wire`). The least fine overlap is 46, 41 and 62% with doubled loads, the transistor loop holds the window for 24, 21 and 22 cycles, and the quadrature bench finds its code at every corner. `doc/notes/dco-wireload-fine-step.md` gives the earlier unit's failure and `doc/notes/dco-fine-mos-unit.md` the new unit.
+At the crossings every row of every block bench was met (88 row results, schematic). With every wire load doubled (`make wireload` on commit f14e8c3, whose only uncommitted changes were documents and comments, `doc/wireload.md`), every row met with the estimated loads stayed met except the prescaler's first edge at 10 GHz at the slow corner, which came one input edge late where the slow corner's ring tops out at 3.8 GHz; the devices on that edge's path were widened afterwards (`doc/notes/prescaler-wireload-first-edge.md`), and `make wireload` has not been rerun with them (pending `prescaler_wireload_first_edge`). Each fine unit is now a MOS capacitor with no floating net, and its step at 3.2 GHz moved by -0.29, -0.46 and -0.03% at tt, ss and ff when the doubled loads doubled again (-0.13, -0.26 and -0.01% from the estimated loads, row `fine_step_wire`). The least fine overlap is 46, 41 and 62% with doubled loads, the transistor loop holds the window for 24, 21 and 22 cycles, and the quadrature bench finds its code at every corner. `doc/notes/dco-wireload-fine-step.md` gives the earlier unit's failure and `doc/notes/dco-fine-mos-unit.md` the new unit.
 
 ## Getting started
 
