@@ -573,6 +573,10 @@ class PairMeasure:
         units = self.low + self.HOLD_SPAN if self.part < 2 else self.low
         return units << FINE_FRACTION
 
+    def low_of(self, units):
+        """The low hold for a word of so many whole units: 8 units below it, inside the fine range."""
+        return min(max(units - self.HOLD_BELOW, 0), self.LOW_MAX)
+
     def pair_step(self, band, up):
         """Quarter units of the pair that a step from band takes, or None when that pair was not measured."""
         lower = band if up else band - 1
@@ -634,7 +638,7 @@ class PairMeasure:
             # the fine range
             if start:
                 units = fine_word >> FINE_FRACTION
-                self.low_next = min(max(units - self.HOLD_BELOW, 0), self.LOW_MAX)
+                self.low_next = self.low_of(units)
                 self.centre_next = band
                 self.second_next = 0
             self.active_next = 1
@@ -757,7 +761,7 @@ class PairMeasure:
                     self.lock_known = 1
                 if self.band_up or self.band_down:
                     units = min(max(point >> 2, 0), (1 << FINE_INTEGER) - 1)
-                    self.low_next = min(max(units - self.HOLD_BELOW, 0), self.LOW_MAX)
+                    self.low_next = self.low_of(units)
                     self.centre_next = self.centre + 1 if self.band_up else self.centre - 1
                     self.second_next = 1
                     self.pending_next = 1
