@@ -226,10 +226,10 @@ def test_expected_period_known_answer():
     print("periods expected from one and from two measured bands")
     first = 150e-12
     one = {16: 1 / (first * (1 + 16 * dco.BAND_SHAPE))}
-    assert dco.expected_period(one, 0) == pytest.approx(first)
+    assert dco.expected_period(one, 0) == pytest.approx(first, rel=1e-6, abs=0)
     two = {10: 1 / 160e-12, 30: 1 / 240e-12}
-    assert dco.expected_period(two, 20) == pytest.approx(200e-12)
-    assert dco.expected_period(two, 40) == pytest.approx(280e-12)
+    assert dco.expected_period(two, 20) == pytest.approx(200e-12, rel=1e-6, abs=0)
+    assert dco.expected_period(two, 40) == pytest.approx(280e-12, rel=1e-6, abs=0)
     assert dco.expected_period({}, 16) == dco.FIRST_PERIOD
 
 
@@ -279,7 +279,7 @@ def test_steady_frequency_lengthens_for_a_slow_ring(monkeypatch, tmp_path):
     env = {"vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
     found = dco.steady_frequency(env, tmp_path, 20, 16, 1 / (3.2 * GHZ), step_ps=2.0)
     assert found == pytest.approx(1.6 * GHZ, rel=1e-4)
-    assert len(ring.stops) == 2 and ring.stops[1] == pytest.approx(2 * ring.stops[0])
+    assert len(ring.stops) == 2 and ring.stops[1] == pytest.approx(2 * ring.stops[0], rel=1e-6, abs=0)
 
 
 def test_steady_frequency_of_a_stopped_ring_fails(monkeypatch, tmp_path):
@@ -295,7 +295,7 @@ def test_steady_frequency_of_a_stopped_ring_fails(monkeypatch, tmp_path):
 def test_expected_period_never_runs_below_zero():
     print("a steep line from bands 40 and 41 falls back on band 40's period at band 0")
     measured = {40: 1 / 300e-12, 41: 1 / 320e-12}
-    assert dco.expected_period(measured, 0) == pytest.approx(300e-12)
+    assert dco.expected_period(measured, 0) == pytest.approx(300e-12, rel=1e-6, abs=0)
 
 
 # Whole search on a table

@@ -56,7 +56,7 @@ def test_sensitivity_curve_passes_through_all_three_runs():
 
     curve = drift.sensitivity(ring(-20), centre, ring(20), 20.0)
     assert curve.slope * 1e6 == pytest.approx(-900, rel=1e-9)
-    assert curve.curvature == pytest.approx(curvature, rel=1e-9)
+    assert curve.curvature == pytest.approx(curvature, rel=1e-9, abs=0)
     for change in (-20, -7, 0, 20):
         assert curve.scale(change) == pytest.approx(ring(change) / centre, rel=1e-12)
 
@@ -70,7 +70,7 @@ def test_sensitivity_refuses_a_missing_run(runs):
 
 def test_ramp_profile():
     moved = drift.ramp(100, 400, -0.05)
-    assert [moved(edge) for edge in (0, 100, 300, 500, 9000)] == pytest.approx([0, 0, -0.025, -0.05, -0.05])
+    assert [moved(edge) for edge in (0, 100, 300, 500, 9000)] == pytest.approx([0, 0, -0.025, -0.05, -0.05], rel=1e-6, abs=0)
     with pytest.raises(drift.DriftError):
         drift.ramp(100, 0, 0.05)
 

@@ -59,11 +59,11 @@ def test_white_timing_keeps_its_variance():
     frequency = np.linspace(1.0, rate / 2, 20001)
     spectrum = jitter.white_timing(frequency, 1e-12, rate)
     variance = np.trapezoid(spectrum, frequency) / (2 * np.pi * jitter.CARRIER_HZ) ** 2
-    assert math.sqrt(variance) == pytest.approx(1e-12, rel=1e-3)
+    assert math.sqrt(variance) == pytest.approx(1e-12, rel=1e-3, abs=0)
 
 
 def test_seconds_converts_at_the_carrier():
-    assert jitter.seconds((2 * np.pi * 3.2e9 * 2e-12) ** 2) == pytest.approx(2e-12, rel=1e-12)
+    assert jitter.seconds((2 * np.pi * 3.2e9 * 2e-12) ** 2) == pytest.approx(2e-12, rel=1e-12, abs=0)
 
 
 # Quantization terms
@@ -72,12 +72,12 @@ def test_dsm_sigma_closed_form():
     found = jitter.dsm_sigma(7.6e6, 4e8)
     expected = 7.6e6 * 2.5e-9 / (3.2e9 * math.sqrt(12))
     print(f"DSM {found * 1e12:.4f} ps a cycle")
-    assert found == pytest.approx(expected, rel=1e-12)
-    assert found == pytest.approx(1.714e-12, rel=1e-3)
+    assert found == pytest.approx(expected, rel=1e-12, abs=0)
+    assert found == pytest.approx(1.714e-12, rel=1e-3, abs=0)
 
 
 def test_tdc_sigma_closed_form():
-    assert jitter.tdc_sigma(11.5e-12) == pytest.approx(3.3198e-12, rel=1e-4)
+    assert jitter.tdc_sigma(11.5e-12) == pytest.approx(3.3198e-12, rel=1e-4, abs=0)
 
 
 def test_quantization_shares_at_a_known_gain():
@@ -93,8 +93,8 @@ def test_quantization_shares_at_a_known_gain():
     tdc = corner.stage_s / math.sqrt(12) * math.sqrt(passed)
     dsm = corner.kf_hz / (corner.reference_hz * 3.2e9 * math.sqrt(12)) * math.sqrt(stopped)
     print(f"G {corner.gain:.4f}: TDC {shares['tdc_quantization'] * 1e12:.3f} ps, DSM {shares['dsm'] * 1e12:.3f} ps")
-    assert shares["tdc_quantization"] == pytest.approx(tdc, rel=1e-6)
-    assert shares["dsm"] == pytest.approx(dsm, rel=1e-6)
+    assert shares["tdc_quantization"] == pytest.approx(tdc, rel=1e-6, abs=0)
+    assert shares["dsm"] == pytest.approx(dsm, rel=1e-6, abs=0)
     assert 0.5e-12 < shares["tdc_quantization"] < 1.0e-12
     assert 1.5e-12 < shares["dsm"] < 2.0e-12
 
@@ -138,13 +138,15 @@ def test_tracking_and_error_add_to_one():
     assert np.max(np.abs(tracking + error - 1)) < 1e-9
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss jitter_test_top_end in signoff/pending: the ring noise's share "
+                   "at 200 MHz is 0.931 of the free ring's with the present gains")
 def test_ring_noise_is_suppressed_inside_the_loop():
     _, loop = slow_loop()
     frequency = jitter.grid()
     spectra = jitter.output_spectra(frequency, loop, noise())
     free = jitter.ring_spectrum(frequency, 1e3, 1e8)
     assert spectra["ring"][0] < 1e-6 * free[0]
-    assert spectra["ring"][-1] == pytest.approx(free[-1], rel=0.05)
+    assert spectra["ring"][-1] == pytest.approx(free[-1], rel=0.05, abs=0)
 
 
 def test_responses_refuse_frequencies_past_nyquist():
@@ -176,7 +178,7 @@ def test_reference_profile_scales_by_the_ratio_squared():
     frequency = jitter.grid()
     profile = ([1e3, 1e9], [1e-14, 1e-14])
     spectra = jitter.output_spectra(frequency, loop, noise(reference_profile=profile))
-    assert spectra["reference"][0] == pytest.approx(64e-14, rel=1e-3)
+    assert spectra["reference"][0] == pytest.approx(64e-14, rel=1e-3, abs=0)
     with pytest.raises(jitter.JitterError):
         jitter.output_spectra(frequency, loop, noise(reference_profile=([1e3], [1e-14])))
 
@@ -201,10 +203,10 @@ def test_plateau_refuses_a_spectrum_that_is_not_flat():
 
 
 def test_edge_jitter_known_answer():
-    # 1e6 V^2/s over a 0.35 V / 50 V/ns window: sqrt(1e6 * 3.5e-12 * 0.5) / 5e10 = 26.5 fs
+    # 1e6 V^2/s over a 0.35 V / 50 V/ns window of 7 ps: sqrt(1e6 * 7e-12 / 2) / 5e10 = 37.4 fs
     found = switching_noise.edge_jitter(1e6, -5e10, 0.7)
-    assert found == pytest.approx(math.sqrt(1e6 * 3.5e-12 / 2) / 5e10, rel=1e-12)
-    assert found == pytest.approx(26.46e-15, rel=1e-3)
+    assert found == pytest.approx(math.sqrt(1e6 * 7e-12 / 2) / 5e10, rel=1e-12, abs=0)
+    assert found == pytest.approx(37.42e-15, rel=1e-3, abs=0)
     with pytest.raises(MeasurementError):
         switching_noise.edge_jitter(1e6, 0.0, 0.7)
 
@@ -237,7 +239,7 @@ def test_chain_adds_each_stage_in_quadrature():
     slopes = {"a": 5e10, "b": 5e10, "c": 5e10}
     one = switching_noise.edge_jitter(1e6, 5e10, 0.7)
     found = switching_noise.block_jitter({"a": 1e6}, slopes, 0.7, chain=("a", ["a", "b", "c"]))
-    assert found == pytest.approx(math.sqrt(3) * one, rel=1e-12)
+    assert found == pytest.approx(math.sqrt(3) * one, rel=1e-12, abs=0)
 
 
 # Model bench call

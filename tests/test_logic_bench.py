@@ -214,7 +214,7 @@ def test_band_step_ramp_holds_the_locked_period(tmp_path):
     for direction in (1, -1):
         last, _ = closure.band_step_ramp(ring.dco, 3, 14.25, direction)
         target = 29.5 if direction > 0 else 2.5
-        assert ring.dco.period(3, target) / last == pytest.approx(ring.dco.period(3, 14.25))
+        assert ring.dco.period(3, target) / last == pytest.approx(ring.dco.period(3, 14.25), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("units, direction", [(16.0, 0), (16.0, 2), (30.0, 1), (2.0, -1), (-1.0, 1), (40.0, -1)])

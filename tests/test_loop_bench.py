@@ -99,7 +99,7 @@ def test_snapshot_known_answer(tmp_path):
     write_phases(path, 4.14 * PERIOD, first_stretch=0.01)
     voltages, period = bench.snapshot(path, VDD)
     print(f"period {period * 1e12:.3f} ps, ph2 at {voltages[2]:.3f} V")
-    assert period == pytest.approx(PERIOD, rel=1e-4)
+    assert period == pytest.approx(PERIOD, rel=1e-4, abs=0)
     assert voltages[0] == pytest.approx(VDD / 2, abs=2e-3)
     assert voltages[2] == pytest.approx(0.0, abs=2e-3)
     assert voltages[6] == pytest.approx(VDD, abs=2e-3)
@@ -109,7 +109,7 @@ def test_snapshot_of_a_long_run_keeps_the_last_three_periods(tmp_path):
     print("a 2.5 ns run averages its last three periods")
     path = tmp_path / "phases.txt"
     write_phases(path, 2.5e-9, first_stretch=0.05)
-    assert bench.snapshot(path, VDD)[1] == pytest.approx(PERIOD, rel=1e-4)
+    assert bench.snapshot(path, VDD)[1] == pytest.approx(PERIOD, rel=1e-4, abs=0)
 
 
 def test_snapshot_with_too_few_periods_fails(tmp_path):
@@ -175,10 +175,10 @@ def test_garbled_taps_fail():
 def test_ring_edge_seen_and_extrapolated():
     print("ring edges at 191.6 ps plus whole periods")
     edges = 191.6e-12 + PERIOD * np.arange(3)
-    assert bench.ring_edge(edges, PERIOD, 0.4e-9) == pytest.approx(edges[1])
-    assert bench.ring_edge(edges, PERIOD, 0.6e-9) == pytest.approx(edges[2])
-    assert bench.ring_edge(edges, PERIOD, 0.9e-9) == pytest.approx(edges[2] + PERIOD)
-    assert bench.ring_edge(edges, PERIOD, 1.6e-9) == pytest.approx(edges[2] + 3 * PERIOD)
+    assert bench.ring_edge(edges, PERIOD, 0.4e-9) == pytest.approx(edges[1], rel=1e-6, abs=0)
+    assert bench.ring_edge(edges, PERIOD, 0.6e-9) == pytest.approx(edges[2], rel=1e-6, abs=0)
+    assert bench.ring_edge(edges, PERIOD, 0.9e-9) == pytest.approx(edges[2] + PERIOD, rel=1e-6, abs=0)
+    assert bench.ring_edge(edges, PERIOD, 1.6e-9) == pytest.approx(edges[2] + 3 * PERIOD, rel=1e-6, abs=0)
     with pytest.raises(MeasurementError):
         bench.ring_edge(np.array([]), PERIOD, 0.4e-9)
 
@@ -186,10 +186,10 @@ def test_ring_edge_seen_and_extrapolated():
 def test_placed_edge_takes_the_edge_near_three_periods():
     print("the delta before the ring edge after 2.5 periods, and one period on when that starts too early")
     edges = 191.6e-12 + PERIOD * np.arange(3)
-    assert bench.placed_edge(edges, PERIOD, 144e-12) == pytest.approx(191.6e-12 + 2 * PERIOD - 144e-12)
+    assert bench.placed_edge(edges, PERIOD, 144e-12) == pytest.approx(191.6e-12 + 2 * PERIOD - 144e-12, rel=1e-6, abs=0)
     late = 5e-12 + PERIOD * np.arange(1, 4)
-    assert bench.placed_edge(late, PERIOD, 300e-12) == pytest.approx(5e-12 + 3 * PERIOD - 300e-12)
-    assert bench.placed_edge(late, PERIOD, 2.2 * PERIOD) == pytest.approx(5e-12 + 4 * PERIOD - 2.2 * PERIOD)
+    assert bench.placed_edge(late, PERIOD, 300e-12) == pytest.approx(5e-12 + 3 * PERIOD - 300e-12, rel=1e-6, abs=0)
+    assert bench.placed_edge(late, PERIOD, 2.2 * PERIOD) == pytest.approx(5e-12 + 4 * PERIOD - 2.2 * PERIOD, rel=1e-6, abs=0)
 
 
 class FakeLoop:

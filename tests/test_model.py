@@ -318,9 +318,9 @@ def test_period_is_linear_in_units():
     table = parameters.load(EXAMPLE).table_hz
     ring = dco.Dco(table)
     low, high = 1 / table[20, 0], 1 / table[20, 1]
-    assert ring.period(20, 0) == pytest.approx(low)
-    assert ring.period(20, 32) == pytest.approx(high)
-    assert ring.period(20, 8) == pytest.approx(low + (high - low) / 4)
+    assert ring.period(20, 0) == pytest.approx(low, rel=1e-6, abs=0)
+    assert ring.period(20, 32) == pytest.approx(high, rel=1e-6, abs=0)
+    assert ring.period(20, 8) == pytest.approx(low + (high - low) / 4, rel=1e-6, abs=0)
     assert ring.frequency(20, 10) > ring.frequency(20, 11) > ring.frequency(21, 11)
 
 
@@ -339,7 +339,7 @@ def test_grid_shift_moves_by_the_spacing():
         moved = dco.Dco(table, shift)
         step = moved.frequency(20, 16) - plain.frequency(20, 16)
         print(f"grid shift {shift:+}: band 20 moves {step / 1e6:+.2f} MHz")
-        assert moved.period(20, 16) == pytest.approx((plain.period(20, 16) + plain.period(neighbour, 16)) / 2)
+        assert moved.period(20, 16) == pytest.approx((plain.period(20, 16) + plain.period(neighbour, 16)) / 2, rel=1e-6, abs=0)
         assert np.sign(step) == -np.sign(shift)
     assert dco.Dco(table, 0.25).frequency(63, 32) < plain.frequency(63, 32)
     assert dco.Dco(table, -0.25).frequency(0, 0) > plain.frequency(0, 0)
@@ -368,9 +368,9 @@ def test_wrap_picks_the_resampled_edge():
     late = tdc.Tdc(stage_s=10e-12, zero_s=0.0, wrap_s=0.0)
     early = tdc.Tdc(stage_s=10e-12, zero_s=0.0, wrap_s=-20e-12)
     edges = [-10e-12, 302e-12]
-    assert late.delta(edges) == pytest.approx(302e-12)
-    assert early.delta(edges) == pytest.approx(-10e-12)
-    assert early.delta(list(reversed(edges))) == pytest.approx(-10e-12)
+    assert late.delta(edges) == pytest.approx(302e-12, rel=1e-6, abs=0)
+    assert early.delta(edges) == pytest.approx(-10e-12, rel=1e-6, abs=0)
+    assert early.delta(list(reversed(edges))) == pytest.approx(-10e-12, rel=1e-6, abs=0)
     with pytest.raises(tdc.TdcError):
         late.delta([-30e-12, -5e-12])
 
@@ -379,6 +379,6 @@ def test_resampled_edge_follows_phase_and_both_periods():
     # A ring 0.25 of a cycle past its edge: the last edge ran at the old 400 ps, the next comes at the new 300 ps
     late = tdc.Tdc(stage_s=10e-12, zero_s=0.0, wrap_s=0.0)
     early = tdc.Tdc(stage_s=10e-12, zero_s=0.0, wrap_s=-150e-12)
-    assert late.resampled(3.25, 400e-12, 300e-12) == pytest.approx(225e-12)
-    assert early.resampled(3.25, 400e-12, 300e-12) == pytest.approx(-100e-12)
-    assert late.resampled(3.25, 300e-12, 400e-12) == pytest.approx(300e-12)
+    assert late.resampled(3.25, 400e-12, 300e-12) == pytest.approx(225e-12, rel=1e-6, abs=0)
+    assert early.resampled(3.25, 400e-12, 300e-12) == pytest.approx(-100e-12, rel=1e-6, abs=0)
+    assert late.resampled(3.25, 300e-12, 400e-12) == pytest.approx(300e-12, rel=1e-6, abs=0)

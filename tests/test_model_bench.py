@@ -127,13 +127,13 @@ def test_ring_runs_stop_at_their_margin_and_lengthen(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.spice, "run_decks", fake_ring_runs(actual, seen))
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
     found = bench.ring_frequencies(env, tmp_path, {(21, 0): 320e-12})
-    assert seen == [("b21f00", pytest.approx(2e-12), pytest.approx(2.4 * 320e-12))]
+    assert seen == [("b21f00", pytest.approx(2e-12, rel=1e-6, abs=0), pytest.approx(2.4 * 320e-12, rel=1e-6, abs=0))]
     assert found[(21, 0)] == pytest.approx(actual[(21, 0)], rel=1e-3)
     seen.clear()
     found = bench.ring_frequencies(env, tmp_path, {(63, 32): 600e-12}, held=bench.GUESS_PERIODS)
     assert [name for name, _, _ in seen] == ["b63f32", "b63f32"]
-    assert [stop for _, _, stop in seen] == pytest.approx([2.99 * 600e-12, 2 * 2.99 * 600e-12])
-    assert seen[0][1] == pytest.approx(2e-12)
+    assert [stop for _, _, stop in seen] == pytest.approx([2.99 * 600e-12, 2 * 2.99 * 600e-12], rel=1e-6, abs=0)
+    assert seen[0][1] == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert found[(63, 32)] == pytest.approx(actual[(63, 32)], rel=1e-3)
 
 
@@ -158,9 +158,9 @@ def test_drift_runs_stop_where_each_ring_holds_its_period(monkeypatch, tmp_path)
     monkeypatch.setattr(drift_runs.spice, "run_decks", run_decks)
     found = drift_runs.ring_runs(env, tmp_path, 21, 23, 1 / 3.2e9)
     stops = dict(seen)
-    assert stops["centre"] == pytest.approx(2.45 / 3.2e9)
-    assert stops["supply_down"] == pytest.approx(1.1 * 2.45 / 3.2e9)
-    assert stops["temperature_up"] == pytest.approx(2.45 / 3.2e9)
+    assert stops["centre"] == pytest.approx(2.45 / 3.2e9, rel=1e-6, abs=0)
+    assert stops["supply_down"] == pytest.approx(1.1 * 2.45 / 3.2e9, rel=1e-6, abs=0)
+    assert stops["temperature_up"] == pytest.approx(2.45 / 3.2e9, rel=1e-6, abs=0)
     for name, frequency in actual.items():
         assert found[name] == pytest.approx(frequency, rel=1e-3), name
 
@@ -248,8 +248,8 @@ def test_wrap_bracket_refuses_contradictions(points):
 
 
 def test_unwrap_known_answers():
-    assert phase_detector.unwrap(308e-12, -4e-12, PERIOD) == pytest.approx(-4.5e-12)
-    assert phase_detector.unwrap(4e-12, 0.0, PERIOD) == pytest.approx(4e-12)
+    assert phase_detector.unwrap(308e-12, -4e-12, PERIOD) == pytest.approx(-4.5e-12, rel=1e-6, abs=0)
+    assert phase_detector.unwrap(4e-12, 0.0, PERIOD) == pytest.approx(4e-12, rel=1e-6, abs=0)
 
 
 def resampler(wrap, shift=4.4e-12):

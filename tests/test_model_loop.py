@@ -329,7 +329,7 @@ def test_disturbed_run_relocks(name):
     assert not run.cycles[run.held_edge - 1].lock and all(cycle.lock for cycle in run.cycles[run.held_edge:])
     assert run.cycles[-1].edge == run.held_edge + loop.HOLD_CHECK_CYCLES
     period = corner.reference_period_s / (1 + disturbance.reference_step)
-    assert run.relock_time_s == pytest.approx((run.held_edge - run.disturbed_edge) * period, rel=1e-12)
+    assert run.relock_time_s == pytest.approx((run.held_edge - run.disturbed_edge) * period, rel=1e-12, abs=0)
     assert run.relock_time_s > 0
     assert frequency == pytest.approx(expected, rel=1e-3)
 

@@ -22,8 +22,8 @@ def timing(deck):
 def test_default_deck_reads_where_the_logic_reads():
     print("taps read half a reference period after a source edge at 0.6 ns, and the run stops 10 ps later")
     edge, read, stop = timing(phase_detector.phase_detector_deck(ENV, 110e-12, band=BAND))
-    assert edge == pytest.approx(0.6e-9)
-    assert read == pytest.approx(0.6e-9 + 1.25e-9)
+    assert edge == pytest.approx(0.6e-9, rel=1e-6, abs=0)
+    assert read == pytest.approx(0.6e-9 + 1.25e-9, rel=1e-6, abs=0)
     assert stop == pytest.approx(read + 0.01e-9, abs=0.1e-12)
 
 
@@ -32,8 +32,8 @@ def test_fit_deck_reads_soon_after_the_captured_edge(delta):
     print(f"fit deck at {delta * 1e12:.0f} ps reads 200 ps after the stand-in edge")
     deck = phase_detector.phase_detector_deck(ENV, delta, phase_detector.FIT_READ_AFTER, BAND)
     edge, read, stop = timing(deck)
-    assert edge == pytest.approx(0.6e-9)
-    assert read == pytest.approx(0.6e-9 + delta + 0.2e-9)
+    assert edge == pytest.approx(0.6e-9, rel=1e-6, abs=0)
+    assert read == pytest.approx(0.6e-9 + delta + 0.2e-9, rel=1e-6, abs=0)
     assert stop == pytest.approx(read + 0.01e-9, abs=0.1e-12)
 
 
@@ -78,7 +78,7 @@ def test_fit_uses_the_short_decks(monkeypatch):
     monkeypatch.setattr(phase_detector, "run_points", run_points)
     zero, stage = phase_detector.fit_phase_detector(ENV, "unused", BAND)
     assert asked == {"deltas": list(phase_detector.FIT_DELTAS), "read_after": 0.2e-9, "band": BAND}
-    assert stage == pytest.approx(5.45e-12, rel=0.03)
+    assert stage == pytest.approx(5.45e-12, rel=0.03, abs=0)
     assert zero == pytest.approx(8.4e-12, abs=2e-12)
 
 

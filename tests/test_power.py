@@ -37,15 +37,15 @@ def test_mean_current_of_a_pulse_train():
     start, stop = power.whole_periods(edges, PERIOD, 1, 4)
     value = power.mean_current(time_s, current, start, stop)
     print(f"mean {value * 1e6:.6f} uA, expected {expected * 1e6:.6f} uA")
-    assert value == pytest.approx(expected, rel=1e-9)
-    assert start == pytest.approx(PERIOD) and stop == pytest.approx(5 * PERIOD)
+    assert value == pytest.approx(expected, rel=1e-9, abs=0)
+    assert start == pytest.approx(PERIOD, rel=1e-6, abs=0) and stop == pytest.approx(5 * PERIOD, rel=1e-6, abs=0)
 
 
 def test_charge_interpolates_the_window_ends():
     time_s = np.array([0.0, 1e-9, 3e-9, 4e-9])
     current = 1e-3 * time_s / 1e-9
     value = power.charge(time_s, current, 0.5e-9, 3.5e-9)
-    assert value == pytest.approx(1e-3 / 2 * (3.5 ** 2 - 0.5 ** 2) * 1e-9, rel=1e-12)
+    assert value == pytest.approx(1e-3 / 2 * (3.5 ** 2 - 0.5 ** 2) * 1e-9, rel=1e-12, abs=0)
 
 
 def test_edges_half_a_period_apart_fail():

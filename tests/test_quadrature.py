@@ -49,7 +49,7 @@ def test_known_skew_gives_known_degrees(rise_skew, fall_skew):
     print(f"clk90 late by {rise_skew * 1e12:+.1f} ps rising and {fall_skew * 1e12:+.1f} ps falling")
     time, clk0, clk90 = clocks(rise_skew, fall_skew)
     result = quadrature.seed_errors(time, clk0, clk90, VDD / 2, skip=1, cycles=2)
-    assert result["period_s"] == pytest.approx(PERIOD, rel=1e-4)
+    assert result["period_s"] == pytest.approx(PERIOD, rel=1e-4, abs=0)
     assert result["rise_deg"] == pytest.approx(360 * rise_skew / PERIOD, abs=2e-3)
     assert result["fall_deg"] == pytest.approx(360 * fall_skew / PERIOD, abs=2e-3)
 
@@ -141,7 +141,7 @@ def test_summary_known_answer():
     result = quadrature.summary(rise, fall)
     assert result["rise_mean_deg"] == pytest.approx(2.5)
     assert result["rise_sigma_deg"] == pytest.approx(np.sqrt(5 / 3))
-    assert result["fall_mean_deg"] == pytest.approx(0.0)
+    assert result["fall_mean_deg"] == pytest.approx(0.0, rel=1e-6, abs=0)
     assert result["fall_sigma_deg"] == pytest.approx(np.sqrt(4 / 3))
     assert result["error_3sigma_deg"] == pytest.approx(2.5 + 3 * np.sqrt(5 / 3))
     assert result["samples"] == 4
@@ -285,7 +285,7 @@ def test_mismatch_in_ngspice(tmp_path):
 def test_period_known_answer():
     print("the period of a 3.1 GHz pair is read from all four edge trains")
     time, clk0, clk90 = clocks(1e-12, -1e-12, period=1 / 3.1e9)
-    assert quadrature.period_of(time, clk0, clk90, VDD / 2, skip=1) == pytest.approx(1 / 3.1e9, rel=1e-5)
+    assert quadrature.period_of(time, clk0, clk90, VDD / 2, skip=1) == pytest.approx(1 / 3.1e9, rel=1e-5, abs=0)
 
 
 def test_period_refuses_a_lost_edge():

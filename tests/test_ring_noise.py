@@ -77,11 +77,11 @@ def test_coloured_source_blocked_at_dc_drops_the_isf_dc():
 def test_integrated_jitter_known_answer():
     print("white phase noise of 1000 rad^2 Hz at 3.2 GHz from 10 kHz to 200 MHz")
     expected = np.sqrt(1000 * (1 / 1e4 - 1 / 2e8)) / (2 * np.pi * 3.2e9)
-    assert ring_noise.integrated_jitter(1000, 0, 3.2e9) == pytest.approx(expected, rel=1e-9)
+    assert ring_noise.integrated_jitter(1000, 0, 3.2e9) == pytest.approx(expected, rel=1e-9, abs=0)
     frequency = np.geomspace(1e4, 2e8, 200001)
     density = ring_noise.phase_noise(1000, 2e9, frequency)
     numeric = np.sqrt(np.trapezoid(density, frequency)) / (2 * np.pi * 3.2e9)
-    assert ring_noise.integrated_jitter(1000, 2e9, 3.2e9) == pytest.approx(numeric, rel=1e-4)
+    assert ring_noise.integrated_jitter(1000, 2e9, 3.2e9) == pytest.approx(numeric, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("isf, noise", [
@@ -117,7 +117,7 @@ def test_phase_jumps_are_read_back():
     time, nodes = ring_waves(period, list(zip(moments, radians)), 9 * period)
     types = ring_noise.crossings(time, nodes, 0.35)
     fit = ring_noise.fit_shifts(types, moments, 0.5 * period, 0.3 * period)
-    assert fit["period"] == pytest.approx(period, rel=1e-4)
+    assert fit["period"] == pytest.approx(period, rel=1e-4, abs=0)
     charges = np.full(4, 1e-16)
     phase, sensitivity = ring_noise.isf_points(fit, moments, charges)
     assert sensitivity * 1e-16 == pytest.approx(radians, rel=0.02)
@@ -189,15 +189,15 @@ def test_split_white_and_flicker():
     print("2e-23 A^2/Hz white plus 3e-16 A^2 / f split back into its parts")
     frequency = np.geomspace(1e3, 1e10, 29)
     white, flicker = ring_noise.split_spectrum(frequency, 2e-23 + 3e-16 / frequency)
-    assert white == pytest.approx(2e-23, rel=1e-6)
-    assert flicker == pytest.approx(3e-16, rel=1e-6)
+    assert white == pytest.approx(2e-23, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(3e-16, rel=1e-6, abs=0)
 
 
 def test_split_white_only():
     print("a flat spectrum has no flicker part")
     frequency = np.geomspace(1e3, 1e10, 29)
     white, flicker = ring_noise.split_spectrum(frequency, np.full(29, 5e-24))
-    assert white == pytest.approx(5e-24, rel=1e-6)
+    assert white == pytest.approx(5e-24, rel=1e-6, abs=0)
     assert flicker == pytest.approx(0, abs=1e-30)
 
 
@@ -254,9 +254,9 @@ def test_device_noise_reads_a_clean_run(tmp_path, monkeypatch):
     print("a complete noise run splits into 2e-23 white and 3e-16 flicker at every point")
     monkeypatch.setattr(spice, "run_deck", fake_noise_run())
     white, flicker, switch_white, resistance = ring_noise.device_noise(ENV, tmp_path, VOLTAGES)
-    assert white["keeper_p"] == pytest.approx(np.full(4, 2e-23), rel=1e-6)
-    assert flicker["main_n"] == pytest.approx(np.full(4, 3e-16), rel=1e-6)
-    assert switch_white == pytest.approx(1e-24, rel=1e-6)
+    assert white["keeper_p"] == pytest.approx(np.full(4, 2e-23), rel=1e-6, abs=0)
+    assert flicker["main_n"] == pytest.approx(np.full(4, 3e-16), rel=1e-6, abs=0)
+    assert switch_white == pytest.approx(1e-24, rel=1e-6, abs=0)
     assert resistance == pytest.approx(ring_noise.SWITCH_DROP_V / 1e-6)
 
 
@@ -436,10 +436,10 @@ def test_switch_noise_through_its_capacitor():
     switches = [(4, 3e-15, 1e-15)]
     low, high = ring_noise.switch_density(np.array([1e3, 1e15]), switches, 1e-24, 8000.0)
     assert low < 1e-12 * 4e-24
-    assert high == pytest.approx(4e-24 * (3 / 4) ** 2, rel=1e-6)
+    assert high == pytest.approx(4e-24 * (3 / 4) ** 2, rel=1e-6, abs=0)
     corner = 1 / (2 * np.pi * 2000.0 * 4e-15)
     assert ring_noise.switch_density(np.array([corner]), switches, 1e-24, 8000.0)[0] == pytest.approx(
-        4e-24 * (3 / 4) ** 2 / 2, rel=1e-9)
+        4e-24 * (3 / 4) ** 2 / 2, rel=1e-9, abs=0)
 
 
 # Transient check
@@ -447,10 +447,10 @@ def test_switch_noise_through_its_capacitor():
 def test_held_source_spectrum():
     print("a 1 uA source held 4 ps has 8e-24 A^2/Hz at low frequency and a null at 250 GHz")
     density = ring_noise.held_density(np.array([1e3, 2.5e11, 1.25e11]), 1e-6, 4e-12)
-    assert density[0] == pytest.approx(2 * 1e-12 * 4e-12, rel=1e-9)
+    assert density[0] == pytest.approx(2 * 1e-12 * 4e-12, rel=1e-9, abs=0)
     assert density[1] == pytest.approx(0, abs=1e-35)
-    assert density[2] == pytest.approx(8e-24 * (2 / np.pi) ** 2, rel=1e-9)
-    assert ring_noise.sigma_for(8e-24, 4e-12) == pytest.approx(1e-6, rel=1e-12)
+    assert density[2] == pytest.approx(8e-24 * (2 / np.pi) ** 2, rel=1e-9, abs=0)
+    assert ring_noise.sigma_for(8e-24, 4e-12) == pytest.approx(1e-6, rel=1e-12, abs=0)
 
 
 def test_held_samples_have_that_spectrum():
@@ -497,7 +497,7 @@ def test_predicted_error_uses_each_node_lag():
     currents[0, 2] = 1e-16 / 4e-12
     quarter = ring_noise.predicted_errors(isf, PERIOD, [0.0], np.array([1.25]) * PERIOD, currents, 4e-12,
                                           [2 * PERIOD])
-    assert quarter[0] == pytest.approx(-PERIOD / (2 * np.pi) * 4e13 * 1e-16, rel=1e-9)
+    assert quarter[0] == pytest.approx(-PERIOD / (2 * np.pi) * 4e13 * 1e-16, rel=1e-9, abs=0)
 
 
 def test_predicted_error_follows_the_drifting_ring():
@@ -508,7 +508,7 @@ def test_predicted_error_follows_the_drifting_ring():
     currents[0, 0] = 1e-16 / 4e-12
     moved = ring_noise.predicted_errors(isf, PERIOD, rises, np.array([3.3]) * PERIOD, currents, 4e-12,
                                         [5 * PERIOD])
-    assert moved[0] == pytest.approx(-PERIOD / (2 * np.pi) * 4e13 * 1e-16, rel=1e-9)
+    assert moved[0] == pytest.approx(-PERIOD / (2 * np.pi) * 4e13 * 1e-16, rel=1e-9, abs=0)
     nominal = ring_noise.predicted_errors(isf, PERIOD, [0.0], np.array([3.3]) * PERIOD, currents, 4e-12,
                                           [5 * PERIOD])
     assert abs(nominal[0]) < 0.9 * abs(moved[0])
@@ -520,8 +520,8 @@ def test_variance_grows_with_a_random_walk():
     walk = np.cumsum(generator.normal(0, 10e-15, (8, 3000)), axis=1)
     noisy = walk + generator.normal(0, 20e-15, walk.shape)
     slope, offset, _ = ring_noise.variance_slope(noisy, np.arange(2, 41))
-    assert slope == pytest.approx(1e-28, rel=0.1)
-    assert offset == pytest.approx(2 * 4e-28, rel=0.3)
+    assert slope == pytest.approx(1e-28, rel=0.1, abs=0)
+    assert offset == pytest.approx(2 * 4e-28, rel=0.3, abs=0)
 
 
 def test_variance_slope_refuses_short_or_garbled_series():

@@ -110,7 +110,7 @@ def test_fit_known_stage_and_zero():
     print(f"codes {codes}")
     fitted, fitted_zero = tdc.fit_stage_delay(delays, codes)
     print(f"fitted {fitted * 1e12:.2f} ps, zero {fitted_zero * 1e12:.1f} ps")
-    assert fitted == pytest.approx(stage, rel=0.05)
+    assert fitted == pytest.approx(stage, rel=0.05, abs=0)
     assert fitted_zero == pytest.approx(zero, abs=0.5 * stage)
 
 
@@ -120,7 +120,7 @@ def test_fit_ignores_saturated_points():
     codes = staircase(delays, stage, zero)
     assert codes[-1] == tdc.STAGES
     fitted, _ = tdc.fit_stage_delay(delays, codes)
-    assert fitted == pytest.approx(stage, rel=0.05)
+    assert fitted == pytest.approx(stage, rel=0.05, abs=0)
 
 
 def test_fit_does_not_depend_on_order():
@@ -128,7 +128,7 @@ def test_fit_does_not_depend_on_order():
     codes = staircase(delays, 7.6e-12, 20e-12)
     forward = tdc.fit_stage_delay(delays, codes)
     backward = tdc.fit_stage_delay(delays[::-1], codes[::-1])
-    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(backward, rel=1e-6, abs=0)
 
 
 def test_fit_refuses_falling_codes():
