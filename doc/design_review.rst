@@ -251,9 +251,13 @@ is not built yet.
        of the unit floats (doc/notes/dco-fine-mos-unit.md). Its step at
        3.2 GHz moved by -0.13, -0.26 and -0.01% at tt, ss and ff when
        ``wire_cap`` doubled, and the least overlap with doubled loads is
-       46, 41 and 62% (whole CI run of commit f14e8c3 and make wireload
-       on it, schematic). The larger fine step raised the loop gain, so
-       the shifts were chosen again (doc/notes/model-gains-mos-unit.md).
+       46, 41 and 62% (whole CI runs of commits f14e8c3 and 8e77d7d and
+       make wireload on each, schematic). With doubled loads the
+       transistor loop holds the window for 24, 21 and 22 cycles, the
+       quadrature bench finds its code at every corner, and no row met
+       with the estimated loads stops being met. The larger fine step
+       raised the loop gain, so the shifts were chosen again
+       (doc/notes/model-gains-mos-unit.md).
      - Project row ``fine_step_wire`` (dco bench, every corner), the dco
        rows with doubled loads in ``doc/wireload.md``, and
        ``tests/test_dco_wire.py``.

@@ -271,5 +271,5 @@ def measure(folder, env=None):
           f"switching {rows['Total'][1] * 1e6:.2f} uW, leakage {rows['Total'][2] * 1e6:.3f} uW", flush=True)
     source = (f"synthesised netlist ({cells} cells, no wire load, typical RVT Liberty), activity of "
               f"{DUMPED_CYCLES} locked cycles of a gate-level run that followed the twin; the routed "
-              "netlist will replace it once the logic's layout flow exists")
+              "netlist lies only in the flow bench's own run folder")
     return {"total_w": total, "pins": pins, "annotated": annotated, "cells": cells, "source": source}

@@ -3,9 +3,9 @@
 
 Every local net of the schematic carries the corner's estimated wire load (`wire_cap`). This sweep reruns every bench that has corners at every corner with `--at wire_cap=` twice that corner's value, and sets each figure beside the one with the estimated loads. Figures are from the schematic (transistor netlists with no extraction). The model bench's rows come from the model fitted to schematic runs at the same corner and loads, as each row's description says.
 
-The estimated-load figures come from `build/signoff/jujube_strobe/spec/values.csv`, written at 2026-12-22 17:57 UTC by the whole `signoff run` whose report is `build/signoff/jujube_strobe/report.json` (signoff 1.6c, verdict OPEN). That tree is at commit f14e8c3 with uncommitted changes.
+The estimated-load figures come from `build/signoff/jujube_strobe/spec/values.csv`, written at 2026-12-22 22:24 UTC by the whole `signoff run` whose report is `build/signoff/jujube_strobe/report.json` (signoff 1.6c, verdict OPEN). That tree is at commit 8e77d7d.
 
-The doubled-load figures were made by `make wireload` (`python3 benches/sweeps/wireload.py --jobs 8 --estimated build/signoff/jujube_strobe/spec/values.csv`) with signoff 1.6c, on commit f14e8c3 with uncommitted changes. It ran 31 runs, 8 at a time with one ngspice thread each, in 11.3 minutes of wall time.
+The doubled-load figures were made by `make wireload` (`python3 benches/sweeps/wireload.py --jobs 8 --estimated build/signoff/jujube_strobe/spec/values.csv`) with signoff 1.6c, on commit 8e77d7d. It ran 31 runs, 8 at a time with one ngspice thread each, in 12.4 minutes of wall time.
 
 ## Corners
 
@@ -19,7 +19,6 @@ The doubled-load figures were made by `make wireload` (`python3 benches/sweeps/w
 
 | row | corner | limit | estimated | doubled | unit | margin before | margin after | signoff (doubled) |
 |---|---|---|---|---|---|---|---|---|
-| prescaler_first_edge_high | ss_0p665v_105c | at least 8, at most 8 | 8 | 9 | edges | +0 | -1 | **stops being met** missed on the schematic |
 | drift_hold | tt_0p70v_25c | at most 3 | 16 | 16 | codes | -13 | -13 | missed on the schematic |
 | drift_hold | ss_0p665v_105c | at most 3 | 16 | 16 | codes | -13 | -13 | missed on the schematic |
 | drift_hold | ff_0p735v_m40c | at most 3 | 16 | 16 | codes | -13 | -13 | missed on the schematic |
@@ -30,7 +29,6 @@ The margin is the distance to the nearer limit, positive inside. The move is the
 
 | row | corner | limit | estimated | doubled | unit | margin before | margin after | move | move (% of limit) | signoff (doubled) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| prescaler_first_edge_high | ss_0p665v_105c | at least 8, at most 8 | 8 | 9 | edges | +0 | -1 | -1 | -12.50 | **stops being met** missed on the schematic |
 | fine_overlap | tt_0p70v_25c | at least 25 | 63.284 | 45.888 | % | +38.284 | +20.888 | -17.397 | -69.59 | met on the schematic |
 | bandwidth | tt_0p70v_25c | at least 3, at most 20 | 9.339 | 7.2706 | MHz | +6.339 | +4.2706 | -2.0683 | -68.94 | met on the schematic |
 | fine_overlap | ff_0p735v_m40c | at least 25 | 74.237 | 61.889 | % | +49.237 | +36.889 | -12.348 | -49.39 | met on the schematic |
@@ -120,6 +118,7 @@ The margin is the distance to the nearer limit, positive inside. The move is the
 | prescaler_ratio_low | ss_0p665v_105c | at least 8, at most 8 | 8 | 8 | edges | +0 | +0 | +0 | +0.00 | met on the schematic |
 | prescaler_ratio_high | ss_0p665v_105c | at least 8, at most 8 | 8 | 8 | edges | +0 | +0 | +0 | +0.00 | met on the schematic |
 | prescaler_first_edge_low | ss_0p665v_105c | at least 8, at most 8 | 8 | 8 | edges | +0 | +0 | +0 | +0.00 | met on the schematic |
+| prescaler_first_edge_high | ss_0p665v_105c | at least 8, at most 8 | 8 | 8 | edges | +0 | +0 | +0 | +0.00 | met on the schematic |
 | prescaler_gated_runts | ss_0p665v_105c | at most 0 | 0 | 0 | pulses | +0 | +0 | +0 | n/a (limit 0) | met on the schematic |
 | prescaler_ratio_low | ff_0p735v_m40c | at least 8, at most 8 | 8 | 8 | edges | +0 | +0 | +0 | +0.00 | met on the schematic |
 | prescaler_ratio_high | ff_0p735v_m40c | at least 8, at most 8 | 8 | 8 | edges | +0 | +0 | +0 | +0.00 | met on the schematic |
@@ -169,32 +168,32 @@ These rows hold at the corners they name only, so their figures at other corners
 |---|---|---|---|---|---|
 | clkbuf | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 2 | `build/sweeps/wireload/clkbuf/ff_0p735v_m40c` |
 | clkbuf | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 2 | `build/sweeps/wireload/clkbuf/ss_0p665v_105c` |
-| clkbuf | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 1 | `build/sweeps/wireload/clkbuf/tt_0p70v_25c` |
-| dco | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 269 | `build/sweeps/wireload/dco/ff_0p735v_m40c` |
-| dco | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 150 | `build/sweeps/wireload/dco/ss_0p665v_105c` |
-| dco | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 206 | `build/sweeps/wireload/dco/tt_0p70v_25c` |
-| early_replica | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 101 | `build/sweeps/wireload/early_replica/ff_0p735v_m40c` |
-| early_replica | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 74 | `build/sweeps/wireload/early_replica/ss_0p665v_105c` |
-| early_replica | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 96 | `build/sweeps/wireload/early_replica/tt_0p70v_25c` |
-| loop | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 560 | `build/sweeps/wireload/loop/ff_0p735v_m40c` |
-| loop | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 616 | `build/sweeps/wireload/loop/ss_0p665v_105c` |
-| loop | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 591 | `build/sweeps/wireload/loop/tt_0p70v_25c` |
-| model | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 1 | 209 | `build/sweeps/wireload/model/ff_0p735v_m40c` |
-| model | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 1 | 219 | `build/sweeps/wireload/model/ss_0p665v_105c` |
-| model | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 1 | 213 | `build/sweeps/wireload/model/tt_0p70v_25c` |
-| power | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 146 | `build/sweeps/wireload/power/tt_0p70v_25c` |
-| prescaler | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 40 | `build/sweeps/wireload/prescaler/ff_0p735v_m40c` |
-| prescaler | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 1 | 41 | `build/sweeps/wireload/prescaler/ss_0p665v_105c` |
-| prescaler | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 42 | `build/sweeps/wireload/prescaler/tt_0p70v_25c` |
-| quadrature | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 189 | `build/sweeps/wireload/quadrature/ff_0p735v_m40c` |
-| quadrature | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 175 | `build/sweeps/wireload/quadrature/ss_0p665v_105c` |
-| quadrature | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 179 | `build/sweeps/wireload/quadrature/tt_0p70v_25c` |
-| refbuf | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 1 | `build/sweeps/wireload/refbuf/ff_0p735v_m40c` |
+| clkbuf | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 2 | `build/sweeps/wireload/clkbuf/tt_0p70v_25c` |
+| dco | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 264 | `build/sweeps/wireload/dco/ff_0p735v_m40c` |
+| dco | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 135 | `build/sweeps/wireload/dco/ss_0p665v_105c` |
+| dco | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 194 | `build/sweeps/wireload/dco/tt_0p70v_25c` |
+| early_replica | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 134 | `build/sweeps/wireload/early_replica/ff_0p735v_m40c` |
+| early_replica | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 101 | `build/sweeps/wireload/early_replica/ss_0p665v_105c` |
+| early_replica | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 126 | `build/sweeps/wireload/early_replica/tt_0p70v_25c` |
+| loop | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 602 | `build/sweeps/wireload/loop/ff_0p735v_m40c` |
+| loop | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 636 | `build/sweeps/wireload/loop/ss_0p665v_105c` |
+| loop | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 627 | `build/sweeps/wireload/loop/tt_0p70v_25c` |
+| model | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 1 | 247 | `build/sweeps/wireload/model/ff_0p735v_m40c` |
+| model | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 1 | 258 | `build/sweeps/wireload/model/ss_0p665v_105c` |
+| model | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 1 | 252 | `build/sweeps/wireload/model/tt_0p70v_25c` |
+| power | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 164 | `build/sweeps/wireload/power/tt_0p70v_25c` |
+| prescaler | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 43 | `build/sweeps/wireload/prescaler/ff_0p735v_m40c` |
+| prescaler | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 43 | `build/sweeps/wireload/prescaler/ss_0p665v_105c` |
+| prescaler | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 45 | `build/sweeps/wireload/prescaler/tt_0p70v_25c` |
+| quadrature | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 212 | `build/sweeps/wireload/quadrature/ff_0p735v_m40c` |
+| quadrature | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 191 | `build/sweeps/wireload/quadrature/ss_0p665v_105c` |
+| quadrature | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 198 | `build/sweeps/wireload/quadrature/tt_0p70v_25c` |
+| refbuf | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 2 | `build/sweeps/wireload/refbuf/ff_0p735v_m40c` |
 | refbuf | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 2 | `build/sweeps/wireload/refbuf/ss_0p665v_105c` |
-| refbuf | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 1 | `build/sweeps/wireload/refbuf/tt_0p70v_25c` |
-| resampler | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 29 | `build/sweeps/wireload/resampler/ff_0p735v_m40c` |
-| resampler | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 28 | `build/sweeps/wireload/resampler/ss_0p665v_105c` |
-| resampler | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 32 | `build/sweeps/wireload/resampler/tt_0p70v_25c` |
-| tdc | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 246 | `build/sweeps/wireload/tdc/ff_0p735v_m40c` |
-| tdc | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 215 | `build/sweeps/wireload/tdc/ss_0p665v_105c` |
-| tdc | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 247 | `build/sweeps/wireload/tdc/tt_0p70v_25c` |
+| refbuf | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 2 | `build/sweeps/wireload/refbuf/tt_0p70v_25c` |
+| resampler | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 30 | `build/sweeps/wireload/resampler/ff_0p735v_m40c` |
+| resampler | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 24 | `build/sweeps/wireload/resampler/ss_0p665v_105c` |
+| resampler | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 27 | `build/sweeps/wireload/resampler/tt_0p70v_25c` |
+| tdc | ff_0p735v_m40c | `ff_0p735v_m40c wire_cap=3e-16` | 0 | 285 | `build/sweeps/wireload/tdc/ff_0p735v_m40c` |
+| tdc | ss_0p665v_105c | `ss_0p665v_105c wire_cap=3e-16` | 0 | 221 | `build/sweeps/wireload/tdc/ss_0p665v_105c` |
+| tdc | tt_0p70v_25c | `tt_0p70v_25c wire_cap=3e-16` | 0 | 239 | `build/sweeps/wireload/tdc/tt_0p70v_25c` |

@@ -77,7 +77,7 @@ The capacitor loads only the top of the node's swing. At tt the duty of ph0 in b
 
 ## Loop with both loads
 
-The whole CI run of commit f14e8c3 gives the estimated loads and `make wireload` on the same commit the doubled ones (`doc/wireload.md`), both on the schematic.
+The whole CI run of commit f14e8c3 gives the estimated loads and `make wireload` on the same commit the doubled ones, both on the schematic. The whole CI run of commit 8e77d7d, with the widened prescaler, and `make wireload` on it (`doc/wireload.md`) gave every figure of this table again to the last digit.
 
 | corner | hold cycles, estimated | doubled | spur, estimated | doubled | least overlap, estimated | doubled |
 |---|---|---|---|---|---|---|
@@ -85,4 +85,12 @@ The whole CI run of commit f14e8c3 gives the estimated loads and `make wireload`
 | ss_0p665v_105c | 23 | 21 | -43.28 dBc | -40.80 dBc | 50.8% | 41.5% |
 | ff_0p735v_m40c | 23 | 22 | -50.26 dBc | -48.81 dBc | 74.2% | 61.9% |
 
-The 1 ps against 2 ps step check (`benches/dco/step_check.py`) on the new ring at tt, band 21 and fine 15, read 3.198680 GHz at 1 ps, with the 2, 3 and 4 ps runs 0.0186, 0.0493 and 0.0923% slow, as on the earlier ring, so the benches keep their 2 ps step. It was not run at ss or ff.
+The 1 ps against 2 ps step check (`benches/dco/step_check.py`, schematic) was run on the new ring at every corner. The tt run is the one above, on commit f14e8c3. The ss and ff runs are on commit d54b350, whose dco.sp is that of f14e8c3, through the command bench configuration of the note "Loop maximum time step".
+
+| corner | band, fine | 1 ps | 2 ps | 3 ps | 4 ps |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 21, 15 | 3.198680 GHz | -0.0186% | -0.0493% | -0.0923% |
+| ss_0p665v_105c | 5, 21 | 3.200069 GHz | -0.0193% | -0.0516% | -0.0963% |
+| ff_0p735v_m40c | 47, 16 | 3.202510 GHz | -0.0196% | -0.0517% | -0.0978% |
+
+The errors are those of the earlier ring within 0.001%, so the benches keep their 2 ps step. The loop deck's own check (`benches/tdc/step_check.py --loop`), which set the loop's 3 ps step, was not rerun on the new ring.

@@ -6,4 +6,8 @@ With every local wire load doubled (`make wireload` on commit f14e8c3, doc/wirel
 
 ## Fix
 
-The devices that switch on the eighth edge were widened: the gate's stack to 4 fins and its pull-up to 5, `q1_bar`'s pull-up to 4, `q2_bar`'s to 5, stage 2's pull-down stack to 3, stage 4's stack to 3 and pull-up to 4, `out_bar`'s pull-down to 3 and `out`'s pull-up to 5. Stage 3 and `q3_bar` keep their sizes, since a faster stage 3 would cut stage 4's hold margin. The eighth edge now reaches `out` in 54, 72 and 40 ps at tt, ss and ff with the estimated loads and in 64, 87 and 47 ps with doubled loads, and every prescaler row was met in all six runs, with no runt (prescaler bench, schematic, runs outside CI). The counting power rose by about 10% (21.9, 18.6 and 26.4 uW at tt, ss and ff), and the power bench and `make wireload` have not been rerun with the new sizes.
+The devices that switch on the eighth edge were widened: the gate's stack to 4 fins and its pull-up to 5, `q1_bar`'s pull-up to 4, `q2_bar`'s to 5, stage 2's pull-down stack to 3, stage 4's stack to 3 and pull-up to 4, `out_bar`'s pull-down to 3 and `out`'s pull-up to 5. Stage 3 and `q3_bar` keep their sizes, since a faster stage 3 would cut stage 4's hold margin. The eighth edge now reaches `out` in 54, 72 and 40 ps at tt, ss and ff with the estimated loads and in 64, 87 and 47 ps with doubled loads, and every prescaler row was met in all six runs, with no runt (prescaler bench, schematic, runs outside CI). The counting power rose by about 10% (21.9, 18.6 and 26.4 uW at tt, ss and ff).
+
+## Runs with the new sizes
+
+In the whole `.ci/run` of commit 8e77d7d every prescaler row was met at every corner, and the power bench read the same 1.33 mW for the whole IP as before, since the prescaler is gated off in lock (4 nW). `make wireload` on the same commit (`doc/wireload.md`) put the first output edge at a 10 GHz input on the 8th input edge at every corner with doubled loads, and no other row that was met with the estimated loads stopped being met (schematic).
