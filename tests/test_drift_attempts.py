@@ -33,7 +33,7 @@ def test_ramp_rate_of_a_known_ring():
     print(f"rate {rate:.6f} units a cycle")
     assert rate == pytest.approx(0.016, rel=1e-9)
     assert drift_attempts.ramp_rate_units(ring, 1.6, -0.05, 4000) == pytest.approx(0.016, rel=1e-9)
-    assert drift_attempts.ramp_rate_units(ring, 1.6, 0.05, 8000) == pytest.approx(0.008, rel=1e-9)
+    assert drift_attempts.ramp_rate_units(ring, 1.6, 0.05, 8000) == pytest.approx(0.008, rel=1e-9, abs=0)
     assert drift_attempts.steady_code(rate, 9) == pytest.approx(8.192, rel=1e-9)
     assert drift_attempts.steady_code(rate, 6) == pytest.approx(1.024, rel=1e-9)
 

@@ -44,7 +44,7 @@ def test_white_through_a_first_order_low_pass():
     expected = density * corner_hz * (math.atan(2e8 / corner_hz) - math.atan(1e4 / corner_hz))
     found = jitter.integrate(frequency, spectrum)
     print(f"integral {found:.6e} against {expected:.6e}")
-    assert found == pytest.approx(expected, rel=1e-4)
+    assert found == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_flicker_end_integrates_exactly():

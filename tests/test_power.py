@@ -96,9 +96,9 @@ INSTANCES = {"xdco": ("ring", "vdda"), "xbuf0": ("clkbuf", "vdda"), "xbuf1": ("c
 def test_blocks_sum_their_instances():
     currents = {"xdco": 1e-3, "xbuf0": 0.2e-3, "xbuf1": 0.3e-3, "xtdc": 10e-6}
     blocks = power.block_power(currents, INSTANCES, 0.7)
-    assert blocks["ring"] == pytest.approx(0.7e-3)
-    assert blocks["clkbuf"] == pytest.approx(0.35e-3)
-    assert blocks["tdc"] == pytest.approx(7e-6)
+    assert blocks["ring"] == pytest.approx(0.7e-3, rel=1e-6, abs=0)
+    assert blocks["clkbuf"] == pytest.approx(0.35e-3, rel=1e-6, abs=0)
+    assert blocks["tdc"] == pytest.approx(7e-6, rel=1e-6, abs=0)
     assert power.check_sum(blocks, 1.51e-3 * 0.7) < 1e-9
 
 
@@ -200,8 +200,8 @@ Total                2.264348e-04 4.464749e-05 5.355558e-07 2.716178e-04 100.0%
 
 def test_power_report_total():
     rows = power.read_power_report(POWER_REPORT)
-    assert rows["Total"][3] == pytest.approx(2.716178e-4)
-    assert rows["Sequential"][0] == pytest.approx(1.7475e-4)
+    assert rows["Total"][3] == pytest.approx(2.716178e-4, rel=1e-6, abs=0)
+    assert rows["Sequential"][0] == pytest.approx(1.7475e-4, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", [

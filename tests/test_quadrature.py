@@ -180,7 +180,7 @@ def test_summary_refuses_bad_seeds(rise, fall):
 @pytest.mark.parametrize("fins, sigma", [(1, 0.015 * np.sqrt(2)), (2, 0.015), (8, 0.0075), (32, 0.00375)])
 def test_mismatch_sigma(fins, sigma):
     print(f"{fins}-fin device at 15 mV for 2 fins")
-    assert quadrature.mismatch_sigma(0.015, fins) == pytest.approx(sigma, rel=1e-9)
+    assert quadrature.mismatch_sigma(0.015, fins) == pytest.approx(sigma, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("fins", [0, -2, 2.5])
@@ -214,7 +214,7 @@ def test_with_mismatch_scales_each_device():
     )
     sigmas = {name: (subckt, 0.015 * float(scale)) for name, subckt, scale in found}
     assert sigmas["Nn"][0] == "pair" and sigmas["Nn"][1] == pytest.approx(0.015, rel=1e-6)
-    assert sigmas["Np"][0] == "pair" and sigmas["Np"][1] == pytest.approx(0.0075, rel=1e-6)
+    assert sigmas["Np"][0] == "pair" and sigmas["Np"][1] == pytest.approx(0.0075, rel=1e-6, abs=0)
     assert sigmas["Nk"][0] == "outer" and sigmas["Nk"][1] == pytest.approx(0.015 / np.sqrt(2), rel=1e-6)
     assert "C1 y vss 1f" in text
 
@@ -276,7 +276,7 @@ def test_mismatch_in_ngspice(tmp_path):
     sigma = first.std(axis=0)
     print(f"sigma {sigma * 1e3} mV for 2, 8 and 4 fins over {first.shape[0]} instances")
     assert sigma[0] == pytest.approx(0.015, rel=0.15)
-    assert sigma[1] == pytest.approx(0.0075, rel=0.15)
+    assert sigma[1] == pytest.approx(0.0075, rel=0.15, abs=0)
     assert sigma[2] == pytest.approx(0.015 / np.sqrt(2), rel=0.15)
 
 

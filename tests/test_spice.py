@@ -59,7 +59,7 @@ def test_a_good_noise_run_reads_the_divider_noise(tmp_path):
     values = spice.run_deck(NOISE.format(source="V1", read=SPOT), tmp_path, "noise", expect=["spot"])
     expected = (4 * 1.380649e-23 * 300.15 * 750) ** 0.5
     print(f"spot {values['spot']:.4g} V/rtHz, expected {expected:.4g}")
-    assert values["spot"] == pytest.approx(expected, rel=0.01)
+    assert values["spot"] == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_an_aborted_noise_run_fails_on_its_text(tmp_path):
