@@ -187,13 +187,13 @@ At the crossings every row of every block bench was met (92 row results, `make c
 
 These come with the machine and are not installed by the project: `signoff` (the project's sign-off tool, which it needs), ngspice 45 with OSDI and XSPICE `d_cosim` support, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA (`sta`), OpenROAD (`openroad`) with the OpenROAD flow scripts under `$FLOW_HOME` and their ASAP7 platform (from which the power bench also reads the kit's typical Liberty and cell Verilog), the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`), GNU Make and Python 3.11. The Python packages that the project imports (NumPy, SciPy, Matplotlib, Pillow, pytest and cocotb) are pinned in `requirements.txt`. Every make target that runs Python, the two commands below among them, first installs them into the environment of `python3` (or `PYTHON=`) where any is missing or at another version, so that a fresh machine or an empty `python3 -m venv` sets itself up; `.ci/run` installs the same file. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and that is not a sign-off.
 
-Run the closed loop on transistors at one corner (the main job, 13 to 15 CPU minutes on the Intel host of the CI run above, up to twice that on a slower one):
+Run the closed loop on transistors at one corner (the main job, 11 to 13 CPU minutes a corner on the AMD host of the CI run above, up to twice that on a slower one):
 
 ```
 make loop CORNER=tt_0p70v_25c
 ```
 
-Fit the phase-domain model to block runs at one corner and print its bandwidth, peaking, lock time from reset and TDC span (about 4 CPU minutes on the same host):
+Fit the phase-domain model to block runs at one corner and print its bandwidth, peaking, lock time from reset and TDC span (about 5 CPU minutes on the same host):
 
 ```
 make model CORNER=ss_0p665v_105c
