@@ -166,6 +166,25 @@ def instance(prefix, inputs, outputs, vdd, rise_ps, program, cycle_log=None, del
     ])
 
 
+def count_pin(node):
+    """SPICE text of the logic's count clock pin on `node`: 1 fF of route and a 2-fin gate.
+
+    The gate sits on a supply of its own, since it belongs to the logic and the power bench adds up
+    the analog top's supplies.
+    """
+    if not node.isidentifier():
+        raise CosimError(f"node {node!r} is not a plain name")
+    return "\n".join([
+        "* Count clock route and the logic's clock pin",
+        f"Croute_{node} {node} 0 {{1f*cap_scale}}",
+        f"V{node}_pin {node}_pin_vdd 0 {{vdd}}",
+        f"N{node}_pin_p {node}_pin {node} {node}_pin_vdd {node}_pin_vdd pmos_rvt l=20n nfin=2",
+        f"N{node}_pin_n {node}_pin {node} 0 0 nmos_rvt l=20n nfin=2",
+        f"Cw_{node}_pin {node}_pin 0 {{wire_cap}}",
+        "",
+    ])
+
+
 def read_cycle_log(path):
     """Per-cycle rows written by the logic, as a dict of arrays."""
     path = Path(path)
