@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could
 show. A second reading of the plan and the specification added cases S1 to S3,
 and a review of the first closed loop on transistors added F1 to F4. The
-first layout of the logic added F5, and a review of the calibrating loop
-added F6 to F12.
+first layout of the logic added F5, a review of the calibrating loop
+added F6 to F12, and a check of the analog top's connectivity added P1.
 Each row gives the failing case, its severity, the fix or the reason for none,
 and what covers it now. A row covered by "pending" is listed in
 ``signoff/pending`` under the key shown, because the part that carries the fix
@@ -400,3 +400,10 @@ is not built yet.
        loop bench took 15.9 minutes. The same work differs by about two
        times between hosts, so the 30-minute aim stays pending,
        ``ci_time_aim``.
+   * - P1
+     - The analog top placed no prescaler, so ``count_clk`` had no driver
+       and a search from reset counted nothing.
+     - high
+     - The prescaler counts the buffer of ph4, with ``presc_en`` and
+       ``count_clk`` as top ports.
+     - ``tests/test_top.py`` and rows ``top_count_*``.

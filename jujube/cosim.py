@@ -13,18 +13,20 @@ TOP = "cosim_top"
 FINE_FRACTION = 12
 REGISTER_FRACTION = 11
 
-# Parameters of the wrapper, which starts the logic in preset mode
+# Parameters of the wrapper, which starts the logic in preset mode unless PRESET_MODE is 0
 PARAMETERS = {
     "PRESET_BAND": 20,
     "PRESET_FINE": 16 << REGISTER_FRACTION,
     "START_GEAR": 2,
     "TDC_OFFSET": 16,
+    "PRESET_MODE": 1,
 }
 GEARS = {"frequency": 0, "acquisition": 1, "tracking": 2}
-RANGES = {"PRESET_BAND": (0, 63), "PRESET_FINE": (0, 0xFFFF), "START_GEAR": (0, 2), "TDC_OFFSET": (1, 31)}
+RANGES = {"PRESET_BAND": (0, 63), "PRESET_FINE": (0, 0xFFFF), "START_GEAR": (0, 2), "TDC_OFFSET": (1, 31),
+          "PRESET_MODE": (0, 1)}
 
-INPUT_COUNT = 34
-OUTPUT_COUNT = 38
+INPUT_COUNT = 35
+OUTPUT_COUNT = 39
 LOG_COLUMNS = ("cycle", "rise_ps", "count", "code", "held", "fine_word", "units", "gear", "band",
                "state", "lock")
 
@@ -118,9 +120,9 @@ def instance(prefix, inputs, outputs, vdd, rise_ps, program, cycle_log=None, del
              threshold=None):
     """SPICE text of the logic as one d_cosim instance with its bridges.
 
-    inputs are 34 node names in the order ref_clk, rst_n, q0 .. q31, and outputs 38 node
-    names in the order band0 .. band5, fine0 .. fine31. program and cycle_log are paths
-    relative to the folder ngspice runs in.
+    inputs are 35 node names in the order ref_clk, rst_n, q0 .. q31, count_clk, and outputs
+    39 node names in the order band0 .. band5, fine0 .. fine31, presc_en. program and
+    cycle_log are paths relative to the folder ngspice runs in.
     """
     inputs = list(inputs)
     outputs = list(outputs)
@@ -135,10 +137,10 @@ def instance(prefix, inputs, outputs, vdd, rise_ps, program, cycle_log=None, del
     level = vdd / 2 if threshold is None else float(threshold)
 
     # Icarus takes ports in declaration order and each vector from its top bit down
-    clock, reset, q = inputs[0], inputs[1], inputs[2:]
-    analog_in = [clock, reset] + q[::-1]
-    band, fine = outputs[:6], outputs[6:]
-    analog_out = band[::-1] + fine[::-1]
+    clock, reset, q, count = inputs[0], inputs[1], inputs[2:-1], inputs[-1]
+    analog_in = [clock, reset] + q[::-1] + [count]
+    band, fine, enable = outputs[:6], outputs[6:-1], outputs[-1]
+    analog_out = band[::-1] + fine[::-1] + [enable]
 
     # Keep file names relative to the deck, since ngspice evaluates a leading slash or an equals sign
     for name in (program, cycle_log):

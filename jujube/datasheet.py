@@ -79,6 +79,7 @@ BENCHES = {
     "tdc": "TDC",
     "early_replica": "Early replica",
     "prescaler": "Prescaler",
+    "top_count": "Count clock of the analog top",
     "clkbuf": "Clock buffers",
     "resampler": "Resampler",
     "refbuf": "Reference buffer",

@@ -16,6 +16,7 @@ GROUPS = {
     "resampler": "resampler",
     "early_replica": "replica",
     "refbuf": "refbuf",
+    "prescaler": "prescaler",
 }
 
 

@@ -3,10 +3,10 @@
 import numpy as np
 import pytest
 
-from jujube import cosim, spice
+from jujube import cosim, measure, spice
 
-INPUTS = ["ref", "rst_n"] + [f"q{k}" for k in range(32)]
-OUTPUTS = [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(32)]
+INPUTS = ["ref", "rst_n"] + [f"q{k}" for k in range(32)] + ["count_clk"]
+OUTPUTS = [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(32)] + ["presc_en"]
 
 
 def test_instance_orders_vectors_from_the_top_bit():
@@ -15,10 +15,10 @@ def test_instance_orders_vectors_from_the_top_bit():
     adc = next(line for line in text.splitlines() if line.startswith("alogic_adc"))
     dac = next(line for line in text.splitlines() if line.startswith("alogic_dac"))
     assert adc.split("]")[0].split()[1:5] == ["[ref", "rst_n", "q31", "q30"]
-    assert adc.split("]")[0].split()[-1] == "q0"
+    assert adc.split("]")[0].split()[-2:] == ["q0", "count_clk"]
     assert dac.split("[")[2].split()[:2] == ["band5", "band4"]
     assert dac.split("[")[2].split()[6] == "fine31"
-    assert dac.split("]")[1].split()[-1] == "fine0"
+    assert dac.split("]")[1].split()[-2:] == ["fine0", "presc_en"]
     assert "in_low=0.35 in_high=0.35" in text
     assert "t_rise=1.8e-11 t_fall=1.8e-11" in text
     assert '"+cycle_log:cycles.txt"' in text
@@ -94,7 +94,7 @@ def test_logic_runs_inside_ngspice(tmp_path):
     """A TDC pattern of 20 ones, 21 from edge 2, must reach the logic as those counts on their own edges."""
     cosim.build(tmp_path, {"PRESET_BAND": 20, "PRESET_FINE": cosim.fine_word(16.25), "TDC_OFFSET": 16})
     patterns = "\n".join(f"vq{k} q{k} 0 {0.7 if k < 20 else 0}" for k in range(32) if k != 20)
-    patterns += "\nvq20 q20 0 pwl(0 0 5n 0 5.02n 0.7)"
+    patterns += "\nvq20 q20 0 pwl(0 0 5n 0 5.02n 0.7)\nvcount count_clk 0 0"
     logic = cosim.instance("logic", INPUTS, OUTPUTS, 0.7, 18, "loop_logic.vvp", cycle_log="cycles.txt")
     deck = f"""logic through d_cosim with a fixed TDC pattern
 vref ref 0 pulse(0 0.7 1n 20p 20p 1.23n 2.5n)
@@ -127,3 +127,41 @@ meas tran fine15_end find v(fine15) at=10.9n
     # A late code lowers the word, so the ring speeds up, from the third edge after the first code. The
     # proportional path moves it by 4 >> 3, half a unit, and the integral path has not reached it by the fifth edge.
     assert list(cycles["fine_word"]) == [16.25, 16.25, 16.25, 15.75, 15.75]
+
+
+@pytest.mark.parametrize("count_period, band", [(2.5e-9, 48), (3.3e-9, 16)])
+def test_search_counts_the_count_clock_inside_ngspice(tmp_path, count_period, band):
+    """From reset, presc_en must open one 32-cycle window, and its count must set the first coarse bit."""
+    cosim.build(tmp_path, {"PRESET_MODE": 0})
+    patterns = "\n".join(f"vq{k} q{k} 0 {0.7 if k < 16 else 0}" for k in range(32))
+    logic = cosim.instance("logic", INPUTS, OUTPUTS, 0.7, 18, "loop_logic.vvp", cycle_log="cycles.txt")
+    deck = f"""band search through d_cosim with an ideal count clock
+vref ref 0 pulse(0 0.7 1n 20p 20p 1.23n 2.5n)
+vreset rst_n 0 pwl(0 0 0.5n 0 0.52n 0.7)
+vcount count_clk 0 pulse(0 0.7 0.1n 20p 20p {count_period / 2 - 20e-12:.4e} {count_period:.4e})
+{patterns}
+{logic}
+.control
+set num_threads=1
+tran 10p 97n 0 10p
+wrdata search.txt v(presc_en) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
+.endc
+.end
+"""
+    spice.run_deck(deck, tmp_path, "search", timeout=300)
+    data = spice.read_columns(tmp_path / "search.txt")
+    time_s, enable = data[:, 0], data[:, 1]
+    rises = measure.rising_edges(time_s, enable, 0.35)
+    falls = measure.falling_edges(time_s, enable, 0.35)
+    print(f"presc_en rises at {rises * 1e9} ns and falls at {falls * 1e9} ns")
+
+    # Check one window of 32 reference periods, opened three edges after the first
+    assert rises.size == 1 and falls.size == 1
+    assert rises[0] == pytest.approx(8.5e-9, abs=0.1e-9)
+    assert falls[0] - rises[0] == pytest.approx(32 * 2.5e-9, abs=0.05e-9)
+
+    # Read the band after the window: 32 count edges keep bit 5, 24 clear it
+    index = np.searchsorted(time_s, 95e-9)
+    read = sum(int(data[index, 2 + bit] > 0.35) << bit for bit in range(6))
+    print(f"band after the first window: {read}")
+    assert read == band

@@ -36,8 +36,9 @@ def deck(step_codes, program, cycle_log):
     lag = (TDC_OFFSET + step_codes + 0.5) * STAGE_DELAY
     phase_start = (-CENTRE_FREQUENCY * (reference_edge + lag)) % 1.0
 
-    nodes_in = ["ref", "rst_n"] + [f"q{k}" for k in range(STAGES)]
-    nodes_out = [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(32)]
+    # Tie the count clock low, since a preset start in the tracking gear never counts
+    nodes_in = ["ref", "rst_n"] + [f"q{k}" for k in range(STAGES)] + ["0"]
+    nodes_out = [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(32)] + ["presc_en"]
     logic = cosim.instance("loop", nodes_in, nodes_out, VDD, 18, program, cycle_log=cycle_log)
 
     band = " + ".join(f"{1 << k}*v(band{k})" for k in range(6))

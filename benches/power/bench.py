@@ -31,9 +31,7 @@ SETTLE_CYCLES = 1
 MEASURED_CYCLES = 2
 TOP_NAME = "jujube_strobe_analog"
 PREFIX = "xip"
-PRESCALER_PERIODS = 8
-PRESCALER_SETTLE_NS = 1.0
-BLOCKS = ("ring", "clkbuf", "tdc", "resampler", "replica", "refbuf")
+BLOCKS = ("ring", "clkbuf", "tdc", "resampler", "replica", "refbuf", "prescaler")
 TOP = ROOT / "circuits/top/analog.sp"
 
 
@@ -56,49 +54,6 @@ def split_deck(env, fit, voltages, first_edge, program, stop_s, top_path, instan
     index = next(k for k, line in enumerate(lines) if line.startswith(marker))
     lines.insert(index + 1, f"wrdata supplies.txt {' '.join(vectors)}")
     return "\n".join(lines) + "\n"
-
-
-def prescaler_deck(env, stop_ns):
-    """Prescaler with its enable low, clocked by a 3.2 GHz stand-in for a ring phase."""
-    period = REFERENCE_PERIOD / RATIO
-    rise = 30e-12
-    return "\n".join([
-        "prescaler gated at lock",
-        spice.prelude(env).rstrip(),
-        "Vdrive drive 0 {vdd}",
-        "Vpresc presc_vdd 0 {vdd}",
-        f"Vclock clock 0 pulse({{vdd}} 0 {period / 4:.6e} {rise:.3e} {rise:.3e} {period / 2 - rise:.6e} {period:.6e})",
-        "* Ring phase stand-in, a kit-sized inverter on its own supply",
-        "Nstand_p in clock drive drive pmos_rvt l=20n nfin=4",
-        "Nstand_n in clock 0 0 nmos_rvt l=20n nfin=4",
-        "Ven en 0 0",
-        "Xpresc in en out presc_vdd 0 prescaler",
-        "* Count clock input of the logic and its route",
-        "Nload_p count out drive drive pmos_rvt l=20n nfin=2",
-        "Nload_n count out 0 0 nmos_rvt l=20n nfin=2",
-        "Croute out 0 {1f*cap_scale}",
-        ".control",
-        "set num_threads=1",
-        "option method=trap",
-        f"tran 1p {stop_ns:.4f}n 0 1p uic",
-        "wrdata prescaler.txt i(vpresc) v(in)",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def prescaler_power(env, folder):
-    """Mean power of the gated prescaler over whole periods of its clock, in W."""
-    period = REFERENCE_PERIOD / RATIO
-    stop_ns = PRESCALER_SETTLE_NS + (PRESCALER_PERIODS + 1.5) * period * 1e9
-    spice.run_deck(prescaler_deck(env, stop_ns), folder, "prescaler")
-    data = spice.read_columns(Path(folder) / "prescaler.txt")
-    time_s, supply, clock = data[:, 0], -data[:, 1], data[:, 2]
-    edges = measure.rising_edges(time_s, clock, env["vdd"] / 2)
-    edges = edges[edges >= PRESCALER_SETTLE_NS * 1e-9]
-    start, stop = power.whole_periods(edges, period, 0, PRESCALER_PERIODS)
-    return power.mean_current(time_s, supply, start, stop) * env["vdd"]
 
 
 def analog(env, folder):
@@ -207,11 +162,9 @@ def main():
     # Measure the analog top on transistors, locked
     try:
         result = analog(env, folder / "analog")
-        presc = prescaler_power(env, folder / "prescaler")
     except (spice.SimulationError, measure.MeasurementError, power.PowerError, cosim.CosimError) as error:
         print(f"error: {error}", flush=True)
         return 1
-    print(f"prescaler with presc_en low: {presc * 1e6:.4f} uW", flush=True)
     print(f"analog done at {cpu_minutes():.2f} CPU minutes", flush=True)
 
     # Estimate the logic from its synthesised netlist
@@ -223,17 +176,16 @@ def main():
 
     # Add up and print the figures
     blocks = dict(result["blocks"])
-    blocks["prescaler"] = presc
     blocks["logic"] = logic["total_w"]
     total = sum(blocks.values())
-    print("prescaler: gated off at lock and outside the analog top, so its share is the leakage and "
-          "internal switching with presc_en low, from its own run with a 3.2 GHz clock on its input", flush=True)
+    print("prescaler: gated off with presc_en low from the logic, clocked by the buffer of ph4 in the analog top",
+          flush=True)
     print(f"logic: {logic['source']}", flush=True)
     print("analog figures are from transistors (schematic) in a closed-loop run with the logic in ngspice; "
           "the logic figure is OpenSTA's estimate from the synthesised netlist", flush=True)
-    for name in BLOCKS + ("prescaler", "logic"):
+    for name in BLOCKS + ("logic",):
         print(f"{name}_mw = {blocks[name] * 1e3:.6f}")
-    for name in BLOCKS + ("prescaler", "logic"):
+    for name in BLOCKS + ("logic",):
         print(f"{name}_pct = {blocks[name] / total * 100:.2f}")
     print(f"vdd_ua = {result['supplies']['vdd'] * 1e6:.2f}")
     print(f"vdda_ua = {result['supplies']['vdda'] * 1e6:.2f}")

@@ -19,7 +19,7 @@ TOP = Path(__file__).resolve().parents[2] / "circuits/top/analog.sp"
 TOP_NAME = "jujube_strobe_analog"
 DROPPED = ("refbuf", "early_replica", "tdc")
 PORTS = [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(dco.FINE_UNITS)] + [
-    "ref_clk", "clk0", "clk90", "vdda", "vdd", "vss"]
+    "presc_en", "count_clk", "ref_clk", "clk0", "clk90", "vdda", "vdd", "vss"]
 LOAD = "20f"
 
 TARGET_HZ = 3.2e9
@@ -67,7 +67,7 @@ PROBE = re.compile(r"^@(\S+)\[delvtrand\]\s*=\s*([-+0-9.eE]+)$")
 
 
 def clock_top(path=TOP):
-    """The analog top without its reference path: ring, eight buffers, their loads and the resamplers."""
+    """The analog top without its reference path: ring, eight buffers, their loads, the resamplers and the prescaler."""
     body = netlist.subcircuits(Path(path).read_text())[TOP_NAME]
 
     def cell(words):
@@ -127,8 +127,9 @@ def clock_deck(env, cells, band, fine_count, stop_ns, seed, enable, probes=(), w
         "",
         "Vdda vdda 0 {vdd}",
         "Vdd vdd 0 {vdd}",
-        "* ref_clk is held low, so the resampler on clk0 loads it with its clock input alone, like the one on clk90",
-        f"Xclk {' '.join(bits + fine)} 0 clk0 clk90 vdda vdd 0 analog_clocks",
+        "* ref_clk is held low, so the resampler on clk0 loads it with its clock input alone, like the one on clk90,",
+        "* and presc_en is low, as in lock",
+        f"Xclk {' '.join(bits + fine)} 0 count_clk 0 clk0 clk90 vdda vdd 0 analog_clocks",
         f"Cclk0 clk0 0 {LOAD}",
         f"Cclk90 clk90 0 {LOAD}",
         "",

@@ -131,10 +131,13 @@ def main():
         print(f"error: {error}", flush=True)
         return 1
 
-    # Measure each run's windows
+    # Measure each run's windows from the first reference edge
+    # Every node but the ring's starts at 0 V, so the count clock and the gate pulse once as the supply
+    # settles, before any reference edge could raise presc_en.
     results = {}
     for name in SETTINGS:
         data = spice.read_columns(folder / name / "count.txt")
+        data = data[data[:, 0] >= FIRST_EDGE]
         time_s = data[:, 0]
         try:
             result = count.count_windows(time_s, data[:, 1], data[:, 2], data[:, 3], data[:, 4], env["vdd"])

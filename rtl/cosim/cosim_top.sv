@@ -5,24 +5,26 @@ module cosim_top #(
     parameter int PRESET_BAND = 20,
     parameter int PRESET_FINE = 16 << 11,
     parameter int START_GEAR = 2,
-    parameter int TDC_OFFSET = 16
+    parameter int TDC_OFFSET = 16,
+    parameter int PRESET_MODE = 1
 ) (
     input  wire        ref_clk,
     input  wire        rst_n,
     input  wire [31:0] tdc_q,
+    input  wire        count_clk,
     output wire [5:0]  band,
-    output wire [31:0] fine
+    output wire [31:0] fine,
+    output wire        presc_en
 );
 
     localparam int FINE_FRACTION = 12;
 
-    // Preset mode with dither on, so the run starts from the band and fine registers
-    localparam logic [15:0] CONTROL = 16'h0009 | 16'((START_GEAR & 3) << 1);
+    // Dither on, and preset mode unless the run starts with the band search
+    localparam logic [15:0] CONTROL = 16'h0008 | 16'(PRESET_MODE & 1) | 16'((START_GEAR & 3) << 1);
 
     logic [15:0] cfg_rdata;
     logic        lock;
     logic        band_fail;
-    logic        presc_en;
     logic        start_reset_n;
     integer      log_file;
     integer      cycle = 0;
@@ -60,7 +62,7 @@ module cosim_top #(
         .band      (band),
         .fine      (fine),
         .presc_en  (presc_en),
-        .count_clk (1'b0)
+        .count_clk (count_clk)
     );
 
     // Open the cycle log named by +cycle_log:, since ngspice reads an equals sign in sim_args as a parameter

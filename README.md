@@ -13,7 +13,8 @@ ref_in ─► refbuf ─┬─► early_replica ─► tdc (32 stages) ─► q[
  clk0  ◄── clkbuf ◄── ph0 ┐                                band search, lock,
  clk90 ◄── clkbuf ◄── ph2 ├── dco, 4 pseudo-differential  sequencer, registers
  6 dummy clkbufs ◄── ph1,3..7┘  stages, coarse and fine ◄── band[5:0], fine[31:0]
- count clock ◄── prescaler ◄── ph0    banks               ──► presc_en
+                                 banks
+ count_clk ◄── prescaler ◄── clkbuf of ph4    presc_en ◄── logic
 ```
 
 ## Results
@@ -106,6 +107,8 @@ The power bench split its 1.33 mW at the typical corner as follows: ring 0.469 m
 The model's figures come from the model bench, which fits the band table, the fine step, the TDC stage delay, its code-0 offset and the resampler's wrap at each corner from short transistor runs and then runs the model. The transistor loop compares its codes with the model run from its own fit on the same phase step. The whole `.ci/run` of commit 8e77d7d took 24.1 minutes of wall time and 149.2 CPU minutes as `time` prints them (user 145.7, system 3.5), in a clean clone with `../shared` beside it, an empty HOME, CI=true and nothing else running, on a host of 8 cores whose `lscpu` reads AMD EPYC (family 25, model 1, under KVM). On hosts of the same `lscpu` line the whole `.ci/run` of commit f14e8c3 took 21.6 minutes and 131.7 CPU minutes, and that of commit 827e78b, before the MOS-capacitor fine unit, 21.0 minutes and 126.2 CPU minutes. In the run of 8e77d7d `signoff` took 1,014 s for the spec rows, which the loop benches set, and 424 s for the four faults that CI plants, which the flow's rerun sets, with the tests beside them. That is under the 45 minutes and 250 CPU minutes that CI is held to and under the specification's 30-minute aim on this host. On an 8-core host whose `lscpu` reads Intel(R) Xeon(R) Processor @ 2.60GHz (family 6, model 106, under KVM), the whole `.ci/run` of commit 708c257 took 25.7 minutes and 147.3 CPU minutes, one of commit 16b5a4e 24.7 minutes and 143.8 CPU minutes, and one of commit c2f0674, with the pair measure and 42 logic cases, 31.6 minutes and 188.7 CPU minutes. The same work differs by about two times between hosts: the whole `.ci/run` of commit 3532228, which still copied fits between benches, took 40.5 minutes and 230.5 CPU minutes on an 8-core host whose CPU model was not recorded, and a `signoff run --release` of commit 6f756ce on that host took 42.1 minutes and 254.7 CPU minutes, so the aim and the CPU limit are not shown to hold on every host (pending `ci_time_aim` and `ci_cpu_margin`). In the run of 8e77d7d the benches took these CPU minutes, from their own `cpu_minutes` figures: loop 35.7 (12.1, 12.4 and 11.3 at tt, ss and ff), flow 21.7 and 18.8 for its fault, model 14.8 and 3.7 for its fault (at ss alone), tdc 13.4, dco 11.8 (with the doubled-load runs of its `fine_step_wire` row), quadrature 11.7, early_replica 4.9, power 3.2, and logic 1.8 and 1.0 for its fault. The deck benches print no CPU figure, and the tests took 161 s. Every bench ran its own fits in its own run folder. The row `drift_hold` is open but may stand at a release, since its three attempts are named in `out_of_reach`; the last release run, of commit 6f756ce, ended in SIGNOFF OPEN with `drift_hold` as its only open row and the four faults caught, and no release run was made of 8e77d7d.
 
 The loop runs at a 3 ps maximum step, with ngspice's default trtol of 7 kept for the XSPICE devices. On the ring before the MOS-capacitor fine unit, in the loop's own deck, the ring ran within 0.052% of a 1 ps run at every corner and the TDC read within one code of it, while 4 ps put the ring 0.106% slow at the typical corner (`benches/dco/step_check.py` and `benches/tdc/step_check.py`, schematic, `doc/notes/loop-step-check.md`). On the present ring the dco bench's deck at 2 and 3 ps read 0.019 to 0.020% and 0.049 to 0.052% below a 1 ps run at the code nearest 3.2 GHz at every corner, as on the earlier ring (`doc/notes/dco-fine-mos-unit.md`, schematic), and the loop deck's own check was not rerun. The plots in `doc/` are made by `make plots` from the runs of a signoff run: `dco_tuning.png` (tuning curves of the bands that the dco bench runs, those that reach into 2.8 to 3.6 GHz and the carries, schematic), `lock_transient.png` (the typical corner's phase step on transistors beside the model), `lock_from_reset.png` (lock from reset at the slow corner, model), `closed_loop.png` (closed-loop transfer at every corner, model) and `phase_noise.png` (phase noise by source at the slow corner, estimate from device noise). The committed plots were made from the same run.
+
+The bench `top_count` runs the whole analog top on transistors at every corner, with `presc_en` raised and lowered on reference edges as the band search does, at the search's first band (32, fine 16) and at band 0, fine 0, and counts the ring's edges behind every count clock edge (rows `top_count_*`). The prescaler takes its clock from the buffer of ph4, so no ring node carries its input (`doc/notes/top-prescaler-placement.md`).
 
 The closed loop starts in preset mode, in the tracking gear, from the band, fine code and fraction nearest 3.2 GHz, with the ring's nodes preset from a short run and the first reference edge placed 8 to 12 codes off TDCos. The logic acts through ngspice's `d_cosim` and Icarus Verilog. The run covers the cycles that the model says the step needs to enter the lock window, plus 20 held and 3 spare, and never more than 55.
 
@@ -269,7 +272,7 @@ Every bench runs every deck that its figures need in its own run folder, and no 
 | tdc | early late q[31:0] vdd vss | 364 | 32-stage inverter chain launched through a NOR of Early and Late, so that its reset waits for Late to fall, with compact 9-device latches that regenerate while they hold, q[k] is 1 when the edge has passed stage k |
 | early_replica | in out vdd vss | 7 | delays Early so that code 0 falls at the oscillator edge |
 | refbuf | in out vdd vss | 4 | squares the reference |
-| prescaler | in en out vdd vss | 69 | clock gate and TSPC divide-by-8 for the count windows, idle in the preset loop |
+| prescaler | in en out vdd vss | 69 | clock gate and TSPC divide-by-8 for the count windows, clocked by the buffer of ph4 in the analog top and gated off by `presc_en` at lock and in the preset loop |
 
 ## Loop logic
 

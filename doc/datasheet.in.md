@@ -18,11 +18,14 @@ rst_n, cfg_we, cfg_addr, cfg_wdata ───────────────
 cfg_rdata, lock, band_fail ◄─────────────────────────────────────  sequencer, registers
                                                                           │
 clk0  ◄── clock buffer ◄── ph0 ┐                                          │ band[5:0]
-clk90 ◄── clock buffer ◄── ph2 ├── ring, 4 pseudo-differential stages ◄───┘ fine[31:0]
-count clock ◄── prescaler ◄─ ph0 ┘   coarse and fine banks                    presc_en
+clk90 ◄── clock buffer ◄── ph2 ├── ring, 4 pseudo-differential stages ◄───┤ fine[31:0]
+six spare buffers ◄── ph1, 3..7┘   coarse and fine banks                  │ presc_en
+count clock to the logic ◄── prescaler ◄── spare buffer of ph4            │
+                                 ▲                                        │
+                                 └────────────────────────────────────────┘
 ```
 
-The six spare ring phases drive dummy clock buffers loaded with 20 fF, so every ring node carries the same load. The prescaler divides the ring by 8 into the count clock of the band search and is gated off at lock.
+The six spare ring phases drive dummy clock buffers loaded with 20 fF, so every ring node carries the same load. The prescaler divides the ring by 8 into the count clock of the band search and is gated off at lock. It takes its clock from the buffer of ph4 rather than from a ring node, so its input does not load the ring.
 
 ## Pins
 
