@@ -45,6 +45,18 @@ def subcircuits(text):
     return bodies
 
 
+def ports(text):
+    """Port names of every .subckt, by lower-case name, with parameters left out."""
+    found = {}
+    for line in _logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(".subckt with no name")
+            found[words[1].lower()] = [word for word in words[2:] if "=" not in word]
+    return found
+
+
 def instance_target(words):
     """Lower-case subcircuit name of an X instance line."""
     names = [word for word in words[1:] if "=" not in word]

@@ -2,7 +2,7 @@
 
 import pytest
 
-from jujube.netlist import NetlistError, mosfet_count
+from jujube.netlist import NetlistError, mosfet_count, ports
 
 CELLS = """* cells
 .subckt inv a y vdd vss
@@ -33,3 +33,12 @@ def test_a_missing_subcircuit_fails():
 def test_an_unclosed_subcircuit_fails():
     with pytest.raises(NetlistError):
         mosfet_count(CELLS.replace(".ends chain", ""), "chain")
+
+
+def test_ports_read_continued_lines_without_parameters():
+    text = ".subckt amp in\n+ out vdd vss gain=2\nNa out in vss vss nmos_rvt\n.ends amp\n" + CELLS
+    found = ports(text)
+    assert found["amp"] == ["in", "out", "vdd", "vss"]
+    assert found["chain"] == ["a", "y", "vdd", "vss"]
+    with pytest.raises(NetlistError):
+        ports(".subckt\n.ends\n")

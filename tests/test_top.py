@@ -12,21 +12,11 @@ TOP_NAME = "jujube_strobe_analog"
 CELLS = ("dco", "clkbuf", "resampler", "tdc", "early_replica", "refbuf", "prescaler")
 
 
-def port_lists(text):
-    """Port names of every .subckt in the text, by lower-case name."""
-    ports = {}
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            ports[words[1].lower()] = [word for word in words[2:] if "=" not in word]
-    return ports
-
-
 def pins(top_text):
     """Each instance of the top as (name, cell, {pin: net}), with the cells' own port names."""
     ports = {}
     for cell in CELLS:
-        ports.update(port_lists((ROOT / "circuits" / f"{cell}.sp").read_text()))
+        ports.update(netlist.ports((ROOT / "circuits" / f"{cell}.sp").read_text()))
     placed = []
     for words in netlist.subcircuits(top_text)[TOP_NAME]:
         if words[0][0].lower() != "x":
@@ -40,7 +30,7 @@ def pins(top_text):
 
 def check_count_clock(top_text):
     """Refuse a top whose prescaler is missing, miswired or hung on a ring node."""
-    top_ports = port_lists(top_text)[TOP_NAME]
+    top_ports = netlist.ports(top_text)[TOP_NAME]
     placed = pins(top_text)
     for port in ("presc_en", "count_clk"):
         if port not in top_ports:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from jujube import cosim, count, dco, measure, spice  # noqa: E402
+from jujube import cosim, count, dco, measure, netlist, spice  # noqa: E402
 from jujube.phase_detector import reference_source  # noqa: E402
 from jujube.usage import print_cpu_minutes  # noqa: E402
 
@@ -32,15 +32,6 @@ ENABLE_EDGE = 20e-12
 MAX_STEP_PS = 3.0
 
 
-def top_ports(path=TOP):
-    text = Path(path).read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == TOP_NAME:
-            return [word for word in words[2:] if "=" not in word]
-    raise measure.MeasurementError(f"no {TOP_NAME} in {path}")
-
-
 def instance_line(band, fine_count, path=TOP):
     """The top's instance with its nets given by port name, so that a missing port fails."""
     nets = {"ref_in": "ref_in", "ref_clk": "ref_clk", "presc_en": "presc_en", "count_clk": "count_clk",
@@ -48,7 +39,9 @@ def instance_line(band, fine_count, path=TOP):
     nets.update({f"q{k}": f"q{k}" for k in range(TAPS)})
     nets.update({f"band{k}": "vdd" if band >> k & 1 else "0" for k in range(6)})
     nets.update({f"fine{k}": "vdd" if k < fine_count else "0" for k in range(dco.FINE_UNITS)})
-    ports = top_ports(path)
+    ports = netlist.ports(Path(path).read_text()).get(TOP_NAME)
+    if ports is None:
+        raise measure.MeasurementError(f"no {TOP_NAME} in {path}")
     missing = [port for port in nets if port not in ports]
     if missing:
         raise measure.MeasurementError(f"the analog top has no {', '.join(missing)} port")

@@ -18,11 +18,14 @@ rst_n, cfg_we, cfg_addr, cfg_wdata ───────────────
 cfg_rdata, lock, band_fail ◄─────────────────────────────────────  sequencer, registers
                                                                           │
 clk0  ◄── clock buffer ◄── ph0 ┐                                          │ band[5:0]
-clk90 ◄── clock buffer ◄── ph2 ├── ring, 4 pseudo-differential stages ◄───┘ fine[31:0]
-count clock ◄── prescaler ◄─ ph0 ┘   coarse and fine banks                    presc_en
+clk90 ◄── clock buffer ◄── ph2 ├── ring, 4 pseudo-differential stages ◄───┤ fine[31:0]
+six spare buffers ◄── ph1, 3..7┘   coarse and fine banks                  │ presc_en
+count clock to the logic ◄── prescaler ◄── spare buffer of ph4            │
+                                 ▲                                        │
+                                 └────────────────────────────────────────┘
 ```
 
-The six spare ring phases drive dummy clock buffers loaded with 20 fF, so every ring node carries the same load. The prescaler divides the ring by 8 into the count clock of the band search and is gated off at lock.
+The six spare ring phases drive dummy clock buffers loaded with 20 fF, so every ring node carries the same load. The prescaler divides the ring by 8 into the count clock of the band search and is gated off at lock. It takes its clock from the buffer of ph4 rather than from a ring node, so its input does not load the ring.
 
 ## Pins
 
@@ -66,7 +69,7 @@ In preset mode (`control` bit 0) the search and the ratio count are skipped, and
 
 ## Electrical characteristics
 
-Every figure in these tables comes from the whole .ci/run of commit 8e77d7d, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
+Every figure in these tables comes from the whole .ci/run of commit 862c659, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
 
 The random jitter is an estimate from the ring's simulated sensitivity and the devices' noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards set no noise parameters, so the default thermal and flicker noise of BSIM-CMG apply. The reference is taken as noiseless.
 
@@ -102,14 +105,14 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 |---|---|---|---|---|---|---|---|
 | Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock_typical`) | at least 20 cycles | 24 cycles at tt | 24 cycles | 24 cycles at tt | transistors, schematic | schematic | met on the schematic |
 | Reference cycles held in the lock window at 3.2 GHz after a start from preset band and code with a phase error (`lock`) | at least 20 cycles | 23 cycles at ss and ff | 24 cycles | 24 cycles at tt | transistors, schematic | schematic | met on the schematic |
-| Reference spur at the 0 degree output while locked (`spur`) | at most -32 dBc | -50.26 dBc at ff | -46.67 dBc | -43.28 dBc at ss | transistors, schematic | schematic | met on the schematic |
+| Reference spur at the 0 degree output while locked (`spur`) | at most -32 dBc | -50.09 dBc at ff | -46.67 dBc | -43.28 dBc at ss | transistors, schematic | schematic | met on the schematic |
 | Model against transistors on the response to the same phase step at this corner (`model_agreement`) | at most 20 % | 3.4 % at ff | 6 % | 6.4 % at ss | model and transistors, schematic | schematic | met on the schematic |
 
 ### Quadrature, `quadrature` bench
 
 | row | limit | min | typical | max | source | netlist | status |
 |---|---|---|---|---|---|---|---|
-| Worst 0 to 90 degree error of rising and falling edges, absolute mean plus three sigma over seeded threshold mismatch, before trim (`quadrature`) | at most 5 deg | 3.606 deg at ff | 4.016 deg | 4.202 deg at ss | ring and buffers, transistors, schematic | schematic | met on the schematic |
+| Worst 0 to 90 degree error of rising and falling edges, absolute mean plus three sigma over seeded threshold mismatch, before trim (`quadrature`) | at most 5 deg | 3.605 deg at ff | 4.016 deg | 4.204 deg at ss | ring and buffers, transistors, schematic | schematic | met on the schematic |
 | Seeded mismatch samples behind the quadrature row (`quadrature_samples`) | at least 40 samples | 40 samples at every corner | 40 samples | 40 samples at every corner |  | schematic | met on the schematic |
 
 ### Power, `power` bench
@@ -170,6 +173,16 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 | Input rising edges from the enable to the first output edge at 1.2 GHz, so a count decides to one oscillator cycle (`prescaler_first_edge_low`) | exactly 8 edges | 8 edges at every corner | 8 edges | 8 edges at every corner | prescaler bench, transistors, schematic | schematic | met on the schematic |
 | Input rising edges from the enable to the first output edge at 10 GHz (`prescaler_first_edge_high`) | exactly 8 edges | 8 edges at every corner | 8 edges | 8 edges at every corner | prescaler bench, transistors, schematic | schematic | met on the schematic |
 | Runt pulses at the output while the enable opens and closes the gate (`prescaler_gated_runts`) | at most 0 pulses | 0 pulses at every corner | 0 pulses | 0 pulses at every corner | prescaler bench, transistors, schematic | schematic | met on the schematic |
+
+### Count clock of the analog top, `top_count` bench
+
+| row | limit | min | typical | max | source | netlist | status |
+|---|---|---|---|---|---|---|---|
+| Input edges per count clock edge, the interval farthest from 8, from the first gated edge of each window, in the whole analog top on transistors with presc_en raised and lowered on reference edges as the band search does, at the search's first band (32, fine 16) and at band 0, fine 0 (`top_count_ratio`) | exactly 8 edges | 8 edges at every corner | 8 edges | 8 edges at every corner | transistors, schematic | schematic | met on the schematic |
+| Count clock edges that a window lacks or has beyond one for every 8 gated edges, in the same runs of the whole analog top (`top_count_missing`) | at most 0 counts | 0 counts at every corner | 0 counts | 0 counts at every corner | transistors, schematic | schematic | met on the schematic |
+| Gated edges with no input edge before them, input edges that the open gate drops, and gated or count clock edges while presc_en is low, in the same runs of the whole analog top (`top_count_gate`) | at most 0 edges | 0 edges at every corner | 0 edges | 0 edges at every corner | transistors, schematic | schematic | met on the schematic |
+| Input edges from the rise of presc_en to the first gated edge, at most the first edge or, inside the enable latch's setup, the second, so that a count window starts within one ring period of its reference edge (`top_count_release`) | at most 2 edges | 1 edges at every corner | 1 edges | 1 edges at every corner | transistors, schematic | schematic | met on the schematic |
+| Pulses of the count clock or the gated clock that cross 20% of the supply without reaching 80%, or that are too short to be a count (under half an input period on the count clock), in the same runs of the whole analog top (`top_count_runts`) | at most 0 pulses | 0 pulses at every corner | 0 pulses | 0 pulses at every corner | transistors, schematic | schematic | met on the schematic |
 
 ### Clock buffers, `clkbuf` bench
 

@@ -12,7 +12,7 @@ The top places the prescaler, with `presc_en` and `count_clk` as its ports, and 
 
 ## Runs
 
-These runs were made on the working tree with the fix, one bench at one corner with `signoff sim` (schematic):
+These runs were made on the working tree of commit 862c659, one bench at one corner with `signoff sim` (schematic):
 
 | run | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_m40c |
 |---|---|---|---|
@@ -24,4 +24,6 @@ These runs were made on the working tree with the fix, one bench at one corner w
 | quadrature, 3 sigma over 40 seeds, systematic rise and fall | | 4.204 deg, +0.001 and -0.003 deg | |
 | power of the whole IP, prescaler gated | 1.3314 mW, 2 nW | | |
 
-The loop and power figures are the same as before the fix. The quadrature figure moved from 4.202 to 4.204 degrees, since the prescaler's 69 devices now draw threshold offsets too. The count windows hold presc_en for 3 and 2 reference periods where the band search holds it for 32, and count edges are judged from the first reference edge, because with `uic` the count clock and the gate pulse once while the supply settles. At ff, band 0, fine 0 (8.9 GHz) the same deck at a 2 ps step read the same ratios and count edges as at the bench's 3 ps.
+The loop and power figures are the same as before the fix. The quadrature figure moved from 4.202 to 4.204 degrees with the prescaler's 69 devices in the bench, each with a threshold offset of its own. The count windows hold presc_en for 3 and 2 reference periods where the band search holds it for 32, and count edges are judged from the first reference edge, because with `uic` the count clock and the gate pulse once while the supply settles. At ff, band 0, fine 0 (8.9 GHz) the same deck at a 2 ps step read the same ratios and count edges as at the bench's 3 ps.
+
+In the whole `.ci/run` of commit 862c659 (schematic) every `top_count` row was met at every corner with the same figures, the loop held 24, 23 and 23 cycles with spurs of -46.67, -43.28 and -50.09 dBc at tt, ss and ff (-50.26 dBc at ff before), quadrature read 4.016, 4.204 and 3.605 degrees, the whole IP 1.3314 mW at tt, and the bench `top_count` took 11.9 CPU minutes over the three corners. `make wireload` and `make crossings` have not been rerun on this top (pending `top_count_sweeps`).
