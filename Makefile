@@ -9,7 +9,7 @@ CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_m40c
 FOLLOW := tools/follow_logs.sh
 SIM := build/signoff/jujube_strobe.sim
 
-.PHONY: check test test-logged signoff loop model logic bench plots behavioural crossings wireload ring-noise-check tables datasheet \
+.PHONY: check test test-logged signoff loop loop-far model logic bench plots behavioural crossings wireload ring-noise-check tables datasheet \
 	python-packages
 
 # Install the pinned Python packages of requirements.txt into $(PYTHON)'s environment where any is missing or at
@@ -37,6 +37,13 @@ signoff: python-packages
 
 loop: python-packages
 	$(FOLLOW) $(SIM).loop signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The transistor loop from a far preset phase, outside CI (about 20 minutes at the slow corner)
+LOOP_STEP ?= -14
+LOOP_CYCLES ?= 72
+loop-far: python-packages
+	JUJUBE_LOOP_STEP=$(LOOP_STEP) JUJUBE_LOOP_CYCLES=$(LOOP_CYCLES) \
+		$(FOLLOW) build/signoff/loop-far signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-far
 
 model: python-packages
 	$(FOLLOW) $(SIM).model signoff sim $(CONFIG) model --corner $(CORNER)

@@ -358,3 +358,39 @@ def test_refine_stops_walking_after_its_limit(monkeypatch, tmp_path):
     assert ring.counts == [22, 23, 21, 20]
     assert fit["fine"] + fit["fraction"] == pytest.approx(15.5, abs=0.01)
     assert fit["fine"] not in fit["refined"]
+
+
+def test_far_start_reads_both_settings_or_neither():
+    assert bench.far_start({}) == (None, None)
+    targets, cycles = bench.far_start({"JUJUBE_LOOP_STEP": "-14", "JUJUBE_LOOP_CYCLES": "72"})
+    print(f"far start: {targets}, {cycles} cycles")
+    assert targets == ((-14, -15, -13),) and cycles == 72
+    for environ in ({"JUJUBE_LOOP_STEP": "-14"}, {"JUJUBE_LOOP_STEP": "x", "JUJUBE_LOOP_CYCLES": "72"},
+                    {"JUJUBE_LOOP_STEP": "17", "JUJUBE_LOOP_CYCLES": "72"},
+                    {"JUJUBE_LOOP_STEP": "0", "JUJUBE_LOOP_CYCLES": "72"},
+                    {"JUJUBE_LOOP_STEP": "9", "JUJUBE_LOOP_CYCLES": "0"}):
+        with pytest.raises(MeasurementError):
+            bench.far_start(environ)
+
+
+def test_aim_takes_a_far_step_below_the_offset(monkeypatch, tmp_path):
+    loop = FakeLoop(shift=0.0, zero=8.4e-12, stage=5.45e-12)
+    monkeypatch.setattr(bench.spice, "run_deck", loop.run_deck)
+    monkeypatch.setattr(bench.cosim, "build", lambda folder, parameters: Path(folder).mkdir(parents=True)
+                        or Path(folder) / "loop_logic.vvp")
+    env = {"vdd": VDD, "header": "h.spice", "netlist": "n.spice"}
+    fit = {"band": 48, "fine": 10, "fraction": 0.243}
+    first_edge, code = bench.aim(env, tmp_path, fit, [0.0] * bench.PHASES, PERIOD, 8.4e-12, 5.45e-12, {},
+                                 targets=((-14, -15, -13),))
+    print(f"far step read {code:+d} codes")
+    assert -15 <= code <= -13
+
+
+@pytest.mark.parametrize("lock, edges", [
+    ([0, 0, 1, 1, 1, 0, 0, 1], (2, 5)),
+    ([0, 0, 0, 1, 1, 1, 1, 1], (3, None)),
+    ([1, 1, 0, 0, 0, 0, 0, 0], (0, 2)),
+    ([0, 0, 0, 0, 0, 0, 0, 0], (None, None)),
+])
+def test_lock_edges_find_the_first_rise_and_the_fall_after_it(lock, edges):
+    assert bench.lock_edges({"lock": np.array(lock, dtype=float)}) == edges

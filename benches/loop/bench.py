@@ -1,5 +1,6 @@
 """Closed loop on transistors"""
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -205,8 +206,10 @@ def placed_edge(edges, period, delta_s):
     return edge - delta_s
 
 
-def aim(env, folder, fit, voltages, period, zero, stage, parameters):
+def aim(env, folder, fit, voltages, period, zero, stage, parameters, targets=None):
     """First reference edge whose phase step reads STEP_LOW to STEP_HIGH codes, and the code it reads.
+
+    targets replaces the two default steps by (step, lowest, highest) codes to try in turn.
 
     Each run is the loop deck cut short once the taps have latched the first
     edge. A miss is placed again from the ring edges that run saw and from its
@@ -218,8 +221,9 @@ def aim(env, folder, fit, voltages, period, zero, stage, parameters):
     probes = " ".join(["v(xip.ph0)", "v(xip.late)"] + [f"v(q{k})" for k in range(TAPS)])
     vdd = env["vdd"]
     attempt = 0
-    for sign in (1, -1):
-        step_codes = sign * STEP_CODES
+    if targets is None:
+        targets = ((STEP_CODES, STEP_LOW, STEP_HIGH), (-STEP_CODES, -STEP_HIGH, -STEP_LOW))
+    for step_codes, lowest, highest in targets:
         target = zero + (OFFSET + step_codes) * stage
         first_edge = 3 * period - target
         while first_edge < FIRST_EDGE_MIN:
@@ -243,7 +247,7 @@ def aim(env, folder, fit, voltages, period, zero, stage, parameters):
             code = None if count is None else count - OFFSET
             print(f"aim {attempt - 1}: first reference edge at {first_edge * 1e12:.1f} ps, ring edge "
                   f"{delta * 1e12:.1f} ps later, reads code {'none' if code is None else f'{code:+d}'}", flush=True)
-            if code is not None and STEP_LOW <= sign * code <= STEP_HIGH:
+            if code is not None and lowest <= code <= highest:
                 return first_edge, code
 
             # Place it again from this run, taking its code as the new zero unless it read another ring edge
@@ -252,7 +256,8 @@ def aim(env, folder, fit, voltages, period, zero, stage, parameters):
                 target = delta + (step_codes - code) * stage
             first_edge = placed_edge(edges, period, target)
         print(f"aim: a step of {step_codes:+d} codes was not placed in {AIM_RUNS} runs", flush=True)
-    raise measure.MeasurementError(f"phase step not placed in {2 * AIM_RUNS} runs of either sign")
+    raise measure.MeasurementError(f"phase step not placed in {len(targets) * AIM_RUNS} runs of "
+                                   f"{', '.join(f'{step:+d}' for step, _, _ in targets)} codes")
 
 
 def codes_at(cycles, edges, tolerance=10e-12):
@@ -326,6 +331,34 @@ def model_entry(record):
     return entry
 
 
+def far_start(environ=os.environ):
+    """A phase step and run length that replace the bench's own, from JUJUBE_LOOP_STEP and JUJUBE_LOOP_CYCLES.
+
+    Neither is set in CI. The step is aimed within one code, and the run is as long as asked.
+    """
+    step, cycles = environ.get("JUJUBE_LOOP_STEP"), environ.get("JUJUBE_LOOP_CYCLES")
+    if step is None and cycles is None:
+        return None, None
+    try:
+        step, cycles = int(step), int(cycles)
+    except (TypeError, ValueError):
+        raise measure.MeasurementError(f"JUJUBE_LOOP_STEP={step!r} and JUJUBE_LOOP_CYCLES={cycles!r} must both "
+                                       "be whole numbers") from None
+    if not 1 <= abs(step) <= OFFSET or cycles < 1:
+        raise measure.MeasurementError(f"a step of {step} codes or {cycles} cycles is out of range")
+    return ((step, step - 1, step + 1),), cycles
+
+
+def lock_edges(log):
+    """Cycles at which the logic's lock rises and falls in a cycle log, None where it does not."""
+    lock = np.asarray(log["lock"]) > 0
+    rises = np.nonzero(lock[1:] & ~lock[:-1])[0] + 1
+    falls = np.nonzero(~lock[1:] & lock[:-1])[0] + 1
+    rise = int(rises[0]) if rises.size else (0 if lock.size and lock[0] else None)
+    later = falls[falls > rise] if rise is not None else falls[:0]
+    return rise, (int(later[0]) if later.size else None)
+
+
 def run_cycles(entry):
     """Reference cycles to simulate when the model enters the window at cycle `entry`."""
     if entry is None:
@@ -361,7 +394,10 @@ def main():
     program = cosim.build(run_folder, parameters)
 
     # Aim the phase step with short runs of the same deck
-    first_edge, first = aim(env, folder, fit, voltages, period, zero, stage, parameters)
+    targets, far_cycles = far_start()
+    if targets:
+        print(f"far start: a step of {targets[0][0]:+d} codes and {far_cycles} cycles", flush=True)
+    first_edge, first = aim(env, folder, fit, voltages, period, zero, stage, parameters, targets)
     print(f"fit done in {time.monotonic() - started:.0f} s", flush=True)
     print(f"fit_cpu_s = {cpu_minutes() * 60:.0f}")
 
@@ -369,7 +405,7 @@ def main():
     record = dict(fit, stage_s=stage, zero_s=zero, offset=OFFSET, window=WINDOW, first_count=int(first) + OFFSET,
                   corner=env["corner"], registers=logic_registers())
     entry = model_entry(record)
-    cycles = run_cycles(entry)
+    cycles = far_cycles or run_cycles(entry)
     print(f"model: {' '.join(str(int(count)) for count in model_codes(record, cycles))}", flush=True)
     if entry is not None:
         print(f"model_entry_cycle = {entry}")
@@ -414,6 +450,9 @@ def main():
     else:
         print(f"no spur: only {held} held cycles")
     print(f"model_error_pct = {error:.1f}")
+    rise, fall = lock_edges(log)
+    print(f"lock rises at cycle {rise if rise is not None else 'none'}, falls at "
+          f"{fall if fall is not None else 'none'}, state {int(log['state'][-1])} at the end", flush=True)
     print(f"mosfets = {mosfets}")
     print(f"loop_wall_s = {wall:.0f}")
     print(f"bench_wall_s = {time.monotonic() - started:.0f}")
