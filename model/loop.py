@@ -310,6 +310,64 @@ def transistor_cycles(parameters, first_count, held=HELD_CYCLES, spare=SPARE_CYC
     return cycles_to_enter(parameters, first_count, **preset) + held + spare
 
 
+# Preset starts from every phase
+
+PRESET_GEARS = ("frequency", "acquisition", "tracking")
+PRESET_LIMIT = 3000
+
+
+@dataclass(frozen=True)
+class PresetHold:
+    """A preset start's lock: first locked edge, first edge that lost it (or raised band_fail), largest code after."""
+    gear: str
+    first_code: int
+    lock_edge: int | None
+    fall_edge: int | None
+    code_error: float
+
+    def holds(self, window=WINDOW):
+        """Locks, keeps its lock, and keeps every code inside the window's edge from the lock on."""
+        return self.lock_edge is not None and self.fall_edge is None and self.code_error < window
+
+
+def preset_hold(parameters, first_count, gear, hold=HOLD_CHECK_CYCLES, limit=PRESET_LIMIT, registers=None,
+                tdc_offset=TDC_OFFSET):
+    """Preset start in the fitted band and code with edge 0 mid-code at first_count, held `hold` cycles past its lock."""
+    if not 0 <= first_count <= STAGES:
+        raise LoopError(f"first count {first_count} outside 0 to {STAGES}")
+    if {"band", "units"} <= set(parameters.dco_fit):
+        band, fine_units = int(parameters.dco_fit["band"]), float(parameters.dco_fit["units"])
+    else:
+        band, fine_units = Dco(parameters.table_hz).nearest(parameters.target_hz)
+    values = preset_registers(band, fine_units, gear, tdc_offset, registers)
+    tdc = Tdc(parameters.stage_s, parameters.zero_s, parameters.wrap_s, parameters.stages)
+    loop = Loop(parameters, values, first_delta_s=tdc.centre(first_count))
+
+    # Step to the lock, then through the hold
+    lock_edge = fall_edge = None
+    error = 0.0
+    for _ in range(limit):
+        record = loop.step()
+        if lock_edge is None and record.lock:
+            lock_edge = record.edge
+        if lock_edge is not None:
+            error = max(error, abs(record.code))
+            if not record.lock or record.band_fail:
+                fall_edge = record.edge
+                break
+            if record.edge >= lock_edge + hold:
+                break
+        elif record.band_fail:
+            break
+    return PresetHold(gear=gear, first_code=first_count - tdc_offset, lock_edge=lock_edge, fall_edge=fall_edge,
+                      code_error=error)
+
+
+def preset_survey(parameters, gears=PRESET_GEARS, first_counts=range(STAGES + 1), **options):
+    """Preset starts from first codes of -TDCos to 32 - TDCos in each gear."""
+    return [preset_hold(parameters, count, gear, **options) for gear in gears for count in first_counts]
+
+
 def parameters_from_fit(band, units, kf_hz, stage_s, zero_s, corner, made_by, wrap_s=0.0,
                         reference_hz=4e8, ratio=8):
     """Parameters from a short fit: the band puts the target at `units` with kf_hz a unit.

@@ -376,3 +376,32 @@ def test_band_step_run_refuses_a_direction():
     for direction in (0, 2):
         with pytest.raises(loop.LoopError):
             loop.band_step_run(corner, direction)
+
+
+# Preset starts from every phase
+
+@pytest.mark.parametrize("lock_edge, fall_edge, code_error, held", [
+    (40, None, 2.0, True),
+    (40, None, 3.0, False),
+    (40, 90, 1.0, False),
+    (None, None, 0.0, False),
+])
+def test_preset_hold_needs_a_kept_lock_inside_the_window_edge(lock_edge, fall_edge, code_error, held):
+    run = loop.PresetHold("tracking", -14, lock_edge, fall_edge, code_error)
+    assert run.holds() is held
+
+
+def test_preset_start_near_the_offset_locks_on_its_sixteenth_edge_in_the_window():
+    corner = parameters.load(TYPICAL)
+    run = loop.preset_hold(corner, loop.TDC_OFFSET, "tracking", hold=200)
+    print(run)
+    assert run.first_code == 0 and run.fall_edge is None and run.code_error <= 1
+    assert 16 <= run.lock_edge <= 80
+
+
+def test_preset_survey_runs_every_first_code_in_each_gear():
+    corner = parameters.load(TYPICAL)
+    runs = loop.preset_survey(corner, gears=("tracking",), first_counts=(2, 30), hold=50)
+    assert [(run.gear, run.first_code) for run in runs] == [("tracking", -14), ("tracking", 14)]
+    with pytest.raises(loop.LoopError):
+        loop.preset_hold(corner, 33, "tracking")

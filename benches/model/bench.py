@@ -198,9 +198,10 @@ def main():
         "centre_band": ring["centre"],
     })
 
-    # Disturb a held lock, and step the band while locked
+    # Disturb a held lock, step the band while locked, and start from a preset at every phase
     results.update(lock_runs.relock_figures(model))
     results.update(lock_runs.band_step_figures(model))
+    results.update(lock_runs.preset_figures(model))
 
     # Ramp supply and temperature while locked
     results.update(drift_runs.figures(env, folder / "drift", corner, ring))

@@ -55,3 +55,25 @@ def band_step_figures(corner):
     out["band_step_code_error"] = max(errors)
     print(f"band step: runs took {time.monotonic() - started:.1f} s", flush=True)
     return out
+
+
+def preset_figures(corner):
+    """Preset starts from every first code in each gear whose lock is not held with the code inside the window."""
+    started = time.monotonic()
+    runs = loop.preset_survey(corner)
+    missed = [run for run in runs if not run.holds()]
+    for run in missed:
+        outcome = ("no lock" if run.lock_edge is None
+                   else f"lock at edge {run.lock_edge} fell at {run.fall_edge}" if run.fall_edge is not None
+                   else f"lock at edge {run.lock_edge} held")
+        print(f"preset: {run.gear} gear from code {run.first_code:+d}: {outcome}, largest code after the lock "
+              f"{run.code_error:g}", flush=True)
+    locked = [run for run in runs if run.lock_edge is not None]
+    print(f"preset: {len(runs)} starts in {', '.join(loop.PRESET_GEARS)} gears, {len(missed)} not held with the "
+          f"code inside the window, latest lock at edge {max(run.lock_edge for run in locked) if locked else 'none'}, "
+          f"runs took {time.monotonic() - started:.1f} s", flush=True)
+    return {
+        "preset_hold_starts": len(missed),
+        "preset_code_error": max((run.code_error for run in locked), default=math.inf),
+        "preset_lock_edge_max": max((run.lock_edge for run in locked), default=math.inf),
+    }
