@@ -813,7 +813,7 @@ class LockDetect:
         self.checking = 0
         self.verified = 0
 
-    def evaluate(self, tracking, locked, skip_ratio, code, code_held, code_garbled, window, band_step_pending=0):
+    def evaluate(self, tracking, locked, code, code_held, code_garbled, window, band_step_pending=0):
         # Treat a saturated or garbled code as outside whatever the window
         self.inside_window = not code_held and not code_garbled and -window <= code <= window
 
@@ -826,10 +826,9 @@ class LockDetect:
         self.outside_cycles_next = self.outside_cycles + 1 if outside and not last_outside else 0
         self.drop = int(outside and last_outside)
 
-        # Check the ratio before each lock, unless started from a preset
-        self.start_check = int(self.enough_inside and not skip_ratio and not self.verified)
+        # Check the ratio before each lock, a preset start's too
+        self.start_check = int(self.enough_inside and not self.verified)
         self.tracking = tracking
-        self.skip_ratio = skip_ratio
         self.band_step_pending = band_step_pending
         return self.start_check
 
@@ -838,7 +837,7 @@ class LockDetect:
         ratio_right = self.RATIO_LOW <= window_count <= self.RATIO_HIGH
         finished = self.checking and self.tracking and check_done
         settled = self.inside_window and not self.band_step_pending
-        self.declare = int((self.enough_inside and (self.skip_ratio or self.verified))
+        self.declare = int((self.enough_inside and self.verified)
                            or (finished and ratio_right and settled))
         self.ratio_fail = int(finished and not ratio_right)
 
@@ -1293,8 +1292,8 @@ class JujubeStrobe:
         control.measured(pairs.done, pairs.lock_known, pairs.lock_word)
 
         # Run the search and the lock detector on the registered decode, then pick the next state
-        start_check = detector.evaluate(control.tracking, control.locked, registers.preset_mode, code, held,
-                                        garbled, registers.lock_window, control.band_step_pending)
+        start_check = detector.evaluate(control.tracking, control.locked, code, held, garbled,
+                                        registers.lock_window, control.band_step_pending)
         search.evaluate(restart, control.failed, control.start_search, start_check, control.load_band,
                         registers.band_preset, control.step_up_request or measure_up,
                         control.step_down_request or measure_down, control.rail_enable, self.filter.fine_word,

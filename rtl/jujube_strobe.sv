@@ -337,7 +337,6 @@ module jujube_strobe #(
         .forget            (frequency),
         .tracking          (tracking),
         .locked            (locked),
-        .skip_ratio        (preset_mode),
         .code              (tdc_code),
         .code_held         (tdc_held),
         .code_garbled      (tdc_garbled),

@@ -11,7 +11,6 @@ module lock_detect #(
     input  logic                         forget,
     input  logic                         tracking,
     input  logic                         locked,
-    input  logic                         skip_ratio,
     input  logic signed [CODE_WIDTH-1:0] code,
     input  logic                         code_held,
     input  logic                         code_garbled,
@@ -55,12 +54,14 @@ module lock_detect #(
     // cross it under the dither, while ratios of 7 and 9 read 28 and 36
     assign ratio_right = window_count >= COUNT_WIDTH'(RATIO_LOW) && window_count <= COUNT_WIDTH'(RATIO_HIGH);
 
-    // Check the ratio before each lock, unless started from a preset. The frequency gear forgets the
-    // last check, so every relock checks again.
-    assign start_check = enough_inside && !skip_ratio && !verified;
+    // Check the ratio before each lock, a preset start's too. The frequency gear forgets the last
+    // check, so every relock checks again. The count also holds a preset start with a large phase
+    // error out of lock until its overshoot has passed, since the code climbs through the window in
+    // the tracking gear slowly enough to collect 16 in-window cycles before it settles.
+    assign start_check = enough_inside && !verified;
     // Declare after the ratio check only if the code is still inside the window, because the 36
     // cycles of the count are long enough for the loop's slow tail to carry it out
-    assign declare = (enough_inside && (skip_ratio || verified))
+    assign declare = (enough_inside && verified)
         || (checking && tracking && check_done && ratio_right && inside_window && !band_step_pending);
     assign ratio_fail = checking && tracking && check_done && !ratio_right;
 

@@ -70,7 +70,14 @@ def test_dsm_mean_is_its_fraction(dither, units):
     values = loop.preset_registers(20, units, registers={"control": dither << 3})
     logic = logic_twin.Logic(values)
     centre = tdc.Tdc(STAGE, 0.0, 0.0).pattern(loop.TDC_OFFSET)
-    thermometer = [loop.units_of(logic.step(centre if edge else None, 0)["fine"]) for edge in range(4097)]
+
+    # Give the ratio count one count clock edge a cycle, as a ring at eight times the reference does
+    thermometer, count_edges = [], 0
+    for edge in range(4097):
+        out = logic.step(centre if edge else None, count_edges)
+        thermometer.append(loop.units_of(out["fine"]))
+        count_edges = int(out["presc_en"])
+    assert not out["band_fail"]
     mean = np.mean(thermometer[1:])
     expected = units if dither else math.floor(units)
     print(f"dither {dither}, word {units}: mean {mean:.5f} units over 4096 cycles")
@@ -391,12 +398,13 @@ def test_preset_hold_needs_a_kept_lock_inside_the_window_edge(lock_edge, fall_ed
     assert run.holds() is held
 
 
-def test_preset_start_near_the_offset_locks_on_its_sixteenth_edge_in_the_window():
+def test_preset_start_near_the_offset_locks_after_its_ratio_count():
+    """Edge 16 in the window starts the 36-edge count, and lock rises on the edge after it."""
     corner = parameters.load(TYPICAL)
     run = loop.preset_hold(corner, loop.TDC_OFFSET, "tracking", hold=200)
     print(run)
     assert run.first_code == 0 and run.fall_edge is None and run.code_error <= 1
-    assert 16 <= run.lock_edge <= 80
+    assert run.lock_edge == 16 + 36 + 1
 
 
 def test_preset_survey_runs_every_first_code_in_each_gear():

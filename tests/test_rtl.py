@@ -149,21 +149,10 @@ def test_lock_waits_for_a_settled_code(tmp_path):
     assert "lock declared: 1\n" in output
 
 
-def test_lock_in_preset_mode_skips_the_count(tmp_path):
+def test_raw_taps_never_lock(tmp_path):
     sources = [ROOT / "rtl/lock_detect.sv", ROOT / "rtl/band_search.sv", ROOT / "rtl/tdc_decode.sv",
                ROOT / "rtl/adders.sv"]
-    output = simulate(tmp_path, "lock_detect_tb", sources, {"PRESET": 1})
-    assert "ok preset lock on the 16th in-window code" in output
-    assert "ok loss on the 4th outside code" in output
-    assert "ok relock on the 16th in-window code" in output
-    assert "ok presc_en cycles after relock: 0" in output
-
-
-@pytest.mark.parametrize("preset", [0, 1])
-def test_raw_taps_never_lock(tmp_path, preset):
-    sources = [ROOT / "rtl/lock_detect.sv", ROOT / "rtl/band_search.sv", ROOT / "rtl/tdc_decode.sv",
-               ROOT / "rtl/adders.sv"]
-    output = simulate(tmp_path, "lock_detect_tb", sources, {"PRESET": preset})
+    output = simulate(tmp_path, "lock_detect_tb", sources)
     assert "ok declare or check after raw taps: 0" in output
     assert "ok lock until the 4th raw pattern is clocked: 1" in output
     assert "ok loss on the 4th raw pattern" in output

@@ -453,6 +453,9 @@ def main():
     rise, fall = lock_edges(log)
     print(f"lock rises at cycle {rise if rise is not None else 'none'}, falls at "
           f"{fall if fall is not None else 'none'}, state {int(log['state'][-1])} at the end", flush=True)
+    if rise is not None:
+        print(f"lock_rise_cycle = {rise}")
+        print(f"lock_code_max = {np.max(np.abs(log['code'][rise:])):.0f}")
     print(f"mosfets = {mosfets}")
     print(f"loop_wall_s = {wall:.0f}")
     print(f"bench_wall_s = {time.monotonic() - started:.0f}")

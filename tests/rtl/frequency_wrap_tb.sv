@@ -21,6 +21,7 @@ module frequency_wrap_tb;
     logic [31:0]       tdc_q = '0;
     logic [15:0]       cfg_rdata;
     logic              lock, band_fail, presc_en;
+    logic              count_clk = 1'b0;
     logic [5:0]        band;
     logic [31:0]       fine;
     logic signed [6:0] tdc_code;
@@ -52,7 +53,7 @@ module frequency_wrap_tb;
         .band      (band),
         .fine      (fine),
         .presc_en  (presc_en),
-        .count_clk (1'b0)
+        .count_clk (count_clk)
     );
 
     assign tdc_code = dut.tdc_code;
@@ -61,6 +62,15 @@ module frequency_wrap_tb;
     assign gear = dut.gear;
 
     always #1250 ref_clk = ~ref_clk;
+
+    // Count a ring at eight times the reference, one count clock edge a reference period while presc_en is high
+    always @(posedge ref_clk) begin
+        #600;
+        if (presc_en) begin
+            count_clk = 1'b1;
+            #600 count_clk = 1'b0;
+        end
+    end
 
     function automatic logic [31:0] thermometer(input int ones);
         return (ones >= 32) ? 32'hffff_ffff : ((32'd1 << ones) - 1);

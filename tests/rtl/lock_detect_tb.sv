@@ -4,7 +4,6 @@
 module lock_detect_tb;
 
     parameter int RING_MHZ = 3200;
-    parameter bit PRESET = 1'b0;
 
     localparam int PERIOD = 2500;
 
@@ -66,7 +65,6 @@ module lock_detect_tb;
         .forget            (forget),
         .tracking          (tracking),
         .locked            (locked),
-        .skip_ratio        (PRESET),
         .code              (from_pattern ? decoded_code : code),
         .code_held         (from_pattern ? decoded_held : code_held),
         .code_garbled      (from_pattern && decoded_garbled),
@@ -238,7 +236,7 @@ module lock_detect_tb;
         apply(9);
 
         // Let the code leave the window during a ratio count of the right ratio, so no lock follows
-        if (!PRESET && RING_MHZ == 3200) begin
+        if (RING_MHZ == 3200) begin
             for (int cycle = 0; cycle < 16; cycle++)
                 apply(0);
             repeat (40)
@@ -254,19 +252,14 @@ module lock_detect_tb;
             apply(3 - (cycle % 7));
         last = applied_edge;
         apply(0);
-        if (PRESET) begin
-            expect_equal("preset lock on the 16th in-window code", declare_edge, last);
-            expect_equal("presc_en cycles in preset mode", high_cycles, 0);
-        end else begin
-            expect_equal("check on the 16th in-window code", check_edge, last);
-            wait (declare_edge >= 0 || fail_edge >= 0);
-            @(negedge clock);
-            $display("ratio count: %0d", read_count);
-            $display("lock declared: %0b", declare_edge >= 0);
-            expect_equal("check length in edges", ((declare_edge >= 0) ? declare_edge : fail_edge) - check_edge, 36);
-            expect_equal("presc_en cycles", high_cycles, 32);
-            expect_equal("lock or band_fail", (declare_edge >= 0) + (fail_edge >= 0), 1);
-        end
+        expect_equal("check on the 16th in-window code", check_edge, last);
+        wait (declare_edge >= 0 || fail_edge >= 0);
+        @(negedge clock);
+        $display("ratio count: %0d", read_count);
+        $display("lock declared: %0b", declare_edge >= 0);
+        expect_equal("check length in edges", ((declare_edge >= 0) ? declare_edge : fail_edge) - check_edge, 36);
+        expect_equal("presc_en cycles", high_cycles, 32);
+        expect_equal("lock or band_fail", (declare_edge >= 0) + (fail_edge >= 0), 1);
 
         if (locked) begin
             // Keep lock through three outside codes, lose it on the fourth
@@ -279,7 +272,7 @@ module lock_detect_tb;
             expect_equal("loss on the 4th outside code", drop_edge, last);
 
             // Relock on the 16th in-window code after the frequency gear, which forgets the ratio check,
-            // so a new count comes first unless started from a preset
+            // so a new count comes first
             declare_edge = -1;
             check_edge = -1;
             for (int cycle = 0; cycle < 16; cycle++)
@@ -287,15 +280,11 @@ module lock_detect_tb;
             last = applied_edge;
             apply(1);
             @(negedge clock);
-            if (PRESET) begin
-                expect_equal("relock on the 16th in-window code", declare_edge, last);
-            end else begin
-                expect_equal("check again on the 16th in-window code", check_edge, last);
-                wait (declare_edge >= 0 || fail_edge >= 0);
-                @(negedge clock);
-                expect_equal("relock after a new count", declare_edge - check_edge, 36);
-            end
-            expect_equal("presc_en cycles after relock", high_cycles, PRESET ? 0 : 64);
+            expect_equal("check again on the 16th in-window code", check_edge, last);
+            wait (declare_edge >= 0 || fail_edge >= 0);
+            @(negedge clock);
+            expect_equal("relock after a new count", declare_edge - check_edge, 36);
+            expect_equal("presc_en cycles after relock", high_cycles, 64);
 
             // Keep lock through three raw patterns, lose it on the fourth
             repeat (3) apply_raw(16);
