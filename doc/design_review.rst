@@ -6,7 +6,8 @@ They worked concrete cases through it and reported only faults they could
 show. A second reading of the plan and the specification added cases S1 to S3,
 and a review of the first closed loop on transistors added F1 to F4. The
 first layout of the logic added F5, a review of the calibrating loop
-added F6 to F12, and a check of the analog top's connectivity added P1.
+added F6 to F12. A check of the analog top's connectivity added P1, and
+a survey of preset starts from every phase added P2.
 Each row gives the failing case, its severity, the fix or the reason for none,
 and what covers it now. A row covered by "pending" is listed in
 ``signoff/pending`` under the key shown, because the part that carries the fix
@@ -407,3 +408,9 @@ is not built yet.
      - The prescaler counts the buffer of ph4, with ``presc_en`` and
        ``count_clk`` as top ports.
      - ``tests/test_top.py`` and rows ``top_count_*``.
+   * - P2
+     - A preset start half a ring period off declared lock before its
+       overshoot, which then reached the window's edge.
+     - high
+     - Every lock, a preset start's too, waits for the ratio count.
+     - Row ``preset_hold`` and ``make loop-far``.

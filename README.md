@@ -186,6 +186,7 @@ These runs are long, so they are make targets whose documents are committed with
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges: ss at 0.665 V and -40 C, ff at 0.665 V and 105 C, ss with capacitors 10% low and ff with capacitors 10% high | `doc/crossings.md` |
 | `make wireload RUN=...` | every bench and the loop at each corner with `wire_cap` doubled, against the figures of the whole `signoff run` whose `values.csv` lies in `RUN` | `doc/wireload.md` |
 | `make ring-noise-check` | the free-running ring at the slow corner with seeded noise sources, against the ISF estimate | `doc/ring_noise_check.md` |
+| `make loop-far CORNER=... LOOP_STEP=-14 LOOP_CYCLES=72` | the transistor loop from a preset phase step of `LOOP_STEP` codes (aimed within one), run for `LOOP_CYCLES` cycles, printing where `lock` rises and falls and the largest code after it | its run folder, `build/signoff/loop-far`; results in `doc/notes/logic-preset-overshoot-lock.md` |
 
 The committed `doc/ring_noise_check.md` comes from one run of the check on 2026-12-22 at ss_0p665v_105c on the present 16-fin ring (schematic), with the ISF measured by the model bench's own kick schedule (32 kicks, a stride of 13 of 24 phase points, 0.54 to 0.88 periods apart). Each seed's timing error followed the ISF applied to that seed's drawn samples within 3% (1.030 and 0.984 in variance, correlation 0.9998 or better), and the growth measured over both seeds' 300 cycles was 0.729 of the growth predicted from the sources' spectrum, as was the ISF's own prediction from the same samples, so the difference comes from the length of the record and not from the ISF. The check covers the white part only.
 
@@ -312,7 +313,7 @@ The pair measure then finds the steps of the two band pairs beside the chosen ba
 
 The acquisition gear runs for 64 cycles and the loop then tracks. A fine word above 27 units steps the band up and one below 5 units steps it down, and lock is declared after 16 cycles in the window with no such step pending and a ratio count of 31 to 33, which rejects a lock on the seventh or ninth multiple of the reference (28 or 36). The count takes 36 cycles, so lock follows it only if the code is still inside the window and no band step is pending, and otherwise the count is taken again after the next 16 in-window cycles. While locked, the band steps up above 28 units and down below 4, and the accumulator moves by the measured step of that pair in the same cycle, so the code stays inside the window. In tracking, a step moves the accumulator in the same way.
 
-A lock that falls, a band step to a pair that was not measured, or 1,024 cycles without lock sends the sequencer back to the frequency gear with band steps allowed. It measures the pairs again and locks without a reset. `band_fail` is raised only by a ratio count outside 31 to 33, an end band whose fine word holds a rail for 64 cycles, or a fourth rail or choice step without a lock between. In preset mode the search, the pair measure and the ratio count are skipped, and the loop starts from the band and fine registers in the gear that `control` names, with the `band_step` register as the step of both pairs beside the preset band. This is how the transistor loop starts. A preset start in the frequency gear runs the pair measure.
+A lock that falls, a band step to a pair that was not measured, or 1,024 cycles without lock sends the sequencer back to the frequency gear with band steps allowed. It measures the pairs again and locks without a reset. `band_fail` is raised only by a ratio count outside 31 to 33, an end band whose fine word holds a rail for 64 cycles, or a fourth rail or choice step without a lock between. In preset mode the search and the pair measure are skipped, and the loop starts from the band and fine registers in the gear that `control` names, with the `band_step` register as the step of both pairs beside the preset band. This is how the transistor loop starts. A preset start in the frequency gear runs the pair measure. A preset start runs the ratio count before its lock as a start from reset does. In the tracking gear a code that starts half a ring period off climbs through the window slowly enough to collect 16 in-window cycles before its overshoot, and the 36 cycles of the count hold lock off until that has passed (`doc/notes/logic-preset-overshoot-lock.md`). A preset start on the seventh or ninth multiple ends in `band_fail`.
 
 `lock` promises that the loop holds the ring at eight times the reference within the lock window. In the model bench of the whole CI run at commit 862c659 (model fitted to the schematic), no lock of 64 seeded starts from reset at each of 350, 400 and 450 MHz fell within 1,000 cycles of rising at any corner (row `lock_hold`), a locked band step both ways kept the code within 2 codes at every corner (row `band_step_code`), and after reference steps of 0.5 and 2% both ways and a jump of half a ring period, a held lock came back within 3 us with `band_fail` low (row `relock_time`). A disturbance that takes the code out of the window for four cycles drops `lock` until the loop has relocked, so a PHY should restart its training when `lock` falls.
 

@@ -47,7 +47,7 @@ While locked, a fine word above 28 units steps the band up and one below 4 units
 
 A rising `lock` means the loop holds the ring at eight times the reference inside the lock window, and it is made to stay high while the reference is steady. In the model no lock from reset fell within 1,000 cycles of rising, over 64 starts at each of 350, 400 and 450 MHz at every corner, and after a reference step or a phase jump a held lock came back within 3 us. You should restart DDR5 training whenever `lock` falls.
 
-In preset mode (`control` bit 0) the search and the ratio count are skipped, and the loop starts from the `band` and `fine` registers in the gear that `control` names. The closed loop on transistors is started this way.
+In preset mode (`control` bit 0) the search is skipped, and the loop starts from the `band` and `fine` registers in the gear that `control` names. The ratio count still runs before every lock, so a preset start with a large phase error declares lock only after its overshoot. The closed loop on transistors is started this way.
 
 ## Electrical characteristics
 
