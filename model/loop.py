@@ -263,18 +263,14 @@ class PhaseStep:
         return int(outside[-1] + 1)
 
 
-def phase_step(parameters, first_count, cycles, band=None, fine_units=None, registers=None,
-               tdc_offset=TDC_OFFSET, gear="tracking"):
-    """Preset start whose edge 0 sits mid-code at first_count, run for a number of edges.
+def preset_loop(parameters, first_count, gear, band=None, fine_units=None, registers=None, tdc_offset=TDC_OFFSET):
+    """A loop preset at a band and fine word with edge 0 mid-code at first_count, and that band and word.
 
-    The preset band and fine word default to those of a short fit (parameters_from_fit),
-    else to the table's nearest to the target. Counts are the TDC's counts and codes the
-    logic's decoded codes (count - TDCos, with held saturation) of edges 0 .. cycles - 1.
+    The band and word default to those of a short fit (parameters_from_fit), else to the table's
+    nearest to the target.
     """
     if not 0 <= first_count <= STAGES:
         raise LoopError(f"first count {first_count} outside 0 to {STAGES}")
-    if cycles < 1:
-        raise LoopError("a phase step needs one cycle or more")
     if band is None or fine_units is None:
         if {"band", "units"} <= set(parameters.dco_fit):
             band, fine_units = int(parameters.dco_fit["band"]), float(parameters.dco_fit["units"])
@@ -282,7 +278,19 @@ def phase_step(parameters, first_count, cycles, band=None, fine_units=None, regi
             band, fine_units = Dco(parameters.table_hz).nearest(parameters.target_hz)
     values = preset_registers(band, fine_units, gear, tdc_offset, registers)
     tdc = Tdc(parameters.stage_s, parameters.zero_s, parameters.wrap_s, parameters.stages)
-    loop = Loop(parameters, values, first_delta_s=tdc.centre(first_count))
+    return Loop(parameters, values, first_delta_s=tdc.centre(first_count)), band, fine_units
+
+
+def phase_step(parameters, first_count, cycles, band=None, fine_units=None, registers=None,
+               tdc_offset=TDC_OFFSET, gear="tracking"):
+    """Preset start whose edge 0 sits mid-code at first_count, run for a number of edges.
+
+    The preset band and fine word default as in preset_loop. Counts are the TDC's counts and
+    codes the logic's decoded codes (count - TDCos, with held saturation) of edges 0 .. cycles - 1.
+    """
+    if cycles < 1:
+        raise LoopError("a phase step needs one cycle or more")
+    loop, band, fine_units = preset_loop(parameters, first_count, gear, band, fine_units, registers, tdc_offset)
 
     # Step two edges more, since edge n's code is decoded on edge n + 1 and used on edge n + 2
     records = [loop.step() for _ in range(cycles + DECODE_EDGES)]
@@ -333,15 +341,7 @@ class PresetHold:
 def preset_hold(parameters, first_count, gear, hold=HOLD_CHECK_CYCLES, limit=PRESET_LIMIT, registers=None,
                 tdc_offset=TDC_OFFSET):
     """Preset start in the fitted band and code with edge 0 mid-code at first_count, held `hold` cycles past its lock."""
-    if not 0 <= first_count <= STAGES:
-        raise LoopError(f"first count {first_count} outside 0 to {STAGES}")
-    if {"band", "units"} <= set(parameters.dco_fit):
-        band, fine_units = int(parameters.dco_fit["band"]), float(parameters.dco_fit["units"])
-    else:
-        band, fine_units = Dco(parameters.table_hz).nearest(parameters.target_hz)
-    values = preset_registers(band, fine_units, gear, tdc_offset, registers)
-    tdc = Tdc(parameters.stage_s, parameters.zero_s, parameters.wrap_s, parameters.stages)
-    loop = Loop(parameters, values, first_delta_s=tdc.centre(first_count))
+    loop, _, _ = preset_loop(parameters, first_count, gear, registers=registers, tdc_offset=tdc_offset)
 
     # Step to the lock, then through the hold
     lock_edge = fall_edge = None

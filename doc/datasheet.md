@@ -65,11 +65,11 @@ While locked, a fine word above 28 units steps the band up and one below 4 units
 
 A rising `lock` means the loop holds the ring at eight times the reference inside the lock window, and it is made to stay high while the reference is steady. In the model no lock from reset fell within 1,000 cycles of rising, over 64 starts at each of 350, 400 and 450 MHz at every corner, and after a reference step or a phase jump a held lock came back within 3 us. You should restart DDR5 training whenever `lock` falls.
 
-In preset mode (`control` bit 0) the search and the ratio count are skipped, and the loop starts from the `band` and `fine` registers in the gear that `control` names. The closed loop on transistors is started this way.
+In preset mode (`control` bit 0) the search is skipped, and the loop starts from the `band` and `fine` registers in the gear that `control` names. The ratio count still runs before every lock, so a preset start with a large phase error declares lock only after its overshoot. The closed loop on transistors is started this way.
 
 ## Electrical characteristics
 
-Every figure in these tables comes from the whole .ci/run of commit 862c659, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
+Every figure in these tables comes from the whole .ci/run of commit 017c490, in which signoff 1.6c judged the configuration jujube_strobe SIGNOFF OPEN. Min and max are the least and greatest values over the corners at which the row holds, each with its corner, and typical is the value at the TT corner. Limits are the specification's and the project's own rows of the sign-off configuration. The status column is the run's own verdict on each row, copied from its table. The source column is the row's own description of what made the figure, and the netlist column says what the run simulated: `schematic` is the transistor netlist with estimated wire loads and no extraction, and `configured` marks a bench that simulates no cell of the IP (the logic bench runs the RTL in Icarus around the model).
 
 The random jitter is an estimate from the ring's simulated sensitivity and the devices' noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's model cards set no noise parameters, so the default thermal and flicker noise of BSIM-CMG apply. The reference is taken as noiseless.
 
@@ -96,7 +96,8 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 | Integrated random jitter from 10 kHz to 200 MHz, an estimate from oscillator sensitivity and device noise (`jitter`) | at most 5 ps | 2.767 ps at ss | row at ss only | 2.767 ps at ss | model | schematic | met on the schematic |
 | Largest \|code - TDCos\| from the first lock on while the model, locked at the code nearest 3.2 GHz, follows ramps of the ring's supply by -5% and +5% in 10 us and of its temperature by +20 C and -20 C in 100 us, each followed by a hold, with the ring's supply and temperature sensitivities measured at this corner (`drift_hold`) | at most 3 codes | 16 codes at every corner | 16 codes | 16 codes at every corner | model, fitted to block benches at this corner | schematic | missed on the schematic |
 | Starts whose lock falls within 1,000 cycles of rising, with the reference steady, over 64 seeded start phases from reset at each of 350, 400 and 450 MHz (the ring at 2.8, 3.2 and 3.6 GHz) and 16 at 400 MHz with tdc_offset at each end of its accepted range, 4 and 20 (`lock_hold`) | at most 0 starts | 0 starts at every corner | 0 starts | 0 starts at every corner | model, fitted to block benches at this corner | schematic | met on the schematic |
-| Worst time from a disturbance of a held lock to the rise of a lock that then holds 1,000 cycles, with band_fail never raised, over reference steps of +0.5, -0.5, +2 and -2% and a jump of half a ring period, each from four seeded starts locked in the band nearest 3.2 GHz; a disturbance that never drops lock counts zero (`relock_time`) | at most 3 us | 0.8162 us at ss | 0.9158 us | 1.236 us at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Preset starts in the fitted band and code, with the first reference edge mid-code at each first code from -16 to +16, in each of the frequency, acquisition and tracking gears (99 starts), that do not lock within 3,000 cycles, whose lock falls within 1,000 cycles of rising, or whose code reaches the edge of the lock window (3 codes) after lock rises (`preset_hold`) | at most 0 starts | 0 starts at every corner | 0 starts | 0 starts at every corner | model, fitted to block benches at this corner | schematic | met on the schematic |
+| Worst time from a disturbance of a held lock to the rise of a lock that then holds 1,000 cycles, with band_fail never raised, over reference steps of +0.5, -0.5, +2 and -2% and a jump of half a ring period, each from four seeded starts locked in the band nearest 3.2 GHz; a disturbance that never drops lock counts zero (`relock_time`) | at most 3 us | 0.9246 us at ss | 1.015 us | 1.404 us at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
 | Largest \|code - TDCos\| from lock through a locked band step up and one down, each from two seeded starts locked in the band nearest 3.2 GHz, while the ring's frequency ramps at a thousandth of a fine unit a cycle until its lock point lies 1.5 units past the locked threshold (`band_step_code`) | at most 3 codes | 1 codes at tt and ss | 1 codes | 2 codes at ff | model, fitted to block benches at this corner | schematic | met on the schematic |
 
 ### Closed loop on transistors, `loop` bench
@@ -136,10 +137,10 @@ The run reports `drift_hold` missed, and `signoff/pending` gives the reason and 
 |---|---|---|---|---|---|---|---|
 | Detailed-route violations of the logic through the kit's stock OpenROAD flow (`route_violations`) | at most 0 violations | 0 violations at tt | 0 violations | 0 violations at tt |  | configured | met |
 | On-chip variation derate applied early and late in the flow's timing (`derate`) | at least 5 % | 5 % at tt | 5 % | 5 % at tt |  | configured | met |
-| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | 0.014 ns at tt | 0.014 ns | 0.014 ns at tt |  | configured | met |
-| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | 0.0645 ns at tt | 0.0645 ns | 0.0645 ns at tt |  | configured | met |
-| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | 0.2509 ns at tt | 0.2509 ns | 0.2509 ns at tt |  | configured | met |
-| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | 0.0243 ns at tt | 0.0243 ns | 0.0243 ns at tt |  | configured | met |
+| Worst setup slack of the routed logic at the slow corner, derated (`setup_slack_slow`) | at least 0 ns | 0.0088 ns at tt | 0.0088 ns | 0.0088 ns at tt |  | configured | met |
+| Worst hold slack of the routed logic at the slow corner, derated (`hold_slack_slow`) | at least 0 ns | 0.0356 ns at tt | 0.0356 ns | 0.0356 ns at tt |  | configured | met |
+| Worst setup slack of the routed logic at the fast corner, derated (`setup_slack_fast`) | at least 0 ns | 0.2566 ns at tt | 0.2566 ns | 0.2566 ns at tt |  | configured | met |
+| Worst hold slack of the routed logic at the fast corner, derated (`hold_slack_fast`) | at least 0 ns | 0.0233 ns at tt | 0.0233 ns | 0.0233 ns at tt |  | configured | met |
 | Period at which the flow times the reference clock domain (`reference_period`) | at most 2.5 ns | 2.5 ns at tt | 2.5 ns | 2.5 ns at tt |  | configured | met |
 
 ### TDC, `tdc` bench

@@ -23,3 +23,5 @@ A preset start now runs the ratio count before its lock, as a start from reset d
 | model bench at the crossings, `preset_hold` | | 0 starts at 0.665 V and -40 C (from its progress lines, see pending `model_slow_cold_noise`) | 0 starts at 0.665 V and 105 C |
 
 The transistor loop at ss from the same far phase (`make loop-far CORNER=ss_0p665v_105c LOOP_CYCLES=100`, first code -15, schematic) on commit f99fbda raised `lock` at cycle 70, after a ratio count that the prescaler of the analog top made on transistors, held it to the end of the 100 cycles, and kept every code after the rise within 2 of TDCos. The run held the window for its last 83 cycles, with a -53.68 dBc spur and 4.3% model error, and took 23.8 CPU minutes. The model bench at ss read `relock_time` 0.925 us against 0.816 us before, since its frequency-gear starts now lock after the count, and every other row of the bench read as before.
+
+In the whole `.ci/run` of commit 017c490 (model fitted to the schematic) `preset_hold` read 0 starts at tt, ss and ff, with the largest code after lock at 2 and the latest lock at edge 349, 322 and 480. `relock_time` read 1.015, 0.925 and 1.404 us (0.916, 0.816 and 1.236 us in the run of 862c659), and every other row read as in that run except the flow's slacks, which moved with the smaller lock detector and stayed met (setup 8.8 ps at the slow corner against 14.0 ps). The transistor loop rows read the same 24, 23 and 23 held cycles, since the loop bench's 32 to 36 cycles end before a preset start's ratio count does.
