@@ -352,11 +352,12 @@ def far_start(environ=os.environ):
 def lock_edges(log):
     """Cycles at which the logic's lock rises and falls in a cycle log, None where it does not."""
     lock = np.asarray(log["lock"]) > 0
-    rises = np.nonzero(lock[1:] & ~lock[:-1])[0] + 1
-    falls = np.nonzero(~lock[1:] & lock[:-1])[0] + 1
-    rise = int(rises[0]) if rises.size else (0 if lock.size and lock[0] else None)
-    later = falls[falls > rise] if rise is not None else falls[:0]
-    return rise, (int(later[0]) if later.size else None)
+    high = np.flatnonzero(lock)
+    if high.size == 0:
+        return None, None
+    rise = int(high[0])
+    low = np.flatnonzero(~lock[rise:])
+    return rise, (rise + int(low[0]) if low.size else None)
 
 
 def run_cycles(entry):

@@ -69,11 +69,12 @@ def preset_figures(corner):
         print(f"preset: {run.gear} gear from code {run.first_code:+d}: {outcome}, largest code after the lock "
               f"{run.code_error:g}", flush=True)
     locked = [run for run in runs if run.lock_edge is not None]
+    latest = max((run.lock_edge for run in locked), default=math.inf)
     print(f"preset: {len(runs)} starts in {', '.join(loop.PRESET_GEARS)} gears, {len(missed)} not held with the "
-          f"code inside the window, latest lock at edge {max(run.lock_edge for run in locked) if locked else 'none'}, "
-          f"runs took {time.monotonic() - started:.1f} s", flush=True)
+          f"code inside the window, latest lock at edge {latest}, runs took {time.monotonic() - started:.1f} s",
+          flush=True)
     return {
         "preset_hold_starts": len(missed),
         "preset_code_error": max((run.code_error for run in locked), default=math.inf),
-        "preset_lock_edge_max": max((run.lock_edge for run in locked), default=math.inf),
+        "preset_lock_edge_max": latest,
     }

@@ -68,7 +68,8 @@ PROBE = re.compile(r"^@(\S+)\[delvtrand\]\s*=\s*([-+0-9.eE]+)$")
 
 def clock_top(path=TOP):
     """The analog top without its reference path: ring, eight buffers, their loads, the resamplers and the prescaler."""
-    body = netlist.subcircuits(Path(path).read_text())[TOP_NAME]
+    text = Path(path).read_text()
+    body = netlist.subcircuits(text)[TOP_NAME]
 
     def cell(words):
         return [word for word in words[1:] if "=" not in word][-1].lower()
@@ -85,7 +86,7 @@ def clock_top(path=TOP):
     kept = [words for words in kept if words[0][0].lower() != "c"]
     kept += [words for words in capacitors if words[1] in used]
 
-    top_ports = set(netlist_ports(path))
+    top_ports = set(netlist.ports(text)[TOP_NAME])
     missing = sorted((used & top_ports) - set(PORTS))
     if missing:
         raise ValueError(f"the kept top needs ports {missing}")
@@ -93,15 +94,6 @@ def clock_top(path=TOP):
     lines += [" ".join(words) for words in kept]
     lines.append(".ends analog_clocks")
     return "\n".join(lines) + "\n"
-
-
-def netlist_ports(path):
-    text = Path(path).read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == TOP_NAME:
-            return words[2:]
-    raise ValueError(f"no {TOP_NAME} in {path}")
 
 
 def clock_deck(env, cells, band, fine_count, stop_ns, seed, enable, probes=(), wave="wave.txt"):
